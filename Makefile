@@ -1,0 +1,75 @@
+# ============================================================================
+# Makefile  -  mulref build and test targets
+# ============================================================================
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+export TMPDIR := /tmp
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
+
+STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LIBERTY  := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+CELL_V   := $(STDCELL)/verilog/sg13g2_udp.v $(STDCELL)/verilog/sg13g2_stdcell.v
+
+CELLS    := mulref_ref mulref_array mulref_dac mulref_out mulref_ramp mulref_cmp
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER   ?= tt
+
+.PHONY: all netlists sar calibrate test test-sar test-scripts signoff
+
+all: netlists sar
+
+# ----------------------------------------------------------------------------
+# Leaf schematics to SPICE
+# ----------------------------------------------------------------------------
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 with no netlist where HOME has no .xschem folder.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	cd xschem && $(XSCHEM) -o $(CURDIR)/build/xschem -N $*.spice $*.sch
+	@test -s $@
+
+# ----------------------------------------------------------------------------
+# SAR to standard cells and SPICE
+# ----------------------------------------------------------------------------
+
+sar: build/sar/mulref_sar.spice
+
+build/sar/mulref_sar.v: rtl/mulref_sar.sv scripts/synth_sar.tcl
+	@mkdir -p build/sar
+	LIBERTY=$(LIBERTY) yosys -q -c scripts/synth_sar.tcl -l build/sar/synth.log
+
+build/sar/mulref_sar.spice: build/sar/mulref_sar.v scripts/sar_to_spice.py
+	python3 scripts/sar_to_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@ --top mulref_sar
+
+# ----------------------------------------------------------------------------
+# Benches and tests
+# ----------------------------------------------------------------------------
+
+calibrate: all
+	signoff sim signoff/mulref.toml calibrate --corner $(CORNER)
+
+# The sequence test runs on the RTL and again on the gate netlist.
+test-sar: build/sar/mulref_sar.v
+	iverilog -g2012 -o build/sar/rtl.vvp -s tb_mulref_sar $(CELL_V) rtl/mulref_sar.sv tests/sar/tb_mulref_sar.sv 2> build/sar/rtl.iverilog.log
+	vvp -n build/sar/rtl.vvp | tee build/sar/rtl.log
+	grep -q '^[1-9][0-9]* passed, 0 failed$$' build/sar/rtl.log
+	iverilog -g2012 -o build/sar/gates.vvp -s tb_mulref_sar $(CELL_V) build/sar/mulref_sar.v tests/sar/tb_mulref_sar.sv 2> build/sar/gates.iverilog.log
+	vvp -n build/sar/gates.vvp | tee build/sar/gates.log
+	grep -q '^[1-9][0-9]* passed, 0 failed$$' build/sar/gates.log
+
+test-scripts:
+	python3 -m unittest discover -s tests -p 'test_*.py' -v
+
+signoff: all
+	@echo "Pending items:"
+	@cat signoff/pending
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+test: all test-sar test-scripts signoff

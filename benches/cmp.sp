@@ -1,0 +1,91 @@
+mulref ramp comparator delay, offset and supply current
+* =============================================================================
+* cmp.sp  -  comparator delay, offset and supply current
+* =============================================================================
+
+* -----------------------------------------------------------------------------
+* Timing
+* -----------------------------------------------------------------------------
+
+.param t_supply = 1u
+.param t_enable = 5u
+.param t_fast   = 6u
+.param t_fast_end = 8u
+.param t_slow   = 8.5u
+.param t_slow_end = 35.5u
+.param t_disable  = 36u
+.param t_stop     = 43u
+.param edge     = 2n
+.param fall     = 20n
+
+* Trimmed slope reaches the tap in 1.6 us; the second ramp is 16 times slower.
+.param threshold = {5/12*vdd}
+.param slope     = {threshold/1.6u}
+.param v_fast    = {slope*(t_fast_end-t_fast)}
+.param v_slow    = {slope/16*(t_slow_end-t_slow)}
+
+* -----------------------------------------------------------------------------
+* Supply, reference and comparator
+* -----------------------------------------------------------------------------
+
+vdd    vdd 0 pwl(0 0 {t_supply} {vdd})
+vi_cmp vdd vdd_cmp 0
+
+xref   vdd 0 vbp_ref mulref_ref
+xdut   vdd_cmp 0 vbp_ref ramp cal_en cmp mulref_cmp
+
+* Load: the first synchroniser flip-flop of the SAR
+xsync  sync_q sync_qn sync_clk cmp sync_rb vdd 0 sg13g2_dfrbp_1
+vclk   sync_clk 0 0
+vrb    sync_rb vdd 0
+
+* Wire loads
+xw_ref  vbp_ref 0 cparasitic c=20f
+xw_ramp ramp    0 cparasitic c=20f
+xw_cmp  cmp     0 cparasitic c=10f
+
+* -----------------------------------------------------------------------------
+* Stimulus through 1 kOhm
+* -----------------------------------------------------------------------------
+
+ven    en_src 0 pwl(0 0 {t_enable} 0 {t_enable+edge} {vdd}
++                   {t_disable} {vdd} {t_disable+edge} 0)
+ren    en_src cal_en 1k
+
+vramp  ramp_src 0 pwl(0 0 {t_fast} 0 {t_fast_end} {v_fast} {t_fast_end+fall} 0
++                     {t_slow} 0 {t_slow_end} {v_slow} {t_slow_end+fall} 0)
+rramp  ramp_src ramp 1k
+
+* -----------------------------------------------------------------------------
+* Run
+* -----------------------------------------------------------------------------
+
+.save v(ramp) v(xdut.tap) v(cmp) i(vi_cmp)
+.tran 1n {t_stop} 0 2n
+
+* -----------------------------------------------------------------------------
+* Figures
+* -----------------------------------------------------------------------------
+
+* Fast ramp at the trimmed slope
+.meas tran t_cross_fast when v(ramp)=v(xdut.tap) rise=1 td=t_fast
+.meas tran t_flip_fast  when v(cmp)='vdd/2' rise=1 td=t_fast
+.meas tran ramp_fast    find v(ramp)     when v(cmp)='vdd/2' rise=1 td=t_fast
+.meas tran tap_fast     find v(xdut.tap) when v(cmp)='vdd/2' rise=1 td=t_fast
+
+* Slow ramp
+.meas tran ramp_slow    find v(ramp)     when v(cmp)='vdd/2' rise=1 td=t_slow
+.meas tran tap_slow     find v(xdut.tap) when v(cmp)='vdd/2' rise=1 td=t_slow
+
+* The integrating delay grows as the square root of 1/slope, so the overshoot
+* at the flip is offset + k*sqrt(slope). Two slopes 16 apart solve for the offset.
+.meas tran delay_ns  param='(t_flip_fast-t_cross_fast)*1e9'
+.meas tran offset_mv param='(4*(ramp_slow-tap_slow)-(ramp_fast-tap_fast))/3*1e3'
+
+* Supply current with the ramp held at 0 V, and 5 us after disable
+.meas tran iq_avg   avg i(vi_cmp) from='t_enable+0.5u' to='t_fast-50n'
+.meas tran ioff_avg avg i(vi_cmp) from='t_disable+5u' to='t_disable+7u'
+.meas tran iq_ua    param='iq_avg*1e6'
+.meas tran ioff_na  param='ioff_avg*1e9'
+
+.end

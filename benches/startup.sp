@@ -1,0 +1,84 @@
+mulref reference start-up
+* =============================================================================
+* startup.sp  -  reference start-up from a supply ramp
+* =============================================================================
+
+* -----------------------------------------------------------------------------
+* Supply ramp
+* -----------------------------------------------------------------------------
+
+vsup   supply 0 pwl(0 0 {ramp} {vdd})
+rsup   supply vdd 10
+
+* The reference has its own supply branch, so that its current can be read.
+vmeter vdd vdd_ref 0
+
+* -----------------------------------------------------------------------------
+* Reference and its loads
+* -----------------------------------------------------------------------------
+
+xref   vdd_ref 0 vbp_ref mulref_ref
+
+* Every DAC unit conducts into the sum diode's voltage. The output and replica
+* units are held off with their gates (vbp_t) at vdd.
+xarray vdd vbp_ref vdd dfix sum sum sum sum sum sum sum
++      sum sum sum sum sum sum sum sum sum sum sum sum sum sum sum sum
++      mulref_array
+vfix   dfix 0 0.45
+vsum   sum  0 0.45
+
+* Comparator enabled, as during calibration, with the ramp held at 0 V
+xcmp   vdd 0 vbp_ref ramp cal_en cmp mulref_cmp
+rcal   vdd cal_en 1k
+rramp  ramp 0 1k
+xw_cmp cmp 0 cparasitic c=5f
+
+* Wire loads
+xw_ref  vbp_ref 0 cparasitic c=40f
+xw_fix  dfix    0 cparasitic c=10f
+
+* -----------------------------------------------------------------------------
+* Run and figures
+* -----------------------------------------------------------------------------
+* start_us runs from the supply crossing 1.08 V to the last time the current
+* of the 30 fixed DAC units is outside 2% of its value at the end of the run.
+* A current that is already inside the band at the crossing gives 0.
+
+.csparam t_cross = {ramp*min(1, 1.08/vdd)}
+.csparam t_stop  = {ramp + 10u}
+.csparam t_max   = {min(ramp/200, 50n)}
+
+.control
+set num_threads=1
+save i(vfix) i(vmeter)
++    @n.xref.xmkick.nsg13_lv_pmos[ids]
++    @n.xref.xmpull.nsg13_lv_pmos[ids]
++    @n.xref.xmsense.nsg13_lv_pmos[ids]
+tran 1n $&t_stop 0 $&t_max
+
+let ifix  = i(vfix)
+let last  = length(ifix) - 1
+let final = ifix[last]
+
+* A reference that has not started leaves far less than 3 nA a unit, and
+* its band means nothing, so the whole run after the crossing is reported.
+if final < 90n
+  echo "reference did not start"
+  let start_us = (t_stop - t_cross) / 1u
+else
+  let error = abs(ifix / final - 1)
+  meas tran t_settle when error=0.02 cross=last
+  let late     = (t_settle - t_cross) / 1u
+  let start_us = (late + abs(late)) / 2
+end
+
+let istart    = abs(@n.xref.xmkick.nsg13_lv_pmos[ids])
++             + abs(@n.xref.xmpull.nsg13_lv_pmos[ids])
++             + abs(@n.xref.xmsense.nsg13_lv_pmos[ids])
+let istart_na = istart[last] / 1n
+let iref_ua   = i(vmeter)[last] / 1u
+let unit_na   = final / 30 / 1n
+print start_us istart_na iref_ua unit_na
+.endc
+
+.end

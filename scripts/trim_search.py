@@ -1,0 +1,289 @@
+#!/usr/bin/env python3
+# ============================================================================
+# trim_search.py  -  transistor trim search and held-code figures
+# ============================================================================
+"""Trim the analog core as the SAR would, then measure with the code held.
+
+The search runs inside one ngspice process (alterparam and reset), so that a
+mismatch sample keeps its draw from the first trial to the last measurement.
+Benches: supply, mismatch and drift.
+"""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+# Supply levels of the held-code sweep, in the order they are visited
+SWEEP_VOLTS = (1.20, 1.08, 1.14, 1.26, 1.32)
+DRIFT_TEMPS = (0.0, 85.0)
+TRIM_TEMP = 27.0
+RAMP_US = 1.6
+
+
+class SearchError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def supply_shift(currents):
+    """currents[volts] = [output 0..3]. Worst change of any output from its 1.2 V value, in %, and that output."""
+    if 1.2 not in currents or len(currents) < 2:
+        raise SearchError("the supply sweep needs 1.2 V and at least one other level")
+    reference = currents[1.2]
+    if any(value <= 0 for value in reference):
+        raise SearchError("an output delivers no current at 1.2 V")
+    worst, worst_output = -1.0, -1
+    for volts, values in currents.items():
+        if len(values) != len(reference):
+            raise SearchError(f"{len(values)} outputs at {volts} V, {len(reference)} at 1.2 V")
+        for output, (value, held) in enumerate(zip(values, reference)):
+            change = abs(value / held - 1) * 100
+            if change > worst:
+                worst, worst_output = change, output
+    return worst, worst_output
+
+
+def deviations(values):
+    """Each output's deviation from the mean of all outputs, in %."""
+    if len(values) < 2:
+        raise SearchError("deviations need at least two outputs")
+    mean = sum(values) / len(values)
+    if mean <= 0:
+        raise SearchError("the outputs deliver no current")
+    return [(value / mean - 1) * 100 for value in values]
+
+
+def ramp_drift(times_us):
+    """Worst ramp time error against 1.6 us over the temperatures given, in %."""
+    if not times_us:
+        raise SearchError("no ramp time was measured")
+    return max(abs(time / RAMP_US - 1) * 100 for time in times_us)
+
+
+# ----------------------------------------------------------------------------
+# ngspice output
+# ----------------------------------------------------------------------------
+
+def read_values(text, names):
+    """The last 'name = number' line of each name; every name must be there."""
+    found = {}
+    for name, value in re.findall(rf"(?m)^\s*(\w+)\s*=\s*({NUMBER})\s*$", text):
+        found[name.lower()] = float(value)
+    missing = [name for name in names if name.lower() not in found]
+    if missing:
+        raise SearchError(f"ngspice printed no value for {', '.join(missing)}")
+    values = {name: found[name.lower()] for name in names}
+    if not all(math.isfinite(value) for value in values.values()):
+        raise SearchError("ngspice printed a value that is not finite")
+    return values
+
+
+def check_log(text, code):
+    bad = re.findall(r"(?im)^.*(?:\berror\b|timestep too small|aborted|failed!).*$", text)
+    if code != 0 or bad:
+        raise SearchError(f"ngspice failed (exit {code}): {bad[0].strip() if bad else 'no message'}")
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def circuit(header, netlist, trim_volts):
+    return f"""mulref trim search
+.include {header}
+.include {netlist}
+.include {ROOT}/spice/mulref.spice
+
+.param trim_volts = {trim_volts}
+.param phase = 0
+.csparam half_supply = {trim_volts / 2}
+.param b0 = 0 b1 = 0 b2 = 0 b3 = 0 b4 = 0 b5 = 0
+
+* Supply: held at the trim voltage in the search, stepped in the sweep
+vsupply vdd 0 pwl(0 0 1u {{trim_volts}} 4u {{trim_volts}}
++ 4.5u {{phase > 0.5 ? 1.08 : trim_volts}} 6.5u {{phase > 0.5 ? 1.08 : trim_volts}}
++ 7u {{phase > 0.5 ? 1.14 : trim_volts}} 9u {{phase > 0.5 ? 1.14 : trim_volts}}
++ 9.5u {{phase > 0.5 ? 1.26 : trim_volts}} 11.5u {{phase > 0.5 ? 1.26 : trim_volts}}
++ 12u {{phase > 0.5 ? 1.32 : trim_volts}} 14u {{phase > 0.5 ? 1.32 : trim_volts}})
+
+* Logic inputs tied through 1 kOhm to either rail
+rtrim0h vdd trim0 {{b0 > 0.5 ? 1k : 1T}}
+rtrim0l trim0 0 {{b0 > 0.5 ? 1T : 1k}}
+rtrim1h vdd trim1 {{b1 > 0.5 ? 1k : 1T}}
+rtrim1l trim1 0 {{b1 > 0.5 ? 1T : 1k}}
+rtrim2h vdd trim2 {{b2 > 0.5 ? 1k : 1T}}
+rtrim2l trim2 0 {{b2 > 0.5 ? 1T : 1k}}
+rtrim3h vdd trim3 {{b3 > 0.5 ? 1k : 1T}}
+rtrim3l trim3 0 {{b3 > 0.5 ? 1T : 1k}}
+rtrim4h vdd trim4 {{b4 > 0.5 ? 1k : 1T}}
+rtrim4l trim4 0 {{b4 > 0.5 ? 1T : 1k}}
+rtrim5h vdd trim5 {{b5 > 0.5 ? 1k : 1T}}
+rtrim5l trim5 0 {{b5 > 0.5 ? 1T : 1k}}
+rcalh   vdd cal_en {{phase > 0.5 ? 1T : 1k}}
+rcall   cal_en 0 {{phase > 0.5 ? 1k : 1T}}
+
+* Ramp released at 4 us in the search, held in reset in the sweep
+vreset reset_source 0 pwl(0 0 1u {{trim_volts}} 4u {{trim_volts}} 4.002u {{phase > 0.5 ? trim_volts : 0}})
+rreset reset_source ramp_rst 1k
+
+rratio00 ratio0_0 0 1k
+rratio01 ratio0_1 0 1k
+rratio10 ratio1_0 0 1k
+rratio11 ratio1_1 0 1k
+rratio20 ratio2_0 0 1k
+rratio21 ratio2_1 0 1k
+rratio30 ratio3_0 0 1k
+rratio31 ratio3_1 0 1k
+
+vout0 iout0 0 0.55
+vout1 iout1 0 0.55
+vout2 iout2 0 0.55
+vout3 iout3 0 0.55
+
+* The SAR's comparator input
+xload cmp_q cmp_qn clock_low cmp vdd vdd 0 sg13g2_dfrbp_1
+rclock clock_low 0 1k
+
+xcore vdd 0 ramp_rst cal_en cmp trim0 trim1 trim2 trim3 trim4 trim5
++ ratio0_0 ratio0_1 ratio1_0 ratio1_1 ratio2_0 ratio2_1 ratio3_0 ratio3_1
++ iout0 iout1 iout2 iout3 mulref_core
+"""
+
+
+def search_control(trim_temp=None):
+    """Six trials, most significant bit first: a bit stays set where cmp is still low 1.6 us after release."""
+    temp = f"option temp={trim_temp}\n" if trim_temp is not None else ""
+    return f"""
+.control
+{temp}save v(cmp) v(ramp_rst) v(xcore.ramp) v(xcore.xcmp.tap) i(vout0) i(vout1) i(vout2) i(vout3)
+let code = 0
+let weight = 64
+foreach bit 5 4 3 2 1 0
+  let weight = weight / 2
+  alterparam b$bit = 1
+  reset
+  tran 10n 5.7u 0 10n
+  meas tran t_release when v(ramp_rst)=half_supply fall=1
+  let t_sample = t_release + 1.6u
+  meas tran v_sample find v(cmp) at=$&t_sample
+  meas tran v_supply find v(vdd) at=$&t_sample
+  if v_sample > 0.5 * v_supply
+    alterparam b$bit = 0
+  else
+    let code = code + weight
+  end
+end
+print code
+"""
+
+
+def ramp_control(label):
+    """The check ramp with the code held: release to the tap crossing."""
+    return f"""
+reset
+tran 10n 6u 0 10n
+meas tran t_release when v(ramp_rst)=half_supply fall=1
+meas tran t_tap when v(xcore.ramp)=v(xcore.xcmp.tap) rise=1 td=4u
+let ramp_{label}_us = (t_tap - t_release) * 1e6
+print ramp_{label}_us
+"""
+
+
+def sweep_control():
+    lines = ["alterparam phase = 1", "reset", "tran 10n 14u 0 10n"]
+    windows = ((1.20, 3.5, 4.0), (1.08, 6.0, 6.5), (1.14, 8.5, 9.0), (1.26, 11.0, 11.5), (1.32, 13.5, 14.0))
+    for volts, start, stop in windows:
+        tag = f"{round(volts * 100):d}"
+        for output in range(4):
+            lines.append(f"meas tran i{output}_v{tag} avg i(vout{output}) from={start}u to={stop}u")
+            lines.append(f"print i{output}_v{tag}")
+    return "\n" + "\n".join(lines) + "\n"
+
+
+def outputs_control():
+    lines = ["alterparam phase = 1", "reset", "tran 10n 4u 0 10n"]
+    for output in range(4):
+        lines.append(f"meas tran i{output}_held avg i(vout{output}) from=3.5u to=4u")
+        lines.append(f"print i{output}_held")
+    return "\n" + "\n".join(lines) + "\n"
+
+
+def build_deck(kind, header, netlist, corner_vdd):
+    if kind == "supply":
+        return circuit(header, netlist, 1.2) + search_control() + ramp_control("trim") + sweep_control() + ".endc\n.end\n"
+    if kind == "mismatch":
+        return circuit(header, netlist, corner_vdd) + search_control() + ramp_control("trim") + outputs_control() + ".endc\n.end\n"
+    if kind == "drift":
+        text = circuit(header, netlist, corner_vdd) + search_control(TRIM_TEMP) + ramp_control("trim")
+        for temp in DRIFT_TEMPS:
+            text += f"option temp={temp:g}\n" + ramp_control(f"t{temp:g}")
+        return text + ".endc\n.end\n"
+    raise SearchError(f"unknown bench {kind}")
+
+
+# ----------------------------------------------------------------------------
+# Bench figures
+# ----------------------------------------------------------------------------
+
+def figures(kind, text):
+    """The figures that a bench prints, from the values in the ngspice log."""
+    code = read_values(text, ["code"])["code"]
+    found = {"code": code, "saturated": float(code in (0, 63))}
+    found["ramp_us"] = read_values(text, ["ramp_trim_us"])["ramp_trim_us"]
+    if kind == "supply":
+        names = [f"i{output}_v{round(volts * 100):d}" for volts in SWEEP_VOLTS for output in range(4)]
+        values = read_values(text, names)
+        currents = {volts: [values[f"i{output}_v{round(volts * 100):d}"] for output in range(4)] for volts in SWEEP_VOLTS}
+        found["shift_pct"], found["worst_output"] = supply_shift(currents)
+        found["iout_na"] = currents[1.2][0] * 1e9
+    elif kind == "mismatch":
+        held = read_values(text, [f"i{output}_held" for output in range(4)])
+        for output, deviation in enumerate(deviations([held[f"i{output}_held"] for output in range(4)])):
+            found[f"dev{output}_pct"] = deviation
+        found["iout_na"] = held["i0_held"] * 1e9
+    elif kind == "drift":
+        times = read_values(text, [f"ramp_t{temp:g}_us" for temp in DRIFT_TEMPS])
+        for temp in DRIFT_TEMPS:
+            found[f"ramp_{temp:g}c_us"] = times[f"ramp_t{temp:g}_us"]
+        found["ramp_drift_pct"] = ramp_drift(list(times.values()))
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("kind", choices=("supply", "mismatch", "drift"))
+    args = parser.parse_args(argv)
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        corner_vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"trim_search: the sign-off environment is incomplete ({error})", file=sys.stderr)
+        return 2
+    try:
+        deck = folder / f"{args.kind}.sp"
+        deck.write_text(build_deck(args.kind, header, netlist, corner_vdd))
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=1800)
+        (folder / f"{args.kind}.log").write_text(done.stdout + done.stderr)
+        check_log(done.stdout + done.stderr, done.returncode)
+        found = figures(args.kind, done.stdout)
+    except (SearchError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"trim_search: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,111 @@
+# ============================================================================
+# test_trim_search.py  -  held-code figure checks
+# ============================================================================
+
+import sys
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+
+import trim_search  # noqa: E402
+from trim_search import SearchError  # noqa: E402
+
+
+class SupplyShift(unittest.TestCase):
+
+    def test_known_answer(self):
+        currents = {1.2: [250e-9, 250e-9], 1.08: [245e-9, 250e-9], 1.32: [252e-9, 250e-9]}
+        shift, output = trim_search.supply_shift(currents)
+        self.assertAlmostEqual(shift, 2.0)
+        self.assertEqual(output, 0)
+
+    def test_worst_in_either_order(self):
+        low_first = {1.2: [100e-9, 200e-9], 1.08: [97e-9, 210e-9]}
+        high_first = {1.2: [200e-9, 100e-9], 1.08: [210e-9, 97e-9]}
+        self.assertEqual(trim_search.supply_shift(low_first), (5.000000000000004, 1))
+        shift, output = trim_search.supply_shift(high_first)
+        self.assertAlmostEqual(shift, 5.0)
+        self.assertEqual(output, 0)
+
+    def test_sign_does_not_hide_a_drop(self):
+        shift, _ = trim_search.supply_shift({1.2: [100e-9], 1.32: [90e-9]})
+        self.assertAlmostEqual(shift, 10.0)
+
+    def test_missing_or_dead_fails(self):
+        with self.assertRaises(SearchError):
+            trim_search.supply_shift({1.08: [1e-7], 1.32: [1e-7]})
+        with self.assertRaises(SearchError):
+            trim_search.supply_shift({1.2: [0.0], 1.32: [1e-7]})
+        with self.assertRaises(SearchError):
+            trim_search.supply_shift({1.2: [1e-7, 1e-7], 1.32: [1e-7]})
+
+
+class Deviations(unittest.TestCase):
+
+    def test_known_answer(self):
+        result = trim_search.deviations([99e-9, 101e-9, 100e-9, 100e-9])
+        for got, want in zip(result, [-1.0, 1.0, 0.0, 0.0]):
+            self.assertAlmostEqual(got, want)
+
+    def test_order_follows_outputs(self):
+        self.assertGreater(trim_search.deviations([110.0, 90.0])[0], 0)
+        self.assertLess(trim_search.deviations([90.0, 110.0])[0], 0)
+
+    def test_dead_outputs_fail(self):
+        with self.assertRaises(SearchError):
+            trim_search.deviations([0.0, 0.0, 0.0, 0.0])
+        with self.assertRaises(SearchError):
+            trim_search.deviations([1.0])
+
+
+class Drift(unittest.TestCase):
+
+    def test_known_answer_both_orders(self):
+        self.assertAlmostEqual(trim_search.ramp_drift([1.68, 1.44]), 10.0)
+        self.assertAlmostEqual(trim_search.ramp_drift([1.44, 1.68]), 10.0)
+        self.assertAlmostEqual(trim_search.ramp_drift([3.2]), 100.0)
+
+    def test_nothing_measured_fails(self):
+        with self.assertRaises(SearchError):
+            trim_search.ramp_drift([])
+
+
+class Log(unittest.TestCase):
+
+    LOG = "code = 2.600000e+01\nramp_trim_us = 1.612\n" + "".join(
+        f"i{output}_held = {value}\n" for output, value in enumerate(["2.5e-07", "2.52e-07", "2.48e-07", "2.5e-07"]))
+
+    def test_mismatch_figures(self):
+        found = trim_search.figures("mismatch", self.LOG)
+        self.assertEqual(found["code"], 26)
+        self.assertEqual(found["saturated"], 0)
+        self.assertAlmostEqual(found["dev1_pct"], 0.8)
+        self.assertAlmostEqual(found["dev2_pct"], -0.8)
+
+    def test_saturated_code(self):
+        found = trim_search.figures("mismatch", self.LOG.replace("2.600000e+01", "63"))
+        self.assertEqual(found["saturated"], 1)
+
+    def test_missing_value_fails(self):
+        with self.assertRaises(SearchError):
+            trim_search.figures("mismatch", self.LOG.replace("i3_held", "i3_lost"))
+        with self.assertRaises(SearchError):
+            trim_search.figures("supply", self.LOG)
+
+    def test_garbled_value_fails(self):
+        with self.assertRaises(SearchError):
+            trim_search.figures("mismatch", self.LOG.replace("2.52e-07", "nan"))
+        with self.assertRaises(SearchError):
+            trim_search.read_values("ramp_trim_us = 1.6.2\n", ["ramp_trim_us"])
+
+    def test_failed_run_is_reported(self):
+        with self.assertRaises(SearchError):
+            trim_search.check_log("doAnalyses: TRAN:  Timestep too small; time = 1e-6\n", 0)
+        with self.assertRaises(SearchError):
+            trim_search.check_log("all fine\n", 1)
+        trim_search.check_log("all fine\n", 0)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,251 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {========================================================================
+mulref_out.sch  -  one cascoded output with ratio switches
+========================================================================} -700 -1500 0 0 0.4 0.4 {}
+T {Cascodes: unit 0 always on, r0 enables unit 1, r1 units 2 and 3} -700 -1100 0 0 0.3 0.3 {}
+T {cascode, W 2u L 0.5u as in the replica,
+saturated with 0.2 V of Vsd at slow} -440 -840 0 0 0.18 0.18 {}
+T {Break-before-make for gate1: the pull-up releases before the pass gate closes} -600 -500 0 0 0.3 0.3 {}
+T {logic, minimum size} -440 -240 0 0 0.18 0.18 {}
+T {pulls the cascode gate to vdd, cuts the unit} 760 -240 0 0 0.18 0.18 {}
+T {passes vbc, about 0.8 V of Vgs at slow} 760 360 0 0 0.18 0.18 {}
+T {Break-before-make for gate2: the pull-up releases before the pass gate closes} 1400 -500 0 0 0.3 0.3 {}
+C {iopin.sym} -900 -1300 0 0 {name=p0 lab=vdd}
+C {iopin.sym} -900 -1270 0 0 {name=p1 lab=vss}
+C {ipin.sym} -900 -1240 0 0 {name=p2 lab=vbc}
+C {ipin.sym} -900 -1210 0 0 {name=p3 lab=r0}
+C {ipin.sym} -900 -1180 0 0 {name=p4 lab=r1}
+C {iopin.sym} -900 -1150 0 0 {name=p5 lab=u0}
+C {iopin.sym} -900 -1120 0 0 {name=p6 lab=u1}
+C {iopin.sym} -900 -1090 0 0 {name=p7 lab=u2}
+C {iopin.sym} -900 -1060 0 0 {name=p8 lab=u3}
+C {opin.sym} -900 -1030 0 0 {name=p9 lab=iout}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -900 0 0 {name=Mcas0 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} -380 -930 2 0 {name=l1 sig_type=std_logic lab=u0}
+C {lab_pin.sym} -380 -870 2 0 {name=l2 sig_type=std_logic lab=iout}
+C {lab_pin.sym} -420 -900 0 0 {name=l3 sig_type=std_logic lab=vbc}
+C {lab_pin.sym} -380 -900 2 0 {name=l4 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -900 0 0 {name=Mcas1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 20 -930 2 0 {name=l5 sig_type=std_logic lab=u1}
+C {lab_pin.sym} 20 -870 2 0 {name=l6 sig_type=std_logic lab=iout}
+C {lab_pin.sym} -20 -900 0 0 {name=l7 sig_type=std_logic lab=gate1}
+C {lab_pin.sym} 20 -900 2 0 {name=l8 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -900 0 0 {name=Mcas2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 420 -930 2 0 {name=l9 sig_type=std_logic lab=u2}
+C {lab_pin.sym} 420 -870 2 0 {name=l10 sig_type=std_logic lab=iout}
+C {lab_pin.sym} 380 -900 0 0 {name=l11 sig_type=std_logic lab=gate2}
+C {lab_pin.sym} 420 -900 2 0 {name=l12 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -900 0 0 {name=Mcas3 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 820 -930 2 0 {name=l13 sig_type=std_logic lab=u3}
+C {lab_pin.sym} 820 -870 2 0 {name=l14 sig_type=std_logic lab=iout}
+C {lab_pin.sym} 780 -900 0 0 {name=l15 sig_type=std_logic lab=gate2}
+C {lab_pin.sym} 820 -900 2 0 {name=l16 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -300 0 0 {name=Mnor_pa0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+C {lab_pin.sym} -380 -330 2 0 {name=l17 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -380 -270 2 0 {name=l18 sig_type=std_logic lab=gate1_nor_x}
+C {lab_pin.sym} -420 -300 0 0 {name=l19 sig_type=std_logic lab=r0}
+C {lab_pin.sym} -380 -300 2 0 {name=l20 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 0 0 0 {name=Mnor_pb0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+C {lab_pin.sym} -380 -30 2 0 {name=l21 sig_type=std_logic lab=gate1_nor_x}
+C {lab_pin.sym} -380 30 2 0 {name=l22 sig_type=std_logic lab=gate1_release_b}
+C {lab_pin.sym} -420 0 0 0 {name=l23 sig_type=std_logic lab=gate1_close}
+C {lab_pin.sym} -380 0 2 0 {name=l24 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 300 0 0 {name=Mnor_na0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} -380 270 2 0 {name=l25 sig_type=std_logic lab=gate1_release_b}
+C {lab_pin.sym} -380 330 2 0 {name=l26 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -420 300 0 0 {name=l27 sig_type=std_logic lab=r0}
+C {lab_pin.sym} -380 300 2 0 {name=l28 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 300 0 0 {name=Mnor_nb0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} -80 270 2 0 {name=l29 sig_type=std_logic lab=gate1_release_b}
+C {lab_pin.sym} -80 330 2 0 {name=l30 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -120 300 0 0 {name=l31 sig_type=std_logic lab=gate1_close}
+C {lab_pin.sym} -80 300 2 0 {name=l32 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=Mrelease_p0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+C {lab_pin.sym} 220 -330 2 0 {name=l33 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 -270 2 0 {name=l34 sig_type=std_logic lab=gate1_release}
+C {lab_pin.sym} 180 -300 0 0 {name=l35 sig_type=std_logic lab=gate1_release_b}
+C {lab_pin.sym} 220 -300 2 0 {name=l36 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=Mrelease_n0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 220 -30 2 0 {name=l37 sig_type=std_logic lab=gate1_release}
+C {lab_pin.sym} 220 30 2 0 {name=l38 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 180 0 0 0 {name=l39 sig_type=std_logic lab=gate1_release_b}
+C {lab_pin.sym} 220 0 2 0 {name=l40 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 700 0 0 {name=Mnand_pa0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+C {lab_pin.sym} -380 670 2 0 {name=l41 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -380 730 2 0 {name=l42 sig_type=std_logic lab=gate1_close_b}
+C {lab_pin.sym} -420 700 0 0 {name=l43 sig_type=std_logic lab=r0}
+C {lab_pin.sym} -380 700 2 0 {name=l44 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 700 0 0 {name=Mnand_pb0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+C {lab_pin.sym} -80 670 2 0 {name=l45 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -80 730 2 0 {name=l46 sig_type=std_logic lab=gate1_close_b}
+C {lab_pin.sym} -120 700 0 0 {name=l47 sig_type=std_logic lab=gate1_release}
+C {lab_pin.sym} -80 700 2 0 {name=l48 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 1000 0 0 {name=Mnand_na0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+C {lab_pin.sym} -380 970 2 0 {name=l49 sig_type=std_logic lab=gate1_close_b}
+C {lab_pin.sym} -380 1030 2 0 {name=l50 sig_type=std_logic lab=gate1_nand_x}
+C {lab_pin.sym} -420 1000 0 0 {name=l51 sig_type=std_logic lab=r0}
+C {lab_pin.sym} -380 1000 2 0 {name=l52 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 1300 0 0 {name=Mnand_nb0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+C {lab_pin.sym} -380 1270 2 0 {name=l53 sig_type=std_logic lab=gate1_nand_x}
+C {lab_pin.sym} -380 1330 2 0 {name=l54 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -420 1300 0 0 {name=l55 sig_type=std_logic lab=gate1_release}
+C {lab_pin.sym} -380 1300 2 0 {name=l56 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 700 0 0 {name=Mclose_p0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+C {lab_pin.sym} 220 670 2 0 {name=l57 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 730 2 0 {name=l58 sig_type=std_logic lab=gate1_close}
+C {lab_pin.sym} 180 700 0 0 {name=l59 sig_type=std_logic lab=gate1_close_b}
+C {lab_pin.sym} 220 700 2 0 {name=l60 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1000 0 0 {name=Mclose_n0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 220 970 2 0 {name=l61 sig_type=std_logic lab=gate1_close}
+C {lab_pin.sym} 220 1030 2 0 {name=l62 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 180 1000 0 0 {name=l63 sig_type=std_logic lab=gate1_close_b}
+C {lab_pin.sym} 220 1000 2 0 {name=l64 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=Mpullup0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 820 -330 2 0 {name=l65 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 820 -270 2 0 {name=l66 sig_type=std_logic lab=gate1}
+C {lab_pin.sym} 780 -300 0 0 {name=l67 sig_type=std_logic lab=gate1_release}
+C {lab_pin.sym} 820 -300 2 0 {name=l68 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=Mpass0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 820 270 2 0 {name=l69 sig_type=std_logic lab=gate1}
+C {lab_pin.sym} 820 330 2 0 {name=l70 sig_type=std_logic lab=vbc}
+C {lab_pin.sym} 780 300 0 0 {name=l71 sig_type=std_logic lab=gate1_close}
+C {lab_pin.sym} 820 300 2 0 {name=l72 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -300 0 0 {name=Mnor_pa1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+C {lab_pin.sym} 1620 -330 2 0 {name=l73 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1620 -270 2 0 {name=l74 sig_type=std_logic lab=gate2_nor_x}
+C {lab_pin.sym} 1580 -300 0 0 {name=l75 sig_type=std_logic lab=r1}
+C {lab_pin.sym} 1620 -300 2 0 {name=l76 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=Mnor_pb1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+C {lab_pin.sym} 1620 -30 2 0 {name=l77 sig_type=std_logic lab=gate2_nor_x}
+C {lab_pin.sym} 1620 30 2 0 {name=l78 sig_type=std_logic lab=gate2_release_b}
+C {lab_pin.sym} 1580 0 0 0 {name=l79 sig_type=std_logic lab=gate2_close}
+C {lab_pin.sym} 1620 0 2 0 {name=l80 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 300 0 0 {name=Mnor_na1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 1620 270 2 0 {name=l81 sig_type=std_logic lab=gate2_release_b}
+C {lab_pin.sym} 1620 330 2 0 {name=l82 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1580 300 0 0 {name=l83 sig_type=std_logic lab=r1}
+C {lab_pin.sym} 1620 300 2 0 {name=l84 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 300 0 0 {name=Mnor_nb1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 1920 270 2 0 {name=l85 sig_type=std_logic lab=gate2_release_b}
+C {lab_pin.sym} 1920 330 2 0 {name=l86 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1880 300 0 0 {name=l87 sig_type=std_logic lab=gate2_close}
+C {lab_pin.sym} 1920 300 2 0 {name=l88 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -300 0 0 {name=Mrelease_p1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+C {lab_pin.sym} 2220 -330 2 0 {name=l89 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2220 -270 2 0 {name=l90 sig_type=std_logic lab=gate2_release}
+C {lab_pin.sym} 2180 -300 0 0 {name=l91 sig_type=std_logic lab=gate2_release_b}
+C {lab_pin.sym} 2220 -300 2 0 {name=l92 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 0 0 0 {name=Mrelease_n1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 2220 -30 2 0 {name=l93 sig_type=std_logic lab=gate2_release}
+C {lab_pin.sym} 2220 30 2 0 {name=l94 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2180 0 0 0 {name=l95 sig_type=std_logic lab=gate2_release_b}
+C {lab_pin.sym} 2220 0 2 0 {name=l96 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 700 0 0 {name=Mnand_pa1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+C {lab_pin.sym} 1620 670 2 0 {name=l97 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1620 730 2 0 {name=l98 sig_type=std_logic lab=gate2_close_b}
+C {lab_pin.sym} 1580 700 0 0 {name=l99 sig_type=std_logic lab=r1}
+C {lab_pin.sym} 1620 700 2 0 {name=l100 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 700 0 0 {name=Mnand_pb1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+C {lab_pin.sym} 1920 670 2 0 {name=l101 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1920 730 2 0 {name=l102 sig_type=std_logic lab=gate2_close_b}
+C {lab_pin.sym} 1880 700 0 0 {name=l103 sig_type=std_logic lab=gate2_release}
+C {lab_pin.sym} 1920 700 2 0 {name=l104 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1000 0 0 {name=Mnand_na1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+C {lab_pin.sym} 1620 970 2 0 {name=l105 sig_type=std_logic lab=gate2_close_b}
+C {lab_pin.sym} 1620 1030 2 0 {name=l106 sig_type=std_logic lab=gate2_nand_x}
+C {lab_pin.sym} 1580 1000 0 0 {name=l107 sig_type=std_logic lab=r1}
+C {lab_pin.sym} 1620 1000 2 0 {name=l108 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1300 0 0 {name=Mnand_nb1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+C {lab_pin.sym} 1620 1270 2 0 {name=l109 sig_type=std_logic lab=gate2_nand_x}
+C {lab_pin.sym} 1620 1330 2 0 {name=l110 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1580 1300 0 0 {name=l111 sig_type=std_logic lab=gate2_release}
+C {lab_pin.sym} 1620 1300 2 0 {name=l112 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 700 0 0 {name=Mclose_p1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+C {lab_pin.sym} 2220 670 2 0 {name=l113 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2220 730 2 0 {name=l114 sig_type=std_logic lab=gate2_close}
+C {lab_pin.sym} 2180 700 0 0 {name=l115 sig_type=std_logic lab=gate2_close_b}
+C {lab_pin.sym} 2220 700 2 0 {name=l116 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1000 0 0 {name=Mclose_n1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 2220 970 2 0 {name=l117 sig_type=std_logic lab=gate2_close}
+C {lab_pin.sym} 2220 1030 2 0 {name=l118 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2180 1000 0 0 {name=l119 sig_type=std_logic lab=gate2_close_b}
+C {lab_pin.sym} 2220 1000 2 0 {name=l120 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -300 0 0 {name=Mpullup1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 2820 -330 2 0 {name=l121 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2820 -270 2 0 {name=l122 sig_type=std_logic lab=gate2}
+C {lab_pin.sym} 2780 -300 0 0 {name=l123 sig_type=std_logic lab=gate2_release}
+C {lab_pin.sym} 2820 -300 2 0 {name=l124 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 300 0 0 {name=Mpass1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 2820 270 2 0 {name=l125 sig_type=std_logic lab=gate2}
+C {lab_pin.sym} 2820 330 2 0 {name=l126 sig_type=std_logic lab=vbc}
+C {lab_pin.sym} 2780 300 0 0 {name=l127 sig_type=std_logic lab=gate2_close}
+C {lab_pin.sym} 2820 300 2 0 {name=l128 sig_type=std_logic lab=vss}
