@@ -61,6 +61,8 @@ ctrim5 trim5 0 10f
 xdut vdd 0 clk rst_n ratio0_0 ratio0_1 ratio1_0 ratio1_1 ratio2_0 ratio2_1 ratio3_0 ratio3_1
 +    iout0 iout1 iout2 iout3 ready trim0 trim1 trim2 trim3 trim4 trim5 mulref
 
+* KLU carried the PSP models through edges where the default solver stopped.
+.option klu
 .tran 2n {tstop} 0 10n
 
 * ----------------------------------------------------------------------------

@@ -7,22 +7,23 @@ mulref ramp comparator delay, offset and supply current
 * Timing
 * -----------------------------------------------------------------------------
 
-.param t_supply = 1u
-.param t_enable = 5u
-.param t_fast   = 6u
+.param t_supply   = 1u
+.param t_enable   = 5u
+.param t_fast     = 6u
 .param t_fast_end = 8u
-.param t_slow   = 8.5u
+.param t_slow     = 8.5u
 .param t_slow_end = 35.5u
 .param t_disable  = 36u
 .param t_stop     = 43u
-.param edge     = 2n
-.param fall     = 20n
+.param edge       = 2n
+.param fall       = 20n
 
-* Trimmed slope reaches the tap in 1.6 us; the second ramp is 16 times slower.
-.param threshold = {5/12*vdd}
-.param slope     = {threshold/1.6u}
-.param v_fast    = {slope*(t_fast_end-t_fast)}
-.param v_slow    = {slope/16*(t_slow_end-t_slow)}
+* The fast ramp has the trimmed slope, which reaches the tap in 1.6 us, and
+* the slow ramp is 16 times slower.
+.param threshold  = {5/12*vdd}
+.param slope      = {threshold/1.6u}
+.param v_fast     = {slope*(t_fast_end-t_fast)}
+.param v_slow     = {slope/16*(t_slow_end-t_slow)}
 
 * -----------------------------------------------------------------------------
 * Supply, reference and comparator

@@ -101,6 +101,8 @@ def check_log(text, code):
 def circuit(header, netlist, trim_volts):
     return f"""mulref trim search
 .include {header}
+* KLU carried the PSP models through the comparator flip where the default solver stopped.
+.option klu
 .include {netlist}
 .include {ROOT}/spice/mulref.spice
 
@@ -160,19 +162,23 @@ xcore vdd 0 ramp_rst cal_en cmp trim0 trim1 trim2 trim3 trim4 trim5
 """
 
 
+def temperature(temp):
+    """ngspice applies the deck's .temp again at each reset, so the option follows the reset."""
+    return f"option temp={temp:g}\n" if temp is not None else ""
+
+
 def search_control(trim_temp=None):
     """Six trials, most significant bit first: a bit stays set where cmp is still low 1.6 us after release."""
-    temp = f"option temp={trim_temp}\n" if trim_temp is not None else ""
     return f"""
 .control
-{temp}save v(cmp) v(ramp_rst) v(xcore.ramp) v(xcore.xcmp.tap) i(vout0) i(vout1) i(vout2) i(vout3)
+save v(cmp) v(ramp_rst) v(xcore.ramp) v(xcore.xcmp.tap) i(vout0) i(vout1) i(vout2) i(vout3)
 let code = 0
 let weight = 64
 foreach bit 5 4 3 2 1 0
   let weight = weight / 2
   alterparam b$bit = 1
   reset
-  tran 10n 5.7u 0 10n
+  {temperature(trim_temp)}  tran 10n 5.7u 0 10n
   meas tran t_release when v(ramp_rst)=half_supply fall=1
   let t_sample = t_release + 1.6u
   meas tran v_sample find v(cmp) at=$&t_sample
@@ -187,11 +193,11 @@ print code
 """
 
 
-def ramp_control(label):
+def ramp_control(label, temp=None):
     """The check ramp with the code held: release to the tap crossing."""
     return f"""
 reset
-tran 10n 6u 0 10n
+{temperature(temp)}tran 10n 6u 0 10n
 meas tran t_release when v(ramp_rst)=half_supply fall=1
 meas tran t_tap when v(xcore.ramp)=v(xcore.xcmp.tap) rise=1 td=4u
 let ramp_{label}_us = (t_tap - t_release) * 1e6
@@ -224,9 +230,9 @@ def build_deck(kind, header, netlist, corner_vdd):
     if kind == "mismatch":
         return circuit(header, netlist, corner_vdd) + search_control() + ramp_control("trim") + outputs_control() + ".endc\n.end\n"
     if kind == "drift":
-        text = circuit(header, netlist, corner_vdd) + search_control(TRIM_TEMP) + ramp_control("trim")
+        text = circuit(header, netlist, corner_vdd) + search_control(TRIM_TEMP) + ramp_control("trim", TRIM_TEMP)
         for temp in DRIFT_TEMPS:
-            text += f"option temp={temp:g}\n" + ramp_control(f"t{temp:g}")
+            text += ramp_control(f"t{temp:g}", temp)
         return text + ".endc\n.end\n"
     raise SearchError(f"unknown bench {kind}")
 

@@ -20,7 +20,8 @@ while cal_en is low} 540 50 0 0 0.2 0.2 {}
 T {----------------------------------------
 Replica cascode, one per replica unit
 ----------------------------------------} 840 -150 0 0 0.25 0.25 {}
-T {same device as the output cascode} 840 50 0 0 0.2 0.2 {}
+T {same device as the output cascode;
+0.2 to 0.46 V of Vds at the tap} 840 50 0 0 0.2 0.2 {}
 T {as Mcas0} 1090 50 0 0 0.2 0.2 {}
 T {as Mcas0} 1340 50 0 0 0.2 0.2 {}
 T {as Mcas0} 1590 50 0 0 0.2 0.2 {}
@@ -28,8 +29,8 @@ T {----------------------------------------
 Ramp capacitor and reset
 ----------------------------------------} 840 200 0 0 0.25 0.25 {}
 T {0.8 pF each, 3.2 pF in all} 840 400 0 0 0.2 0.2 {}
-T {R_on under 1 kOhm at ss, 0 C, 1.08 V;
-small area keeps the injection under 1 mV} 1840 400 0 0 0.2 0.2 {}
+T {R_on 560 Ohm at ss, 0 C, 1.08 V;
+small area keeps the injection near 0.4 mV} 1840 400 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -300 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -260 0 0 {name=p2 lab=vss}
 C {iopin.sym} -300 -220 0 0 {name=p3 lab=rep}
