@@ -19,7 +19,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 
-.PHONY: all netlists sar calibrate test test-sar test-scripts signoff
+.PHONY: all netlists sar calibrate calibrate-cosim test test-sar test-scripts signoff
 
 all: netlists sar
 
@@ -39,7 +39,7 @@ build/xschem/%.spice: xschem/%.sch
 # SAR to standard cells and SPICE
 # ----------------------------------------------------------------------------
 
-sar: build/sar/mulref_sar.spice
+sar: build/sar/mulref_sar.spice build/sar/mulref_sar_cosim.vvp
 
 build/sar/mulref_sar.v: rtl/mulref_sar.sv scripts/synth_sar.tcl
 	@mkdir -p build/sar
@@ -48,12 +48,20 @@ build/sar/mulref_sar.v: rtl/mulref_sar.sv scripts/synth_sar.tcl
 build/sar/mulref_sar.spice: build/sar/mulref_sar.v scripts/sar_to_spice.py
 	python3 scripts/sar_to_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@ --top mulref_sar
 
+# The RTL compiled for the co-simulated fallback of calibrate
+build/sar/mulref_sar_cosim.vvp: rtl/mulref_sar.sv
+	@mkdir -p build/sar
+	iverilog -g2012 -o $@ -s mulref_sar $(CELL_V) $< 2> build/sar/cosim.iverilog.log
+
 # ----------------------------------------------------------------------------
 # Benches and tests
 # ----------------------------------------------------------------------------
 
 calibrate: all
 	signoff sim signoff/mulref.toml calibrate --corner $(CORNER)
+
+calibrate-cosim: all
+	signoff sim signoff/mulref.toml calibrate_cosim --corner $(CORNER)
 
 # The sequence test runs on the RTL and again on the gate netlist.
 test-sar: build/sar/mulref_sar.v

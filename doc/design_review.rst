@@ -110,3 +110,27 @@ until that item is built.
      - Only a fraction of VDD is precise to a resistor ratio among the five
        blocks. The ramp time is defined to the tap, which is 0.5 V at 1.2 V.
      - calibrate prints ramp_abs_us, the time to a fixed 0.5 V.
+   * - 12
+     - The trim threshold follows VDD. At 1.08 V the tap is 0.45 V, so a ramp
+       trimmed to the tap takes about 1.78 us to reach a fixed 0.5 V, while
+       ramp_time reads 1.6 us. A supply that rises after calibration moves the
+       cells' threshold but not the held current.
+     - Serious for cells with a fixed threshold
+     - Not changed yet. A supply-independent tap trades the supply error for
+       the process spread of whatever sets the tap, so it needs its own
+       design. The figure is held to the ramp-time limits as a row of the
+       project's own.
+     - Project row ramp_abs_time (calibrate.ramp_abs_us) at every corner,
+       listed in the pending list where missed.
+   * - 13
+     - Bit 5 could be decided before vbp_t has started up after a fast supply
+       ramp, which at typical process and 17 C, where the right code lies near
+       32, would end the search at 32.
+     - Wrong for this design
+     - No change. The reference starts within 1.2 us of the supply reaching
+       1.08 V at every corner and crossing (startup bench), and vbp_t settles
+       with tau of about 0.2 us, so the outputs drift by 0.1% (0.06 LSB) over
+       the last microsecond of WAIT at 17 C with a 1 us supply ramp, and by
+       0.18% at the slow corner.
+     - Project row wait_settle_17c (calibrate_cosim at typical process, 17 C,
+       1 us supply ramp); every calibrate run prints wait_drift_pct.

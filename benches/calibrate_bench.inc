@@ -1,0 +1,141 @@
+* ============================================================================
+* calibrate_bench.inc  -  supply, clock, loads and measurements of calibrate
+* ============================================================================
+
+* ----------------------------------------------------------------------------
+* Timing
+* ----------------------------------------------------------------------------
+
+* Reset is released when the supply crosses 1.08 V. Ready is due 206 clocks
+* later, and the run stops about 1.3 us after that.
+.param tsupply  = 2u
+.param trelease = {tsupply * 1.08 / vdd}
+.param tstop    = {trelease + 22.2u}
+
+.csparam half      = {vdd / 2}
+.csparam tstop_run = {tstop}
+
+* ----------------------------------------------------------------------------
+* Supply, reset and clock
+* ----------------------------------------------------------------------------
+
+vsupply vdd 0 pwl(0 0 {tsupply} {vdd})
+
+* rst_n follows the supply once released, through 1 kOhm with a 2 ns edge.
+vreset  reset_source 0 pwl(0 0 {trelease} 0 {trelease + 2n} {vdd * (trelease + 2n) / tsupply} {tsupply} {vdd})
+rreset  reset_source rst_n 1k
+
+vclock  clock_source 0 pulse(0 {vdd} 50n 2n 2n 48n 100n)
+rclock  clock_source clk 1k
+
+* ----------------------------------------------------------------------------
+* Ratio pins at 1x, outputs into 0.55 V
+* ----------------------------------------------------------------------------
+
+rratio00 ratio0_0 0 1k
+rratio01 ratio0_1 0 1k
+rratio10 ratio1_0 0 1k
+rratio11 ratio1_1 0 1k
+rratio20 ratio2_0 0 1k
+rratio21 ratio2_1 0 1k
+rratio30 ratio3_0 0 1k
+rratio31 ratio3_1 0 1k
+
+vout0 iout0 0 0.55
+vout1 iout1 0 0.55
+vout2 iout2 0 0.55
+vout3 iout3 0 0.55
+
+* Tag inputs on ready and the trim bus
+cready ready 0 10f
+ctrim0 trim0 0 10f
+ctrim1 trim1 0 10f
+ctrim2 trim2 0 10f
+ctrim3 trim3 0 10f
+ctrim4 trim4 0 10f
+ctrim5 trim5 0 10f
+
+
+* The PSP models stopped with a too-small time step at clock edges of the
+* standard cells, on nodes that hold no capacitance of their own. A shunt of
+* 0.01 fF on every node carried them through.
+.option cshunt=1e-17
+.tran 2n {tstop} 0 10n
+
+* ----------------------------------------------------------------------------
+* Measurements
+* ----------------------------------------------------------------------------
+
+.control
+save v(vdd) v(rst_n) v(clk) v(ready) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
++ v(xdut.xcore.ramp) v(xdut.xcore.xcmp.tap) v(xdut.ramp_rst) v(xdut.cal_en) v(xdut.cmp)
++ v(xdut.xcore.vbp_ref) v(xdut.xcore.vbp_t) v(xdut.xcore.vbc)
++ i(vsupply) i(vout0) i(vout1) i(vout2) i(vout3)
+run
+* Waveforms for the datasheet plots, left in the run folder
+write calibrate.raw
+
+* reset release, ramps and check crossing
+meas tran t_reset when v(rst_n)=half rise=1
+meas tran t_first when v(xdut.ramp_rst)=half fall=1
+meas tran t_check when v(xdut.ramp_rst)=half fall=last
+meas tran t_tap when v(xdut.xcore.ramp)=v(xdut.xcore.xcmp.tap) rise=1 td=$&t_check
+meas tran t_abs when v(xdut.xcore.ramp)=0.5 rise=1 td=$&t_check
+let ramp_us     = (t_tap - t_check) * 1e6
+let ramp_abs_us = (t_abs - t_check) * 1e6
+
+* ready and output settling
+meas tran t_ready when v(ready)=half rise=1
+let t_final = tstop_run - 0.3u
+meas tran i0_final avg i(vout0) from=$&t_final to=$&tstop_run
+meas tran i1_final avg i(vout1) from=$&t_final to=$&tstop_run
+meas tran i2_final avg i(vout2) from=$&t_final to=$&tstop_run
+meas tran i3_final avg i(vout3) from=$&t_final to=$&tstop_run
+let error0 = abs(i(vout0) / i0_final - 1)
+let error1 = abs(i(vout1) / i1_final - 1)
+let error2 = abs(i(vout2) / i2_final - 1)
+let error3 = abs(i(vout3) / i3_final - 1)
+meas tran t_settle0 when error0=0.01 fall=last
+meas tran t_settle1 when error1=0.01 fall=last
+meas tran t_settle2 when error2=0.01 fall=last
+meas tran t_settle3 when error3=0.01 fall=last
+let t_done = t_ready
+if t_settle0 > t_done
+  let t_done = t_settle0
+end
+if t_settle1 > t_done
+  let t_done = t_settle1
+end
+if t_settle2 > t_done
+  let t_done = t_settle2
+end
+if t_settle3 > t_done
+  let t_done = t_settle3
+end
+let ready_us = (t_done - t_reset) * 1e6
+
+* supply current after calibration, less the delivered currents
+let t_idle = t_ready + 0.2u
+meas tran i_supply avg i(vsupply) from=$&t_idle to=$&tstop_run
+let idd_ua = (-i_supply - i0_final - i1_final - i2_final - i3_final) * 1e6
+let iout0_na = i0_final * 1e9
+
+* held code
+let t_code = tstop_run - 10n
+meas tran bit0 find v(trim0) at=$&t_code
+meas tran bit1 find v(trim1) at=$&t_code
+meas tran bit2 find v(trim2) at=$&t_code
+meas tran bit3 find v(trim3) at=$&t_code
+meas tran bit4 find v(trim4) at=$&t_code
+meas tran bit5 find v(trim5) at=$&t_code
+let code = (bit0 gt half) + 2 * (bit1 gt half) + 4 * (bit2 gt half) + 8 * (bit3 gt half) + 16 * (bit4 gt half) + 32 * (bit5 gt half)
+let saturated = (code eq 0) or (code eq 63)
+
+* output drift over the last microsecond of WAIT, at code 32
+let t_wait_late = t_first - 1u
+meas tran i_wait_late find i(vout0) at=$&t_first
+meas tran i_wait_early find i(vout0) at=$&t_wait_late
+let wait_drift_pct = abs(i_wait_late / i_wait_early - 1) * 100
+
+print ramp_us ramp_abs_us ready_us idd_ua code saturated iout0_na wait_drift_pct
+.endc

@@ -31,4 +31,93 @@ deliver the trimmed current, 250 nA a unit, 1x to 4x each.
               └──► trim[5:0], ready
 ```
 
-RESULTS_PLACEHOLDER
+## 2. Results
+
+RESULTS_TABLE
+
+## 3. Operation
+
+A beta multiplier in weak to moderate inversion (mulref_ref) sets 0.5 uA in
+each of its two branches, proportional to absolute temperature over the rppd
+resistance. Its PMOS gate line vbp_ref biases 93 DAC units of 8.93 nA in
+mulref_array: 30 fixed units and 1, 2, 4, 8, 16 and 32 units for the six trim
+bits. mulref_dac steers each bit's units either into an NMOS sum diode or into a
+dump node held near the sum voltage, so that vbp_ref never moves during the
+search. A cascoded NMOS mirror sinks twice the DAC current from the vbp_t diode
+of four array units, and vbp_t biases 16 output units and a replica of four
+units. The unit current is therefore 8.93 nA × (30 + code) × 2 / 4, which is
+250 nA at code 26.
+
+The replica charges a 3.2 pF cap_cmim (mulref_ramp) through its own cascodes
+while the comparator (mulref_cmp) watches it against 5/12 of VDD from a 240 kOhm
+rppd divider, which is 0.5 V at 1.2 V. The SAR (mulref_sar) releases the ramp on
+a clock edge, samples the comparator on the 16th edge after it, and clears the
+bit where the ramp had already crossed. After six trials a seventh ramp with the
+final code is held released for 20 clocks so that its crossing can be measured.
+cal_en then falls, which turns off the replica, the comparator and the divider,
+and ready rises eight clocks later. The clock is gated inside the SAR, and the
+code is held until the next reset.
+
+The sequence is given below in clocks of the 10 MHz bench clock.
+
+| State  | Clocks          | Action |
+|--------|-----------------|--------|
+| SYNC   | 2               | Reset release synchronised to clk |
+| WAIT   | 32              | Reference and gate lines settle, cal_en high, code 100000 |
+| SETTLE | 10, 8, 6, 4, 4  | New trial code for bits 4 to 0, ramp held in reset |
+| RAMP   | 16              | Ramp released, comparator sampled on the 16th edge |
+| DECIDE | 2               | Bit cleared if the ramp had crossed, next bit set |
+| CHECK  | 4 + 20          | Final code settles, then the ramp is held released |
+| HOLD   | 8               | cal_en low, outputs settle |
+| DONE   | held            | ready high, clock gated, code held |
+
+Ready rises 206 clocks (20.6 us) after reset release. The supply must be within
+1% of its final value by the end of WAIT, because the trim holds for the supply
+at which it ran.
+
+## 4. Ports
+
+The top cell mulref (spice/mulref.spice) has the ports below.
+
+| Port | Direction | Description |
+|------|-----------|-------------|
+| vdd, vss | supply | 1.08 to 1.32 V, 0 to 85 C |
+| clk | input | 10 MHz bench clock |
+| rst_n | input | Active-low reset, released when the supply reaches 1.08 V |
+| ratio0_0 .. ratio3_1 | input | Output ratio of each output, 00 is 1x and 11 is 4x |
+| iout0 .. iout3 | output | Sourced bias current, 250 nA unit, compliance 0 to 0.55 V |
+| ready | output | High once the trim is done and checked |
+| trim0 .. trim5 | output | Held trim code, for test |
+
+## 5. Files
+
+The design is kept in the files below.
+
+| Path | Contents |
+|------|----------|
+| xschem/ | Leaf cells as xschem schematics with their symbols |
+| spice/mulref.spice | Top cell and its analog core, with estimated wire loads |
+| rtl/mulref_sar.sv | SAR, cycle counter, synchronisers and clock gate |
+| scripts/ | SAR synthesis, gate netlist to SPICE, trim search, array generator, plots |
+| benches/ | ngspice benches, one a row of the specification |
+| signoff/ | Sign-off configuration, locked limits and the list of open items |
+| tests/ | SAR sequence test, script tests and planted faults |
+| doc/ | Design review table, failure notes and plots |
+
+## 6. Building and testing
+
+The build needs the IHP SG13G2 PDK under PDK_ROOT, and xschem, ngspice, Yosys,
+Icarus Verilog and `signoff` on the path. `signoff` is the project's sign-off
+tool, which the project needs but does not contain. Its last line is the
+verdict, and only SIGNOFF PASS is signed off. While items stand in
+signoff/pending, the verdict is SIGNOFF OPEN.
+
+```
+make calibrate    # build, then the whole-circuit calibrate bench at the typical corner
+make test         # build, SAR sequence test, script tests, then signoff run on every configuration
+```
+
+`make calibrate CORNER=slow` runs another corner, and `make calibrate-cosim`
+runs the same bench with the SAR co-simulated from its RTL.
+
+CPU_TIMES
