@@ -28,6 +28,10 @@ rreset  reset_source rst_n 1k
 vclock  clock_source 0 pulse(0 {vdd} 50n 2n 2n 48n 100n)
 rclock  clock_source clk 1k
 
+* Pin and routing capacitance of the driving side
+cclock  clk   0 100f
+creset  rst_n 0 100f
+
 * ----------------------------------------------------------------------------
 * Ratio pins at 1x, outputs into 0.55 V
 * ----------------------------------------------------------------------------
@@ -56,10 +60,10 @@ ctrim4 trim4 0 10f
 ctrim5 trim5 0 10f
 
 
-* The PSP models stopped with a too-small time step at clock edges of the
-* standard cells, on nodes that hold no capacitance of their own. A shunt of
-* 0.01 fF on every node carried them through.
-.option cshunt=1e-17
+* The PSP models stopped with a too-small time step on nodes of the standard
+* cells that hold little capacitance. 1 fF on every node, which no drawn net
+* lacks, carried them through.
+.option cshunt=1e-15
 .tran 2n {tstop} 0 10n
 
 * ----------------------------------------------------------------------------

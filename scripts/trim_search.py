@@ -6,7 +6,6 @@
 
 The search runs inside one ngspice process (alterparam and reset), so that a
 mismatch sample keeps its draw from the first trial to the last measurement.
-Benches: supply, mismatch and drift.
 """
 
 import argparse
@@ -98,7 +97,14 @@ def check_log(text, code):
 # Deck
 # ----------------------------------------------------------------------------
 
+def tie(node, high):
+    """A logic input tied through 1 kOhm to vdd where the expression high holds, else to vss."""
+    return (f"r{node}h vdd {node} {{{high} ? 1k : 1T}}\n"
+            f"r{node}l {node} 0 {{{high} ? 1T : 1k}}\n")
+
+
 def circuit(header, netlist, trim_volts):
+    ties = "".join(tie(f"trim{bit}", f"b{bit} > 0.5") for bit in range(6))
     return f"""mulref trim search
 .include {header}
 * KLU carried the PSP models through the comparator flip where the default solver stopped.
@@ -119,21 +125,7 @@ vsupply vdd 0 pwl(0 0 1u {{trim_volts}} 4u {{trim_volts}}
 + 12u {{phase > 0.5 ? 1.32 : trim_volts}} 14u {{phase > 0.5 ? 1.32 : trim_volts}})
 
 * Logic inputs tied through 1 kOhm to either rail
-rtrim0h vdd trim0 {{b0 > 0.5 ? 1k : 1T}}
-rtrim0l trim0 0 {{b0 > 0.5 ? 1T : 1k}}
-rtrim1h vdd trim1 {{b1 > 0.5 ? 1k : 1T}}
-rtrim1l trim1 0 {{b1 > 0.5 ? 1T : 1k}}
-rtrim2h vdd trim2 {{b2 > 0.5 ? 1k : 1T}}
-rtrim2l trim2 0 {{b2 > 0.5 ? 1T : 1k}}
-rtrim3h vdd trim3 {{b3 > 0.5 ? 1k : 1T}}
-rtrim3l trim3 0 {{b3 > 0.5 ? 1T : 1k}}
-rtrim4h vdd trim4 {{b4 > 0.5 ? 1k : 1T}}
-rtrim4l trim4 0 {{b4 > 0.5 ? 1T : 1k}}
-rtrim5h vdd trim5 {{b5 > 0.5 ? 1k : 1T}}
-rtrim5l trim5 0 {{b5 > 0.5 ? 1T : 1k}}
-rcalh   vdd cal_en {{phase > 0.5 ? 1T : 1k}}
-rcall   cal_en 0 {{phase > 0.5 ? 1k : 1T}}
-
+{ties}{tie("cal_en", "phase < 0.5")}
 * Ramp released at 4 us in the search, held in reset in the sweep
 vreset reset_source 0 pwl(0 0 1u {{trim_volts}} 4u {{trim_volts}} 4.002u {{phase > 0.5 ? trim_volts : 0}})
 rreset reset_source ramp_rst 1k

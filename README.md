@@ -120,4 +120,48 @@ make test         # build, SAR sequence test, script tests, then signoff run on 
 `make calibrate CORNER=slow` runs another corner, and `make calibrate-cosim`
 runs the same bench with the SAR co-simulated from its RTL.
 
-CPU_TIMES
+The calibrate bench simulates the whole circuit with the SAR as 116 synthesised
+standard cells. Its CPU time was measured on this project's 8-core machine, one
+ngspice thread a corner, with the three corners running side by side.
+
+| Corner | calibrate CPU time | calibrate_cosim CPU time |
+|--------|--------------------|--------------------------|
+| tt     | 25.6 min           | 4.0 min                  |
+| slow   | 25.6 min           | about 4 min              |
+| fast   | 26.1 min           | about 4 min              |
+
+Each corner is over the plan's budget of 10 minutes, which the pending list
+records. The co-simulated fallback (calibrate_cosim) was tried and gives the same
+code and a ramp time within 0.3% at the typical corner.
+
+## 7. Runs outside CI
+
+The runs below were made once with `signoff sim` and are recorded here. They use
+calibrate_cosim, the co-simulated fallback, in which the analog core is on
+transistors and the SAR runs as its RTL in Icarus through XSPICE d_cosim, with
+kit buffers on every SAR pin. Its supply current leaves out the SAR.
+
+| Case | Conditions | Code | ramp_us | ramp_abs_us | ready_us | wait_drift_pct |
+|------|------------|------|---------|-------------|----------|----------------|
+| Cold crossing | ss, 0 C, 1.32 V, res and cap wcs | 54 | 1.588 | 1.441 | 20.51 | 0.26 |
+| Hot crossing | ff, 85 C, 1.08 V, res and cap bcs | 4 | 1.599 | 1.773 | 20.55 | 0.01 |
+| Slow supply | fast corner, 20 us supply ramp | 11 | 1.613 | 1.463 | 20.59 | 0.13 |
+| Fast supply, 17 C | tt, 17 C, 1.2 V, 1 us supply ramp | 29 | 1.599 | 1.596 | 20.55 | 0.10 |
+| Fast supply, slow | slow corner, 1 us supply ramp | 39 | 1.595 | 1.769 | 20.55 | 0.18 |
+| Typical | tt, 27 C, 1.2 V, 2 us supply ramp | 27 | 1.597 | 1.594 | 20.55 | 0.07 |
+
+The search stays inside the code range at both crossings, with 9 codes to spare
+at the cold end and 4 at the hot end. The hot end is the closer one. The slow
+20 us supply ramp at the fast corner still trims to 1.613 us, because the supply
+is settled before the first trial.
+
+The blocks' shortest benches were also run by hand at the same two crossings,
+from scratch decks that are not kept. Their figures are given below.
+
+| Block figure | Cold crossing | Hot crossing |
+|--------------|---------------|--------------|
+| Reference start-up after a 1 us supply ramp (us) | 1.14 | 0.74 |
+| Reference unit current change over 1.08 to 1.32 V (%) | 0.56 | 0.52 |
+| Comparator delay on the trimmed ramp (ns) | 17.5 | 9.6 |
+| Comparator offset, bench definition (mV) | +0.75 | -1.24 |
+| Reset switch R_on at 1 uA (Ohm) | 389 | 565 |
