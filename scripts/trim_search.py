@@ -98,9 +98,14 @@ def check_log(text, code):
 # ----------------------------------------------------------------------------
 
 def tie(node, high):
-    """A logic input tied through 1 kOhm to vdd where the expression high holds, else to vss."""
+    """A logic input tied through 1 kOhm to vdd where the expression high holds, else to vss.
+
+    The 100 fF of the driving side keeps the PSP models from stopping with a too-small
+    time step on a pin that holds little capacitance of its own.
+    """
     return (f"r{node}h vdd {node} {{{high} ? 1k : 1T}}\n"
-            f"r{node}l {node} 0 {{{high} ? 1T : 1k}}\n")
+            f"r{node}l {node} 0 {{{high} ? 1T : 1k}}\n"
+            f"c{node} {node} 0 100f\n")
 
 
 def circuit(header, netlist, trim_volts):
@@ -129,6 +134,7 @@ vsupply vdd 0 pwl(0 0 1u {{trim_volts}} 4u {{trim_volts}}
 * Ramp released at 4 us in the search, held in reset in the sweep
 vreset reset_source 0 pwl(0 0 1u {{trim_volts}} 4u {{trim_volts}} 4.002u {{phase > 0.5 ? trim_volts : 0}})
 rreset reset_source ramp_rst 1k
+creset ramp_rst 0 100f
 
 rratio00 ratio0_0 0 1k
 rratio01 ratio0_1 0 1k
@@ -144,9 +150,9 @@ vout1 iout1 0 0.55
 vout2 iout2 0 0.55
 vout3 iout3 0 0.55
 
-* The SAR's comparator input
-xload cmp_q cmp_qn clock_low cmp vdd vdd 0 sg13g2_dfrbp_1
-rclock clock_low 0 1k
+* The SAR's comparator input, one gate input as its synchroniser has
+xload cmp_seen cmp vdd 0 sg13g2_buf_1
+cload cmp_seen 0 5f
 
 xcore vdd 0 ramp_rst cal_en cmp trim0 trim1 trim2 trim3 trim4 trim5
 + ratio0_0 ratio0_1 ratio1_0 ratio1_1 ratio2_0 ratio2_1 ratio3_0 ratio3_1

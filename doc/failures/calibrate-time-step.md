@@ -13,3 +13,9 @@ stopped after 1.95 us without it. The calibrate bench now puts 100 fF of pin and
 routing capacitance of the driving side on clk and rst_n, beside their 1 kOhm
 source resistance, and also keeps 1 fF on every node. All three corners then ran
 to the end.
+
+The trim searches met the same stop in 1 or 2 of 30 mismatch samples, on cal_en
+(tied through 1 kOhm) and inside the flip-flop that stood in for the SAR's
+comparator input with its clock tied low. Each logic input of the trim-search
+deck now has the same 100 fF beside its 1 kOhm, and one kit buffer input loads
+cmp in place of the idle flip-flop. All 30 samples then ran.
