@@ -9,10 +9,10 @@ mulref design review findings
 1. Findings
 ===========
 
-The plan was read against the specification by reviewers who had no part in it.
-They worked concrete cases through it by hand, and nothing was simulated at that
-stage. A second reading of the plan added the last two rows. Each row below
-names the failing case, its severity, the fix or the reason for none, and the
+The mulref architecture was read against the specification by reviewers who
+had no part in it. They worked concrete cases through it by hand, and nothing
+was simulated at that stage. A second reading of the architecture added the
+last two rows. Each row below names the failing case, its severity, the fix or the reason for none, and the
 test or run that covers it. A row whose cover is a pending item stays open
 until that item is built.
 
@@ -57,7 +57,8 @@ until that item is built.
      - 30 fixed units put the typical trim near code 26, with a range of 0.54
        to 1.66 times the typical current. A saturated search is reported.
      - Rows dac_span_down and dac_span_up; calibrate prints code and
-       saturated; the crossing runs outside CI (pending where not yet run).
+       saturated; the crossing runs outside CI (mulref README, section 7), which
+       trimmed to codes 54 and 4.
    * - 5
      - Calibration on a supply still rising on a 50 us ramp left the held ramp
        5.8% long at the fast corner.
@@ -65,7 +66,8 @@ until that item is built.
      - The supply must be within 1% of its final value by the end of WAIT.
        The calibrate bench ramps the supply in 2 us.
      - calibrate at every corner; the 20 us supply ramp at the fast corner is
-       a recorded run outside CI (pending).
+       a recorded run outside CI (mulref README, section 7), which trimmed to
+       1.613 us.
    * - 6
      - vbp_t carries 2.2 to 2.8 pF, so it settles with tau of 0.25 to 0.36 us
        and a short SETTLE left 0.5 to 0.7 LSB.

@@ -33,12 +33,51 @@ deliver the trimmed current, 250 nA a unit, 1x to 4x each.
 
 ## 2. Results
 
-RESULTS_TABLE
+Every row of the specification is listed below with its worst figure over the
+corners that it names. All figures come from the clean-clone CI run of
+2026-12-21 (`bash .ci/run`, which ends in `signoff run signoff/mulref.toml`),
+and all are from schematic netlists: every block is a schematic on transistors,
+with the SAR as 116 synthesised sg13g2 standard cells in calibrate. No block is
+drawn yet, and the model does not exist yet. The corners are tt (tt, 1.2 V,
+27 C), slow (ss, 1.08 V, 0 C, res and cap wcs) and fast (ff, 1.32 V, 85 C, res
+and cap bcs).
+
+| Row | Limit | Worst figure | Corner | Source | Status |
+|-----|-------|--------------|--------|--------|--------|
+| Ramp time after trim, typical corner (calibrated_tt) | 1.52 to 1.68 us | 1.599 us (code 27) | tt | schematic, calibrate | met |
+| Ramp time after trim (ramp_time) | 1.52 to 1.68 us | 1.615 us (code 11) | fast | schematic, calibrate | met, 1.597 us at slow (code 39) |
+| Trimmed bias ready after reset release (ready_time) | at most 25 us | 20.55 us | slow | schematic, calibrate | met |
+| Supply current after calibration (supply_current) | at most 6 uA | 3.55 uA | tt | schematic, calibrate | met |
+| Output change over 1.08 to 1.32 V, code held from 1.2 V (supply_shift) | at most 3% | 0.69% | slow | schematic, supply | met |
+| Output deviation from the four-output mean, sigma (match0 to match3) | at most 1.5% | 0.77% (output 2) | tt, 30 samples | schematic of the array, mismatch | met on the schematic; the extracted array is pending |
+| DAC span below the mid code (dac_span_down) | at least 35% | 51.2% | fast | schematic, dac | met |
+| DAC span above the mid code (dac_span_up) | at least 35% | 49.6% | fast | schematic, dac | met |
+| Reference start-up, 1 us and 50 us supply ramps (startup) | at most 3 us | 0.98 us | fast, 1 us ramp | schematic, startup | met |
+| Model's trim code against the transistors' (model_agreement) | at most 1 LSB | none | | model not built | pending |
+| Logic bench and reset test (logic_bench, logic_reset) | 0 failures, 0 unknown outputs | none | | not built | pending |
+| SAR through the OpenROAD flow (flow_route, flow_setup_*, flow_hold_*) | 0 violations, slack of at least 0 | none | | not built | pending |
+| Ramp time over 0 to 85 C, code held from 27 C (ramp_drift, stretch) | at most 5% | 17.6% | tt | schematic, drift | missed, as the mulref architecture (section 9) expects of a PTAT-over-R reference |
+
+The project adds the rows below of its own.
+
+| Row | Limit | Worst figure | Corner | Source | Status |
+|-----|-------|--------------|--------|--------|--------|
+| Comparator delay on the trimmed ramp (cmp_delay) | at most 32 ns | 20.8 ns | slow | schematic, cmp | met |
+| Ramp time to a fixed 0.5 V (ramp_abs_time) | 1.52 to 1.68 us | 1.771 us | slow | schematic, calibrate | missed, 1.466 us at fast; pending |
+| Output drift over the last microsecond of WAIT, 17 C, 1 us supply ramp (wait_settle_17c) | at most 0.3% | 0.10% | tt, 17 C | schematic, calibrate_cosim | met |
+
+The supply current at the fast corner, which no row holds, was 5.66 uA, and at
+slow 3.12 uA. The calibrate waveform at the typical corner is shown below. The
+trial codes run 32, 16, 24, 28, 26 and 27, each ramp is released for 16 clocks,
+the check ramp for 20, and iout0 settles at 253.6 nA before ready rises.
+scripts/plot_calibrate.py made the plot from that run's calibrate.raw.
+
+![calibrate at the typical corner](doc/img/calibrate_tt.png)
 
 ## 3. Operation
 
-A beta multiplier in weak to moderate inversion (mulref_ref) sets 0.5 uA in
-each of its two branches, proportional to absolute temperature over the rppd
+A beta multiplier in weak to moderate inversion (mulref_ref) sets about 0.5 uA
+in each of its two branches, proportional to absolute temperature over the rppd
 resistance. Its PMOS gate line vbp_ref biases 93 DAC units of 8.93 nA in
 mulref_array: 30 fixed units and 1, 2, 4, 8, 16 and 32 units for the six trim
 bits. mulref_dac steers each bit's units either into an NMOS sum diode or into a
@@ -124,22 +163,29 @@ The calibrate bench simulates the whole circuit with the SAR as 116 synthesised
 standard cells. Its CPU time was measured on this project's 8-core machine, one
 ngspice thread a corner, with the three corners running side by side.
 
-| Corner | calibrate CPU time | calibrate_cosim CPU time |
-|--------|--------------------|--------------------------|
-| tt     | 25.6 min           | 4.0 min                  |
-| slow   | 25.6 min           | about 4 min              |
-| fast   | 26.1 min           | about 4 min              |
+| Corner | calibrate, alone | calibrate, in CI | calibrate_cosim |
+|--------|------------------|------------------|-----------------|
+| tt     | 25.6 min         | 28.2 min         | 4.0 min         |
+| slow   | 25.6 min         | 28.8 min         | about 4 min     |
+| fast   | 26.1 min         | 29.7 min         | about 4 min     |
 
-Each corner is over the plan's budget of 10 minutes, which the pending list
-records. The co-simulated fallback (calibrate_cosim) was tried and gives the same
-code and a ramp time within 0.3% at the typical corner.
+The first column was taken with only the three calibrate corners running, the
+second in the clean-clone CI run, where every bench shares the eight cores. The
+whole CI run took 31 minutes.
+
+Each corner is over the budget of 10 minutes in the mulref architecture (section
+5.9), which the pending list records. The co-simulated fallback
+(calibrate_cosim) was tried, and at the typical corner it gives the same code
+and a ramp time within 0.2% of the standard-cell run.
 
 ## 7. Runs outside CI
 
 The runs below were made once with `signoff sim` and are recorded here. They use
 calibrate_cosim, the co-simulated fallback, in which the analog core is on
 transistors and the SAR runs as its RTL in Icarus through XSPICE d_cosim, with
-kit buffers on every SAR pin. Its supply current leaves out the SAR.
+kit buffers on every SAR pin. Its supply current leaves out the SAR. The runs
+were made before the bench gained its 100 fF of pin capacitance on clk and
+rst_n.
 
 | Case | Conditions | Code | ramp_us | ramp_abs_us | ready_us | wait_drift_pct |
 |------|------------|------|---------|-------------|----------|----------------|
