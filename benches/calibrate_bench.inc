@@ -28,7 +28,8 @@ rreset  reset_source rst_n 1k
 vclock  clock_source 0 pulse(0 {vdd} 50n 2n 2n 48n 100n)
 rclock  clock_source clk 1k
 
-* Pin and routing capacitance of the driving side
+* Pin and routing capacitance of the driving side. Without it the PSP models of
+* the standard cells stopped with a too-small time step on these pins.
 cclock  clk   0 100f
 creset  rst_n 0 100f
 
@@ -60,9 +61,7 @@ ctrim4 trim4 0 10f
 ctrim5 trim5 0 10f
 
 
-* The PSP models stopped with a too-small time step on nodes of the standard
-* cells that hold little capacitance. 1 fF on every node, which no drawn net
-* lacks, carried them through.
+* 1 fF on every node, as no drawn net has less
 .option cshunt=1e-15
 .tran 2n {tstop} 0 10n
 
