@@ -47,17 +47,7 @@ xout_trim3    trim3    trim3_a    vdd vss sg13g2_buf_1
 xout_trim4    trim4    trim4_a    vdd vss sg13g2_buf_1
 xout_trim5    trim5    trim5_a    vdd vss sg13g2_buf_1
 
-xw_clk      clk      vss cparasitic c=20f
-xw_rst_n    rst_n    vss cparasitic c=20f
-xw_cmp      cmp      vss cparasitic c=15f
-xw_ramp_rst ramp_rst vss cparasitic c=20f
-xw_cal_en   cal_en   vss cparasitic c=25f
-xw_trim0    trim0    vss cparasitic c=15f
-xw_trim1    trim1    vss cparasitic c=15f
-xw_trim2    trim2    vss cparasitic c=15f
-xw_trim3    trim3    vss cparasitic c=15f
-xw_trim4    trim4    vss cparasitic c=15f
-xw_trim5    trim5    vss cparasitic c=15f
+xwires vss clk rst_n cmp ramp_rst cal_en trim0 trim1 trim2 trim3 trim4 trim5 mulref_sar_wires
 
 .ends mulref_cosim
 

@@ -15,6 +15,15 @@ xcore  vdd vss ramp_rst cal_en cmp trim0 trim1 trim2 trim3 trim4 trim5
 +      iout0 iout1 iout2 iout3 mulref_core
 xsar   vdd vss clk rst_n cmp ramp_rst cal_en ready trim0 trim1 trim2 trim3 trim4 trim5 mulref_sar
 
+xwires vss clk rst_n cmp ramp_rst cal_en trim0 trim1 trim2 trim3 trim4 trim5 mulref_sar_wires
+
+.ends mulref
+
+* ----------------------------------------------------------------------------
+* Estimated wire loads on the SAR's nets
+* ----------------------------------------------------------------------------
+
+.subckt mulref_sar_wires vss clk rst_n cmp ramp_rst cal_en trim0 trim1 trim2 trim3 trim4 trim5
 xw_clk      clk      vss cparasitic c=20f
 xw_rst_n    rst_n    vss cparasitic c=20f
 xw_cmp      cmp      vss cparasitic c=15f
@@ -26,8 +35,7 @@ xw_trim2    trim2    vss cparasitic c=15f
 xw_trim3    trim3    vss cparasitic c=15f
 xw_trim4    trim4    vss cparasitic c=15f
 xw_trim5    trim5    vss cparasitic c=15f
-
-.ends mulref
+.ends mulref_sar_wires
 
 * ----------------------------------------------------------------------------
 * Analog core, also simulated alone by the trim searches
