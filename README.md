@@ -36,6 +36,8 @@ deliver the trimmed current, 250 nA a unit, 1x to 4x each.
 Every row of the specification is listed below with its worst figure over the
 corners that it names. All figures come from the clean-clone CI run of
 2026-12-21 (`bash .ci/run`, which ends in `signoff run signoff/mulref.toml`),
+repeated after the top cell's wire loads were moved into a subcircuit with the
+same figures,
 and all are from schematic netlists: every block is a schematic on transistors,
 with the SAR as 116 synthesised sg13g2 standard cells in calibrate. No block is
 drawn yet, and the model does not exist yet. The corners are tt (tt, 1.2 V,
@@ -171,7 +173,7 @@ ngspice thread a corner, with the three corners running side by side.
 
 The first column was taken with only the three calibrate corners running, the
 second in the clean-clone CI run, where every bench shares the eight cores. The
-whole CI run took 31 minutes.
+whole CI run took 31 minutes, and 34 minutes when repeated.
 
 Each corner is over the budget of 10 minutes in the mulref architecture (section
 5.9), which the pending list records. The co-simulated fallback
