@@ -35,10 +35,9 @@ deliver the trimmed current, 250 nA a unit, 1x to 4x each.
 
 Every row of the specification is listed below with its worst figure over the
 corners that it names. All figures come from the clean-clone CI run of
-2026-12-21 (`bash .ci/run`, which ends in `signoff run signoff/mulref.toml`),
-repeated after the top cell's wire loads were moved into a subcircuit with the
-same figures,
-and all are from schematic netlists: every block is a schematic on transistors,
+2026-12-21 (`bash .ci/run`, which ends in `signoff run signoff/mulref.toml`).
+A repeat of that run, after the top cell's wire loads were moved into a
+subcircuit, gave the same figures. All are from schematic netlists: every block is a schematic on transistors,
 with the SAR as 116 synthesised sg13g2 standard cells in calibrate. No block is
 drawn yet, and the model does not exist yet. The corners are tt (tt, 1.2 V,
 27 C), slow (ss, 1.08 V, 0 C, res and cap wcs) and fast (ff, 1.32 V, 85 C, res
