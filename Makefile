@@ -19,7 +19,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 
-.PHONY: all netlists sar calibrate calibrate-cosim test test-sar test-scripts signoff
+.PHONY: all netlists sar calibrate calibrate-gates test test-sar test-scripts signoff
 
 all: netlists sar
 
@@ -48,7 +48,7 @@ build/sar/mulref_sar.v: rtl/mulref_sar.sv scripts/synth_sar.tcl
 build/sar/mulref_sar.spice: build/sar/mulref_sar.v scripts/sar_to_spice.py
 	python3 scripts/sar_to_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@ --top mulref_sar
 
-# The RTL compiled for the co-simulated fallback of calibrate
+# The RTL compiled for the co-simulated SAR of calibrate
 build/sar/mulref_sar_cosim.vvp: rtl/mulref_sar.sv
 	@mkdir -p build/sar
 	iverilog -g2012 -o $@ -s mulref_sar $(CELL_V) $< 2> build/sar/cosim.iverilog.log
@@ -60,8 +60,8 @@ build/sar/mulref_sar_cosim.vvp: rtl/mulref_sar.sv
 calibrate: all
 	signoff sim signoff/mulref.toml calibrate --corner $(CORNER)
 
-calibrate-cosim: all
-	signoff sim signoff/mulref.toml calibrate_cosim --corner $(CORNER)
+calibrate-gates: all
+	signoff sim signoff/mulref.toml calibrate_gates --corner $(CORNER)
 
 # The sequence test runs on the RTL and again on the gate netlist.
 test-sar: build/sar/mulref_sar.v

@@ -79,13 +79,16 @@ run
 write calibrate.raw
 
 * reset release, ramps and check crossing
+* The ramp time runs from the release to a fixed 0.5 V, the delay cells' own
+* threshold. The comparator's tap at its own crossing is printed beside it.
 meas tran t_reset when v(rst_n)=half rise=1
 meas tran t_first when v(xdut.ramp_rst)=half fall=1
 meas tran t_check when v(xdut.ramp_rst)=half fall=last
+meas tran t_fixed when v(xdut.xcore.ramp)=0.5 rise=1 td=$&t_check
 meas tran t_tap when v(xdut.xcore.ramp)=v(xdut.xcore.xcmp.tap) rise=1 td=$&t_check
-meas tran t_abs when v(xdut.xcore.ramp)=0.5 rise=1 td=$&t_check
-let ramp_us     = (t_tap - t_check) * 1e6
-let ramp_abs_us = (t_abs - t_check) * 1e6
+meas tran tap_cross find v(xdut.xcore.xcmp.tap) at=$&t_tap
+let ramp_us = (t_fixed - t_check) * 1e6
+let vth_mv  = tap_cross * 1e3
 
 * ready and output settling
 meas tran t_ready when v(ready)=half rise=1
@@ -140,5 +143,5 @@ meas tran i_wait_late find i(vout0) at=$&t_first
 meas tran i_wait_early find i(vout0) at=$&t_wait_late
 let wait_drift_pct = abs(i_wait_late / i_wait_early - 1) * 100
 
-print ramp_us ramp_abs_us ready_us idd_ua code saturated iout0_na wait_drift_pct
+print ramp_us vth_mv ready_us idd_ua code saturated iout0_na wait_drift_pct
 .endc
