@@ -9,6 +9,7 @@ export TMPDIR := /tmp
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY  := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
@@ -19,9 +20,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 
-.PHONY: all netlists sar calibrate calibrate-gates test test-sar test-scripts signoff
+.PHONY: all netlists sar layout layout-png calibrate calibrate-gates test test-sar test-scripts signoff
 
-all: netlists sar
+all: netlists sar layout
 
 # ----------------------------------------------------------------------------
 # Leaf schematics to SPICE
@@ -52,6 +53,22 @@ build/sar/mulref_sar.spice: build/sar/mulref_sar.v scripts/sar_to_spice.py
 build/sar/mulref_sar_cosim.vvp: rtl/mulref_sar.sv
 	@mkdir -p build/sar
 	iverilog -g2012 -o $@ -s mulref_sar $(CELL_V) $< 2> build/sar/cosim.iverilog.log
+
+# ----------------------------------------------------------------------------
+# Unit array layout
+# ----------------------------------------------------------------------------
+
+layout: build/layout/mulref_array.gds
+
+# Magic runs inside build/layout, so that anything it leaves stays there.
+build/layout/mulref_array.gds: layout/mulref_array.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/mulref_array.tcl > magic.log 2>&1
+	@test -s $@ || { cat build/layout/magic.log; exit 1; }
+
+layout-png: build/layout/mulref_array.gds scripts/layout_png.py
+	klayout -zz -rd gds=$< -rd png=doc/img/mulref_array_layout.png -r scripts/layout_png.py
 
 # ----------------------------------------------------------------------------
 # Benches and tests

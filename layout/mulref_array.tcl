@@ -1,0 +1,397 @@
+# =============================================================================
+# mulref_array.tcl  -  common-centroid PMOS unit array, drawn in Magic
+# =============================================================================
+
+# ----------------------------------------------------------------------------
+# Placement
+# ----------------------------------------------------------------------------
+
+# DAC grid, upper half, row 0 at the top. The lower half is the point mirror
+# about the array centre. Bit 0 has a single unit, so its mirror slot is a
+# dummy (x). f is the fixed group dfix, s a spare dummy.
+set dac_upper {
+    {5 f 4 5 f 3 5 2 f 5 4 s}
+    {f 5 3 f 5 4 2 5 f 4 5 f}
+    {4 f 5 f 3 5 4 f 5 f 1 5}
+    {5 f 4 5 f 3 0 f 5 4 f 5}
+}
+
+# Output grid, row 0 at the top. Unit 0 of the four outputs is the cross-quad
+# at the centre, unit 1 the next ring, units 2 and 3 the outer columns.
+set output_rows {
+    {u3_3 vbp_t u3_1 u2_1 vbp_t u0_2}
+    {u2_3 rep   u0_0 u1_0 rep   u1_2}
+    {u1_3 rep   u2_0 u3_0 rep   u2_2}
+    {u0_3 vbp_t u1_1 u0_1 vbp_t u3_2}
+}
+
+# ----------------------------------------------------------------------------
+# Dimensions (um)
+# ----------------------------------------------------------------------------
+
+set dac_w        0.5
+set dac_l        4.0
+set out_w        1.0
+set out_l        8.0
+set dac_pitch    5.2
+set out_pitch    [expr {2 * $dac_pitch}]
+set slots        16
+
+set track_pitch  0.5
+set track_width  0.24
+set track_count  6
+set row_gap      0.26
+set tap_gap      0.5
+set tap_height   0.5
+set trunk_pitch  0.6
+set trunk_width  0.3
+
+set dac_nets     {vbp_ref dfix d0 d1 d2 d3 d4 d5 vdd}
+set out_nets     {vbp_t rep u0_0 u0_1 u0_2 u0_3 u1_0 u1_1 u1_2 u1_3
+                  u2_0 u2_1 u2_2 u2_3 u3_0 u3_1 u3_2 u3_3 vdd}
+
+# ----------------------------------------------------------------------------
+# Drawing helpers
+# ----------------------------------------------------------------------------
+
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc via1 {x y} {
+    rect m1 [expr {$x - 0.105}] [expr {$y - 0.15}] [expr {$x + 0.105}] [expr {$y + 0.15}]
+    rect m2 [expr {$x - 0.15}] [expr {$y - 0.1}] [expr {$x + 0.15}] [expr {$y + 0.1}]
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc via2 {x y} {
+    rect m2 [expr {$x - 0.15}] [expr {$y - 0.1}] [expr {$x + 0.15}] [expr {$y + 0.1}]
+    rect m3 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc place {cell x y} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    getcell $cell child 0 0
+}
+
+# Geometry of one generated unit about its origin: diffusion centre,
+# contact column x, gate contact y and poly bottom.
+proc unit_geometry {w l} {
+    set centre -0.095
+    dict create \
+        contact_in    [expr {$l / 2 + 0.06}] \
+        contact_out   [expr {$l / 2 + 0.32}] \
+        contact_low   [expr {$centre - $w / 2 + 0.07}] \
+        contact_high  [expr {$centre + $w / 2 - 0.07}] \
+        gate_y        [expr {$centre + $w / 2 + 0.22}] \
+        top           [expr {$centre + $w / 2 + 0.22 + 0.145}] \
+        poly_bottom   [expr {$centre - $w / 2 - 0.18}]
+}
+
+# ----------------------------------------------------------------------------
+# Unit cells
+# ----------------------------------------------------------------------------
+
+set common {nf 1 topc 1 botc 0 viasrc 0 viadrn 0}
+set cell(dac)       [magic::gencell_makecell sg13g2::sg13_lv_pmos w $dac_w l $dac_l {*}$common viagate 100]
+set cell(dac_dummy) [magic::gencell_makecell sg13g2::sg13_lv_pmos w $dac_w l $dac_l {*}$common viagate 0]
+set cell(out)       [magic::gencell_makecell sg13g2::sg13_lv_pmos w $out_w l $out_l {*}$common viagate 100]
+set cell(out_dummy) [magic::gencell_makecell sg13g2::sg13_lv_pmos w $out_w l $out_l {*}$common viagate 0]
+set geometry(dac)   [unit_geometry $dac_w $dac_l]
+set geometry(out)   [unit_geometry $out_w $out_l]
+
+cellname create mulref_array
+load mulref_array
+snap internal
+
+# ----------------------------------------------------------------------------
+# Row list
+# ----------------------------------------------------------------------------
+
+# Each row is {kind gate drains}, drains listed slot by slot across the
+# full width with vdd for a dummy.
+proc dac_drain {code} {
+    switch -- $code {
+        f       {return dfix}
+        s       {return vdd}
+        x       {return vdd}
+        default {return d$code}
+    }
+}
+
+set dac_lower {}
+set mirrored [lreverse $dac_upper]
+foreach row $mirrored {
+    set codes {}
+    foreach code [lreverse $row] {
+        lappend codes [expr {$code eq "0" ? "x" : $code}]
+    }
+    lappend dac_lower $codes
+}
+
+proc dac_row {codes} {
+    set drains {vdd vdd}
+    foreach code $codes {lappend drains [dac_drain $code]}
+    lappend drains vdd vdd
+    return [list dac vbp_ref $drains]
+}
+
+set rows {}
+lappend rows [list dac vdd [lrepeat $slots vdd]]
+foreach codes $dac_upper {lappend rows [dac_row $codes]}
+foreach units $output_rows {lappend rows [list out vbp_t [list vdd {*}$units vdd]]}
+foreach codes $dac_lower {lappend rows [dac_row $codes]}
+lappend rows [list dac vdd [lrepeat $slots vdd]]
+
+# ----------------------------------------------------------------------------
+# Row heights
+# ----------------------------------------------------------------------------
+
+proc channel_bottom {kind count} {
+    global geometry track_pitch track_width
+    set first [expr {[dict get $geometry($kind) poly_bottom] - 0.3 - $track_width / 2}]
+    return [expr {$first - ($count - 1) * $track_pitch - $track_width / 2}]
+}
+
+proc track_y {kind index} {
+    global geometry track_pitch track_width
+    return [expr {[dict get $geometry($kind) poly_bottom] - 0.3 - $track_width / 2 - $index * $track_pitch}]
+}
+
+# An n-tap row goes between the DAC rows and the output rows, because the
+# latch-up rule wants a well tie within 20 um of every p+ diffusion.
+set y 0.0
+set row_y {}
+set tap_rows {}
+set previous {}
+foreach row $rows {
+    set kind [lindex $row 0]
+    if {$previous ne ""} {
+        set y [expr {$y + [channel_bottom $previous $track_count]}]
+        if {$kind ne $previous} {
+            set y [expr {$y - $tap_gap}]
+            lappend tap_rows [expr {$y - $tap_height / 2}]
+            set y [expr {$y - $tap_height - $tap_gap}]
+        } else {
+            set y [expr {$y - $row_gap}]
+        }
+        set y [expr {$y - [dict get $geometry($kind) top]}]
+    }
+    lappend row_y $y
+    set previous $kind
+}
+
+# Centre the output quad's devices on y = 0
+set centre [expr {([lindex $row_y 6] + [lindex $row_y 7]) / 2 - 0.095}]
+set shifted {}
+foreach value $row_y {lappend shifted [expr {$value - $centre}]}
+set row_y $shifted
+set shifted {}
+foreach value $tap_rows {lappend shifted [expr {$value - $centre}]}
+set tap_rows $shifted
+
+# ----------------------------------------------------------------------------
+# Side regions
+# ----------------------------------------------------------------------------
+
+set half_width [expr {$slots * $dac_pitch / 2}]
+set tap_inner  [expr {$half_width + 0.4}]
+set tap_outer  [expr {$tap_inner + 0.5}]
+set well_edge  [expr {$tap_outer + 0.4}]
+set trunk_start [expr {$well_edge + 0.7}]
+
+foreach net $dac_nets index [lsearch -all $dac_nets *] {
+    set trunk_x($net,left) [expr {-($trunk_start + $index * $trunk_pitch)}]
+}
+foreach net $out_nets index [lsearch -all $out_nets *] {
+    set trunk_x($net,right) [expr {$trunk_start + $index * $trunk_pitch}]
+}
+
+proc trunk_reach {net side y} {
+    global reach
+    if {![info exists reach($net,$side)]} {
+        set reach($net,$side) [list $y $y]
+    } else {
+        lassign $reach($net,$side) low high
+        set reach($net,$side) [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Units, stubs and channel tracks
+# ----------------------------------------------------------------------------
+
+foreach row $rows y $row_y {
+    lassign $row kind gate drains
+    set shape $geometry($kind)
+    set pitch [expr {$kind eq "dac" ? $dac_pitch : $out_pitch}]
+    set count [llength $drains]
+
+    # Tracks: vdd first, then the drains in order of appearance
+    set tracks {vdd}
+    foreach net $drains {
+        if {[lsearch $tracks $net] < 0} {lappend tracks $net}
+    }
+    if {[llength $tracks] > $track_count} {error "row needs [llength $tracks] tracks"}
+
+    array unset span_low
+    array unset span_high
+    foreach net $drains slot [lsearch -all $drains *] {
+        set x [expr {($slot - ($count - 1) / 2.0) * $pitch}]
+        set left_in    [expr {$x - [dict get $shape contact_in]}]
+        set left_out   [expr {$x - [dict get $shape contact_out]}]
+        set right_in   [expr {$x + [dict get $shape contact_in]}]
+        set right_out  [expr {$x + [dict get $shape contact_out]}]
+        set low        [expr {$y + [dict get $shape contact_low]}]
+        set high       [expr {$y + [dict get $shape contact_high]}]
+        set gate_y     [expr {$y + [dict get $shape gate_y]}]
+
+        if {$net eq "vdd"} {
+            place $cell(${kind}_dummy) $x $y
+
+            # Drain, gate and source joined over the top
+            rect m1 $left_out $low $left_in [expr {$gate_y + 0.08}]
+            rect m1 $right_in $low $right_out [expr {$gate_y + 0.08}]
+            rect m1 $left_out [expr {$gate_y - 0.08}] $right_out [expr {$gate_y + 0.08}]
+        } else {
+            place $cell($kind) $x $y
+        }
+
+        # Source to vdd, drain to its own track
+        set vdd_y [expr {$y + [track_y $kind 0]}]
+        rect m1 $right_in [expr {$vdd_y - 0.15}] $right_out $high
+        via1 [expr {($right_in + $right_out) / 2}] $vdd_y
+        if {$net ne "vdd"} {
+            set track_index [lsearch $tracks $net]
+            set net_y [expr {$y + [track_y $kind $track_index]}]
+            rect m1 $left_out [expr {$net_y - 0.15}] $left_in $high
+            set stub_x [expr {($left_in + $left_out) / 2}]
+            via1 $stub_x $net_y
+            if {![info exists span_low($net)]} {set span_low($net) $stub_x}
+            set span_high($net) $stub_x
+        }
+    }
+
+    # Tracks out to the trunks: DAC nets to the left, output nets to the right
+    set half [expr {$track_width / 2}]
+    set vdd_y [expr {$y + [track_y $kind 0]}]
+    rect m2 [expr {$trunk_x(vdd,left) - 0.15}] [expr {$vdd_y - $half}] [expr {$trunk_x(vdd,right) + 0.15}] [expr {$vdd_y + $half}]
+    via2 $trunk_x(vdd,left) $vdd_y
+    via2 $trunk_x(vdd,right) $vdd_y
+    via1 [expr {-($tap_inner + $tap_outer) / 2}] $vdd_y
+    via1 [expr {($tap_inner + $tap_outer) / 2}] $vdd_y
+    foreach net [lrange $tracks 1 end] {
+        set net_y [expr {$y + [track_y $kind [lsearch $tracks $net]]}]
+        if {$kind eq "dac"} {
+            set x_trunk $trunk_x($net,left)
+            rect m2 [expr {$x_trunk - 0.15}] [expr {$net_y - $half}] [expr {$span_high($net) + 0.3}] [expr {$net_y + $half}]
+            via2 $x_trunk $net_y
+            trunk_reach $net left $net_y
+        } else {
+            set x_trunk $trunk_x($net,right)
+            rect m2 [expr {$span_low($net) - 0.3}] [expr {$net_y - $half}] [expr {$x_trunk + 0.15}] [expr {$net_y + $half}]
+            via2 $x_trunk $net_y
+            trunk_reach $net right $net_y
+        }
+    }
+
+    # Gate line along the row, out to its trunk
+    if {$gate ne "vdd"} {
+        set gate_y [expr {$y + [dict get $shape gate_y]}]
+        set edge [expr {$count / 2.0 * $pitch}]
+        if {$kind eq "dac"} {
+            set x_trunk $trunk_x($gate,left)
+            rect m2 [expr {$x_trunk - 0.15}] [expr {$gate_y - 0.145}] [expr {$edge - 0.5}] [expr {$gate_y + 0.145}]
+            via2 $x_trunk $gate_y
+            trunk_reach $gate left $gate_y
+        } else {
+            set x_trunk $trunk_x($gate,right)
+            rect m2 [expr {0.5 - $edge}] [expr {$gate_y - 0.145}] [expr {$x_trunk + 0.15}] [expr {$gate_y + 0.145}]
+            via2 $x_trunk $gate_y
+            trunk_reach $gate right $gate_y
+        }
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Well, tap ring and vdd grid
+# ----------------------------------------------------------------------------
+
+set top_y    [expr {[lindex $row_y 0] + [dict get $geometry(dac) top] + 0.4}]
+set bottom_y [expr {[lindex $row_y end] + [track_y dac 0] - 0.5}]
+set tap_top    [expr {$top_y + 0.5}]
+set tap_bottom [expr {$bottom_y - 0.5}]
+
+rect nwell -$well_edge [expr {$tap_bottom - 0.4}] $well_edge [expr {$tap_top + 0.4}]
+foreach side {-1 1} {
+    set inner [expr {$side * $tap_inner}]
+    set outer [expr {$side * $tap_outer}]
+    rect nsd $inner $tap_bottom $outer $tap_top
+    set middle [expr {($inner + $outer) / 2}]
+    rect nsc [expr {$middle - 0.08}] [expr {$tap_bottom + 0.17}] [expr {$middle + 0.08}] [expr {$tap_top - 0.17}]
+    rect m1 [expr {$middle - 0.13}] [expr {$tap_bottom + 0.12}] [expr {$middle + 0.13}] [expr {$tap_top - 0.12}]
+}
+foreach middle [list [expr {$tap_bottom + 0.25}] {*}$tap_rows [expr {$tap_top - 0.25}]] {
+    set low [expr {$middle - 0.25}]
+    set high [expr {$middle + 0.25}]
+    rect nsd -$tap_outer $low $tap_outer $high
+    rect nsc [expr {0.17 - $tap_outer}] [expr {$middle - 0.08}] [expr {$tap_outer - 0.17}] [expr {$middle + 0.08}]
+    rect m1 [expr {0.12 - $tap_outer}] [expr {$middle - 0.13}] [expr {$tap_outer - 0.12}] [expr {$middle + 0.13}]
+}
+
+# vdd straps over the array at every output column edge
+set strap_low  [expr {[lindex $row_y end] + [track_y dac 0] - 0.2}]
+set strap_high [expr {[lindex $row_y 0] + [track_y dac 0] + 0.2}]
+for {set column -4} {$column <= 4} {incr column} {
+    set x [expr {$column * $out_pitch}]
+    rect m3 [expr {$x - 0.15}] $strap_low [expr {$x + 0.15}] $strap_high
+    foreach row $rows y $row_y {
+        via2 $x [expr {$y + [track_y [lindex $row 0] 0]}]
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Trunks and port labels
+# ----------------------------------------------------------------------------
+
+foreach side {left right} {
+    set x $trunk_x(vdd,$side)
+    rect m3 [expr {$x - $trunk_width / 2}] $strap_low [expr {$x + $trunk_width / 2}] $strap_high
+}
+foreach key [array names reach] {
+    lassign [split $key ,] net side
+    lassign $reach($key) low high
+    set x $trunk_x($net,$side)
+    rect m3 [expr {$x - $trunk_width / 2}] [expr {$low - 0.3}] [expr {$x + $trunk_width / 2}] [expr {$high + 0.3}]
+}
+
+set ports {vdd vbp_ref vbp_t dfix d0 d1 d2 d3 d4 d5 rep
+           u0_0 u0_1 u0_2 u0_3 u1_0 u1_1 u1_2 u1_3
+           u2_0 u2_1 u2_2 u2_3 u3_0 u3_1 u3_2 u3_3}
+set order 1
+foreach net $ports {
+    if {$net eq "vdd"} {
+        set x $trunk_x(vdd,left)
+        set y [expr {$strap_high - 0.1}]
+    } elseif {[info exists reach($net,left)]} {
+        set x $trunk_x($net,left)
+        set y [expr {[lindex $reach($net,left) 1] + 0.15}]
+    } else {
+        set x $trunk_x($net,right)
+        set y [expr {[lindex $reach($net,right) 1] + 0.15}]
+    }
+    box values ${x}um ${y}um ${x}um ${y}um
+    label $net c m3
+    port make $order
+    incr order
+}
+
+# ----------------------------------------------------------------------------
+# Output
+# ----------------------------------------------------------------------------
+
+select top cell
+gds write mulref_array
+quit -noprompt
