@@ -360,11 +360,23 @@ foreach side {left right} {
     set x $trunk_x(vdd,$side)
     rect m3 [expr {$x - $trunk_width / 2}] $strap_low [expr {$x + $trunk_width / 2}] $strap_high
 }
-foreach key [array names reach] {
+# Every trunk of a side spans the same rows, so that each port has its
+# label at the top of its trunk.
+foreach side {left right} {
+    set low  {}
+    set high {}
+    foreach key [array names reach *,$side] {
+        lappend low  [lindex $reach($key) 0]
+        lappend high [lindex $reach($key) 1]
+    }
+    set trunk_low($side)  [expr {[tcl::mathfunc::min {*}$low] - 0.3}]
+    set trunk_high($side) [expr {[tcl::mathfunc::max {*}$high] + 0.3}]
+}
+foreach key [array names trunk_x] {
     lassign [split $key ,] net side
-    lassign $reach($key) low high
-    set x $trunk_x($net,$side)
-    rect m3 [expr {$x - $trunk_width / 2}] [expr {$low - 0.3}] [expr {$x + $trunk_width / 2}] [expr {$high + 0.3}]
+    if {$net eq "vdd"} continue
+    set x $trunk_x($key)
+    rect m3 [expr {$x - $trunk_width / 2}] $trunk_low($side) [expr {$x + $trunk_width / 2}] $trunk_high($side)
 }
 
 set ports {vdd vbp_ref vbp_t dfix d0 d1 d2 d3 d4 d5 rep
@@ -375,12 +387,10 @@ foreach net $ports {
     if {$net eq "vdd"} {
         set x $trunk_x(vdd,left)
         set y [expr {$strap_high - 0.1}]
-    } elseif {[info exists reach($net,left)]} {
-        set x $trunk_x($net,left)
-        set y [expr {[lindex $reach($net,left) 1] + 0.15}]
     } else {
-        set x $trunk_x($net,right)
-        set y [expr {[lindex $reach($net,right) 1] + 0.15}]
+        set side [expr {[info exists trunk_x($net,left)] ? "left" : "right"}]
+        set x $trunk_x($net,$side)
+        set y [expr {$trunk_high($side) - 0.15}]
     }
     box values ${x}um ${y}um ${x}um ${y}um
     label $net c m3

@@ -6,7 +6,7 @@
 
 import pya
 
-width = int(globals().get("width", "900"))
+width = int(globals().get("width", "800"))
 
 view = pya.LayoutView()
 view.load_layout(gds, 0)
@@ -14,8 +14,8 @@ view.max_hier()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
-view.zoom_fit()
 
-box = view.box()
-height = max(1, round(width * box.height() / box.width()))
-view.save_image(png, width, height)
+top = view.active_cellview().layout().top_cell()
+box = top.dbbox().enlarged(1.0, 1.0)
+height = round(width * box.height() / box.width())
+view.save_image_with_options(png, width, height, 0, 1, 0, box, False)
