@@ -77,18 +77,10 @@ xcmp   vdd vss vbp_ref ramp cal_en cmp mulref_cmp
 * Estimated wire loads
 * ----------------------------------------------------------------------------
 
-* Removed net by net as the blocks are drawn and extracted.
-xw_vbp_ref  vbp_ref  vss cparasitic c=30f
-xw_vbp_t    vbp_t    vss cparasitic c=40f
+* Removed net by net as the blocks are drawn and extracted. The nets of the
+* drawn array (vbp_ref, vbp_t, rep, dfix, d0 to d5) take their load from its
+* extraction, and their routes between the blocks are not drawn yet.
 xw_vbc      vbc      vss cparasitic c=40f
-xw_rep      rep      vss cparasitic c=15f
-xw_dfix     dfix     vss cparasitic c=10f
-xw_d0       d0       vss cparasitic c=10f
-xw_d1       d1       vss cparasitic c=10f
-xw_d2       d2       vss cparasitic c=10f
-xw_d3       d3       vss cparasitic c=10f
-xw_d4       d4       vss cparasitic c=10f
-xw_d5       d5       vss cparasitic c=10f
 xw_ramp     ramp     vss cparasitic c=20f
 xw_iout0    iout0    vss cparasitic c=20f
 xw_iout1    iout1    vss cparasitic c=20f
