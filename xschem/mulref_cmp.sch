@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {========================================================================
-mulref_cmp.sch  -  ramp comparator against the rppd tap
+mulref_cmp.sch  -  ramp comparator with its PNP threshold
 ========================================================================} -40 -420 0 0 0.3 0.3 {}
 C {iopin.sym} -300 -300 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -260 0 0 {name=p2 lab=vss}
@@ -93,7 +93,7 @@ C {lab_pin.sym} 820 -30 0 1 {name=l33 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 30 0 1 {name=l34 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 780 0 0 0 {name=l35 sig_type=std_logic lab=vbt}
 C {lab_pin.sym} 820 0 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {7 to 16 uA over corners;
+T {6.4 to 15 uA over corners;
 at least 3 uA for the delay row} 740 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 250 0 0 {name=Mtsw l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -106,18 +106,18 @@ T {drain switch, 7 to 11 mV drop} 740 300 0 0 0.2 0.2 {}
 T {----------------------------------------
 Input pair and mirror load
 ----------------------------------------} 1040 -150 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=Minr l=0.5u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=Minr l=0.25u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.04p ad=1.14p ps=13.36u pd=6.76u}
+as=3.06p ad=2.04p ps=20.04u pd=13.36u}
 C {lab_pin.sym} 1120 -30 0 1 {name=l41 sig_type=std_logic lab=common}
 C {lab_pin.sym} 1120 30 0 1 {name=l42 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 1080 0 0 0 {name=l43 sig_type=std_logic lab=ramp}
 C {lab_pin.sym} 1120 0 0 1 {name=l44 sig_type=std_logic lab=common}
-T {moderate inversion for gm with 0.14 V of
-tail headroom at slow; narrow for a light out} 1040 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=Mint l=0.5u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+T {weak inversion at 0.5 V in, 0.14 V left for
+the tail at slow; narrow for a small Cgd} 1040 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=Mint l=0.25u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.04p ad=1.14p ps=13.36u pd=6.76u}
+as=3.06p ad=2.04p ps=20.04u pd=13.36u}
 C {lab_pin.sym} 1420 -30 0 1 {name=l45 sig_type=std_logic lab=common}
 C {lab_pin.sym} 1420 30 0 1 {name=l46 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1380 0 0 0 {name=l47 sig_type=std_logic lab=tap}
@@ -150,24 +150,23 @@ T {holds out low while disabled} 1340 550 0 0 0.2 0.2 {}
 T {----------------------------------------
 Gain stage and output inverter
 ----------------------------------------} 1640 -150 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 0 0 0 {name=Mgp l=0.35u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 0 0 0 {name=Mgp l=0.35u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+as=8.16p ad=5.44p ps=50.04u pd=33.36u}
 C {lab_pin.sym} 1720 -30 0 1 {name=l61 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1720 30 0 1 {name=l62 sig_type=std_logic lab=outb}
 C {lab_pin.sym} 1680 0 0 0 {name=l63 sig_type=std_logic lab=vbt}
 C {lab_pin.sym} 1720 0 0 1 {name=l64 sig_type=std_logic lab=vdd}
-T {1/16 of the tail, so the trip follows
-the mirror voltage at any tail current} 1640 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 250 0 0 {name=Mgn l=1u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {1/4 of the tail, so the trip follows the
+mirror voltage; out moves little before the flip} 1640 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 250 0 0 {name=Mgn l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.085p ad=0.085p ps=1.18u pd=1.18u}
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 1720 220 0 1 {name=l65 sig_type=std_logic lab=outb}
 C {lab_pin.sym} 1720 280 0 1 {name=l66 sig_type=std_logic lab=foot}
 C {lab_pin.sym} 1680 250 0 0 {name=l67 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1720 250 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {1/8 of Mld at the same L;
-small gate on out} 1640 300 0 0 0.2 0.2 {}
+T {half of Mld at the same L} 1640 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 500 0 0 {name=Mgf l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
@@ -201,65 +200,109 @@ C {lab_pin.sym} 2180 250 0 0 {name=l83 sig_type=std_logic lab=outb}
 C {lab_pin.sym} 2220 250 0 1 {name=l84 sig_type=std_logic lab=vss}
 T {drives one flip-flop D pin} 2140 300 0 0 0.2 0.2 {}
 T {----------------------------------------
-Divider, 12 x 20 kOhm
+PTAT currents from vbp_ref
 ----------------------------------------} 2440 -150 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 2500 0 0 0 {name=R1 w=1e-6 l=77.11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2500 -30 0 0 {name=l85 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2500 30 0 0 {name=l86 sig_type=std_logic lab=n1}
-T {20 kOhm unit, W 1u for matching;
-7 above the tap and 5 below} 2440 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2500 120 0 0 {name=R2 w=1e-6 l=77.11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2500 90 0 0 {name=l87 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 2500 150 0 0 {name=l88 sig_type=std_logic lab=n2}
-C {sg13g2_pr/rppd.sym} 2500 240 0 0 {name=R3 w=1e-6 l=77.11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2500 210 0 0 {name=l89 sig_type=std_logic lab=n2}
-C {lab_pin.sym} 2500 270 0 0 {name=l90 sig_type=std_logic lab=n3}
-C {sg13g2_pr/rppd.sym} 2500 360 0 0 {name=R4 w=1e-6 l=77.11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2500 330 0 0 {name=l91 sig_type=std_logic lab=n3}
-C {lab_pin.sym} 2500 390 0 0 {name=l92 sig_type=std_logic lab=n4}
-C {sg13g2_pr/rppd.sym} 2500 480 0 0 {name=R5 w=1e-6 l=77.11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2500 450 0 0 {name=l93 sig_type=std_logic lab=n4}
-C {lab_pin.sym} 2500 510 0 0 {name=l94 sig_type=std_logic lab=n5}
-C {sg13g2_pr/rppd.sym} 2500 600 0 0 {name=R6 w=1e-6 l=77.11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2500 570 0 0 {name=l95 sig_type=std_logic lab=n5}
-C {lab_pin.sym} 2500 630 0 0 {name=l96 sig_type=std_logic lab=n6}
-C {sg13g2_pr/rppd.sym} 2700 0 0 0 {name=R7 w=1e-6 l=77.11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2700 -30 0 0 {name=l97 sig_type=std_logic lab=n6}
-C {lab_pin.sym} 2700 30 0 0 {name=l98 sig_type=std_logic lab=tap}
-C {sg13g2_pr/rppd.sym} 2700 120 0 0 {name=R8 w=1e-6 l=77.11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2700 90 0 0 {name=l99 sig_type=std_logic lab=tap}
-C {lab_pin.sym} 2700 150 0 0 {name=l100 sig_type=std_logic lab=n8}
-C {sg13g2_pr/rppd.sym} 2700 240 0 0 {name=R9 w=1e-6 l=77.11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2700 210 0 0 {name=l101 sig_type=std_logic lab=n8}
-C {lab_pin.sym} 2700 270 0 0 {name=l102 sig_type=std_logic lab=n9}
-C {sg13g2_pr/rppd.sym} 2700 360 0 0 {name=R10 w=1e-6 l=77.11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2700 330 0 0 {name=l103 sig_type=std_logic lab=n9}
-C {lab_pin.sym} 2700 390 0 0 {name=l104 sig_type=std_logic lab=n10}
-C {sg13g2_pr/rppd.sym} 2700 480 0 0 {name=R11 w=1e-6 l=77.11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2700 450 0 0 {name=l105 sig_type=std_logic lab=n10}
-C {lab_pin.sym} 2700 510 0 0 {name=l106 sig_type=std_logic lab=n11}
-C {sg13g2_pr/rppd.sym} 2700 600 0 0 {name=R12 w=1e-6 l=77.11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2700 570 0 0 {name=l107 sig_type=std_logic lab=n11}
-C {lab_pin.sym} 2700 630 0 0 {name=l108 sig_type=std_logic lab=bottom}
-C {sg13g2_pr/cap_cmim.sym} 3000 0 0 0 {name=Ctap model=cap_cmim w=25.76e-6 l=25.76e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3000 -30 0 0 {name=l109 sig_type=std_logic lab=tap}
-C {lab_pin.sym} 3000 30 0 0 {name=l110 sig_type=std_logic lab=vss}
-T {1 pF holds the tap against the Cgd kick
-of Mint; settles to 0.1% in 0.55 us} 2940 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 250 0 0 {name=Mdsw1 l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 0 0 0 {name=Mpe l=2u w=42u ng=84 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.44p ad=5.44p ps=32.68u pd=32.68u}
-C {lab_pin.sym} 3020 220 0 1 {name=l111 sig_type=std_logic lab=bottom}
-C {lab_pin.sym} 3020 280 0 1 {name=l112 sig_type=std_logic lab=stack}
-C {lab_pin.sym} 2980 250 0 0 {name=l113 sig_type=std_logic lab=cal_en}
-C {lab_pin.sym} 3020 250 0 1 {name=l114 sig_type=std_logic lab=vss}
-T {two in series, 73 to 85 Ohm, ratio error
-under 0.06%; the stack cuts the leakage} 2940 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 500 0 0 {name=Mdsw2 l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=7.31p ad=7.14p ps=72.24u pd=70.56u}
+C {lab_pin.sym} 2520 -30 0 1 {name=l85 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2520 30 0 1 {name=l86 sig_type=std_logic lab=pe}
+C {lab_pin.sym} 2480 0 0 0 {name=l87 sig_type=std_logic lab=vbp_ref}
+C {lab_pin.sym} 2520 0 0 1 {name=l88 sig_type=std_logic lab=vdd}
+T {1.38 uA at tt; L 2u, not the DAC 4u, for a
+quarter of the gate charge kicked onto vbp_ref} 2440 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 250 0 0 {name=Mse l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.44p ad=5.44p ps=32.68u pd=32.68u}
-C {lab_pin.sym} 3020 470 0 1 {name=l115 sig_type=std_logic lab=stack}
-C {lab_pin.sym} 3020 530 0 1 {name=l116 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2980 500 0 0 {name=l117 sig_type=std_logic lab=cal_en}
-C {lab_pin.sym} 3020 500 0 1 {name=l118 sig_type=std_logic lab=vss}
-T {matches Mdsw1} 2940 550 0 0 0.2 0.2 {}
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 2520 220 0 1 {name=l89 sig_type=std_logic lab=pe}
+C {lab_pin.sym} 2520 280 0 1 {name=l90 sig_type=std_logic lab=emitter}
+C {lab_pin.sym} 2480 250 0 0 {name=l91 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 2520 250 0 1 {name=l92 sig_type=std_logic lab=vdd}
+T {drain switch, 5 mV at tt;
+cuts the current after calibration} 2440 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2750 0 0 0 {name=Mpt l=2u w=28u ng=56 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=4.93p ad=4.76p ps=48.72u pd=47.04u}
+C {lab_pin.sym} 2770 -30 0 1 {name=l93 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2770 30 0 1 {name=l94 sig_type=std_logic lab=pt}
+C {lab_pin.sym} 2730 0 0 0 {name=l95 sig_type=std_logic lab=vbp_ref}
+C {lab_pin.sym} 2770 0 0 1 {name=l96 sig_type=std_logic lab=vdd}
+T {0.92 uA into the tap at tt;
+sets the PTAT share, 0.16 V} 2690 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2750 250 0 0 {name=Mst l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 2770 220 0 1 {name=l97 sig_type=std_logic lab=pt}
+C {lab_pin.sym} 2770 280 0 1 {name=l98 sig_type=std_logic lab=tap}
+C {lab_pin.sym} 2730 250 0 0 {name=l99 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 2770 250 0 1 {name=l100 sig_type=std_logic lab=vdd}
+T {as Mse; 32 mV at tt with its source
+near the 0.5 V tap, Mpt keeps 0.5 V} 2690 300 0 0 0.2 0.2 {}
+T {----------------------------------------
+PNP and divider
+----------------------------------------} 3000 -150 0 0 0.25 0.25 {}
+C {sg13g2_pr/pnpMPA.sym} 3040 0 0 0 {name=Q1 model=pnpMPA spiceprefix=X w=1.0e-6 l=2.0e-6 m=1}
+C {lab_pin.sym} 3060 -30 0 1 {name=l101 sig_type=std_logic lab=emitter}
+C {lab_pin.sym} 3020 0 0 0 {name=l102 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3060 30 0 1 {name=l103 sig_type=std_logic lab=vss}
+T {kit default 2 um2 emitter;
+V_BE 0.73 V at 0.73 uA, -1.34 mV/K} 2980 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3300 0 0 0 {name=R1 w=0.5e-6 l=78.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3300 -30 0 0 {name=l104 sig_type=std_logic lab=emitter}
+C {lab_pin.sym} 3300 30 0 0 {name=l105 sig_type=std_logic lab=ra1}
+T {9 units above the tap, 8 below;
+40 kOhm units, alpha 8/17 flattens the tap} 3240 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3300 120 0 0 {name=R2 w=0.5e-6 l=78.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3300 90 0 0 {name=l106 sig_type=std_logic lab=ra1}
+C {lab_pin.sym} 3300 150 0 0 {name=l107 sig_type=std_logic lab=ra2}
+C {sg13g2_pr/rppd.sym} 3300 240 0 0 {name=R3 w=0.5e-6 l=78.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3300 210 0 0 {name=l108 sig_type=std_logic lab=ra2}
+C {lab_pin.sym} 3300 270 0 0 {name=l109 sig_type=std_logic lab=ra3}
+C {sg13g2_pr/rppd.sym} 3300 360 0 0 {name=R4 w=0.5e-6 l=78.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3300 330 0 0 {name=l110 sig_type=std_logic lab=ra3}
+C {lab_pin.sym} 3300 390 0 0 {name=l111 sig_type=std_logic lab=ra4}
+C {sg13g2_pr/rppd.sym} 3300 480 0 0 {name=R5 w=0.5e-6 l=78.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3300 450 0 0 {name=l112 sig_type=std_logic lab=ra4}
+C {lab_pin.sym} 3300 510 0 0 {name=l113 sig_type=std_logic lab=ra5}
+C {sg13g2_pr/rppd.sym} 3300 600 0 0 {name=R6 w=0.5e-6 l=78.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3300 570 0 0 {name=l114 sig_type=std_logic lab=ra5}
+C {lab_pin.sym} 3300 630 0 0 {name=l115 sig_type=std_logic lab=ra6}
+C {sg13g2_pr/rppd.sym} 3500 0 0 0 {name=R7 w=0.5e-6 l=78.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3500 -30 0 0 {name=l116 sig_type=std_logic lab=ra6}
+C {lab_pin.sym} 3500 30 0 0 {name=l117 sig_type=std_logic lab=ra7}
+C {sg13g2_pr/rppd.sym} 3500 120 0 0 {name=R8 w=0.5e-6 l=78.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3500 90 0 0 {name=l118 sig_type=std_logic lab=ra7}
+C {lab_pin.sym} 3500 150 0 0 {name=l119 sig_type=std_logic lab=ra8}
+C {sg13g2_pr/rppd.sym} 3500 240 0 0 {name=R9 w=0.5e-6 l=78.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3500 210 0 0 {name=l120 sig_type=std_logic lab=ra8}
+C {lab_pin.sym} 3500 270 0 0 {name=l121 sig_type=std_logic lab=tap}
+C {sg13g2_pr/rppd.sym} 3500 360 0 0 {name=R10 w=0.5e-6 l=78.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3500 330 0 0 {name=l122 sig_type=std_logic lab=tap}
+C {lab_pin.sym} 3500 390 0 0 {name=l123 sig_type=std_logic lab=rb1}
+T {as R1} 3440 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3500 480 0 0 {name=R11 w=0.5e-6 l=78.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3500 450 0 0 {name=l124 sig_type=std_logic lab=rb1}
+C {lab_pin.sym} 3500 510 0 0 {name=l125 sig_type=std_logic lab=rb2}
+C {sg13g2_pr/rppd.sym} 3500 600 0 0 {name=R12 w=0.5e-6 l=78.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3500 570 0 0 {name=l126 sig_type=std_logic lab=rb2}
+C {lab_pin.sym} 3500 630 0 0 {name=l127 sig_type=std_logic lab=rb3}
+C {sg13g2_pr/rppd.sym} 3700 0 0 0 {name=R13 w=0.5e-6 l=78.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3700 -30 0 0 {name=l128 sig_type=std_logic lab=rb3}
+C {lab_pin.sym} 3700 30 0 0 {name=l129 sig_type=std_logic lab=rb4}
+C {sg13g2_pr/rppd.sym} 3700 120 0 0 {name=R14 w=0.5e-6 l=78.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3700 90 0 0 {name=l130 sig_type=std_logic lab=rb4}
+C {lab_pin.sym} 3700 150 0 0 {name=l131 sig_type=std_logic lab=rb5}
+C {sg13g2_pr/rppd.sym} 3700 240 0 0 {name=R15 w=0.5e-6 l=78.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3700 210 0 0 {name=l132 sig_type=std_logic lab=rb5}
+C {lab_pin.sym} 3700 270 0 0 {name=l133 sig_type=std_logic lab=rb6}
+C {sg13g2_pr/rppd.sym} 3700 360 0 0 {name=R16 w=0.5e-6 l=78.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3700 330 0 0 {name=l134 sig_type=std_logic lab=rb6}
+C {lab_pin.sym} 3700 390 0 0 {name=l135 sig_type=std_logic lab=rb7}
+C {sg13g2_pr/rppd.sym} 3700 480 0 0 {name=R17 w=0.5e-6 l=78.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3700 450 0 0 {name=l136 sig_type=std_logic lab=rb7}
+C {lab_pin.sym} 3700 510 0 0 {name=l137 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 4000 0 0 0 {name=Ctap model=cap_cmim w=25.76e-6 l=25.76e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4000 -30 0 0 {name=l138 sig_type=std_logic lab=tap}
+C {lab_pin.sym} 4000 30 0 0 {name=l139 sig_type=std_logic lab=vss}
+T {1 pF takes the kick of Mint;
+tau 0.18 us with the divider} 3940 50 0 0 0.2 0.2 {}
