@@ -11,7 +11,7 @@ vdd vdd 0 {vdd}
 
 xarray vdd vbp_ref vbp_t dfix d0 d1 d2 d3 d4 d5 rep
 +      u0_0 u0_1 u0_2 u0_3 u1_0 u1_1 u1_2 u1_3 u2_0 u2_1 u2_2 u2_3 u3_0 u3_1 u3_2 u3_3
-+      mulref_array
++      vbp_s0 vbp_s1 vbp_s2 vbp_s3 mulref_array
 
 * vbp_ref from a copy of the reference's mirror diode at 0.5 uA, as in
 * mulref_ref, so each DAC unit carries its 8.9 nA
@@ -20,6 +20,12 @@ iref   vbp_ref 0 0.5u
 
 * vbp_t diode group at the trimmed 1 uA
 idiode vbp_t 0 1u
+
+* Gate lines of units 1 to 3, fed from vbp_t as in mulref_out
+rs0    vbp_s0 vbp_t 600k
+rs1    vbp_s1 vbp_t 600k
+rs2    vbp_s2 vbp_t 600k
+rs3    vbp_s3 vbp_t 600k
 
 * -----------------------------------------------------------------------------
 * Drain voltages

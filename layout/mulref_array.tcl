@@ -17,7 +17,8 @@ set dac_upper {
 }
 
 # Output grid, row 0 at the top. Unit 0 of the four outputs is the cross-quad
-# at the centre, unit 1 the next ring, units 2 and 3 the outer columns.
+# at the centre, unit 1 the next ring, units 2 and 3 the outer columns. Units
+# 1 to 3 of output k take their gate from vbp_sk, every other unit from vbp_t.
 set output_rows {
     {u3_3 vbp_t u3_1 u2_1 vbp_t u0_2}
     {u2_3 rep   u0_0 u1_0 rep   u1_2}
@@ -40,6 +41,7 @@ set slots        16
 set track_pitch  0.5
 set track_width  0.24
 set track_count  6
+set gate_count   4
 set row_gap      0.26
 set tap_gap      0.5
 set tap_height   0.5
@@ -47,7 +49,7 @@ set trunk_pitch  0.6
 set trunk_width  0.3
 
 set dac_nets     {vbp_ref dfix d0 d1 d2 d3 d4 d5 vdd}
-set out_nets     {vbp_t rep u0_0 u0_1 u0_2 u0_3 u1_0 u1_1 u1_2 u1_3
+set out_nets     {vbp_t vbp_s0 vbp_s1 vbp_s2 vbp_s3 rep u0_0 u0_1 u0_2 u0_3 u1_0 u1_1 u1_2 u1_3
                   u2_0 u2_1 u2_2 u2_3 u3_0 u3_1 u3_2 u3_3 vdd}
 
 # ----------------------------------------------------------------------------
@@ -86,7 +88,6 @@ proc unit_geometry {w l} {
         contact_low   [expr {$centre - $w / 2 + 0.07}] \
         contact_high  [expr {$centre + $w / 2 - 0.07}] \
         gate_y        [expr {$centre + $w / 2 + 0.22}] \
-        top           [expr {$centre + $w / 2 + 0.22 + 0.145}] \
         poly_bottom   [expr {$centre - $w / 2 - 0.18}]
 }
 
@@ -96,11 +97,15 @@ proc unit_geometry {w l} {
 
 set common {nf 1 topc 1 botc 0 viasrc 0 viadrn 0}
 set cell(dac)       [magic::gencell_makecell sg13g2::sg13_lv_pmos w $dac_w l $dac_l {*}$common viagate 100]
-set cell(dac_dummy) [magic::gencell_makecell sg13g2::sg13_lv_pmos w $dac_w l $dac_l {*}$common viagate 0]
+set cell(dac_bare)  [magic::gencell_makecell sg13g2::sg13_lv_pmos w $dac_w l $dac_l {*}$common viagate 0]
 set cell(out)       [magic::gencell_makecell sg13g2::sg13_lv_pmos w $out_w l $out_l {*}$common viagate 100]
-set cell(out_dummy) [magic::gencell_makecell sg13g2::sg13_lv_pmos w $out_w l $out_l {*}$common viagate 0]
+set cell(out_bare)  [magic::gencell_makecell sg13g2::sg13_lv_pmos w $out_w l $out_l {*}$common viagate 0]
 set geometry(dac)   [unit_geometry $dac_w $dac_l]
 set geometry(out)   [unit_geometry $out_w $out_l]
+set gate_lines(dac) 1
+set gate_lines(out) $gate_count
+set main_gate(dac)  vbp_ref
+set main_gate(out)  vbp_t
 
 cellname create mulref_array
 load mulref_array
@@ -110,8 +115,8 @@ snap internal
 # Row list
 # ----------------------------------------------------------------------------
 
-# Each row is {kind gate drains}, drains listed slot by slot across the
-# full width with vdd for a dummy.
+# Each row is {kind gates drains}, gates and drains listed slot by slot
+# across the full width with vdd for a dummy.
 proc dac_drain {code} {
     switch -- $code {
         f       {return dfix}
@@ -135,15 +140,30 @@ proc dac_row {codes} {
     set drains {vdd vdd}
     foreach code $codes {lappend drains [dac_drain $code]}
     lappend drains vdd vdd
-    return [list dac vbp_ref $drains]
+    set gates {}
+    foreach net $drains {lappend gates [expr {$net eq "vdd" ? "vdd" : "vbp_ref"}]}
+    return [list dac $gates $drains]
 }
 
-set rows {}
-lappend rows [list dac vdd [lrepeat $slots vdd]]
+proc out_gate {net} {
+    if {$net eq "vdd"} {return vdd}
+    if {[regexp {^u(\d)_([1-3])$} $net -> output]} {return vbp_s$output}
+    return vbp_t
+}
+
+proc out_row {units} {
+    set drains [list vdd {*}$units vdd]
+    set gates {}
+    foreach net $drains {lappend gates [out_gate $net]}
+    return [list out $gates $drains]
+}
+
+set dummy_row [list dac [lrepeat $slots vdd] [lrepeat $slots vdd]]
+set rows [list $dummy_row]
 foreach codes $dac_upper {lappend rows [dac_row $codes]}
-foreach units $output_rows {lappend rows [list out vbp_t [list vdd {*}$units vdd]]}
+foreach units $output_rows {lappend rows [out_row $units]}
 foreach codes $dac_lower {lappend rows [dac_row $codes]}
-lappend rows [list dac vdd [lrepeat $slots vdd]]
+lappend rows $dummy_row
 
 # ----------------------------------------------------------------------------
 # Row heights
@@ -160,24 +180,40 @@ proc track_y {kind index} {
     return [expr {[dict get $geometry($kind) poly_bottom] - 0.3 - $track_width / 2 - $index * $track_pitch}]
 }
 
+# Gate line 0 runs over the gate contacts, the others above it
+proc gate_track_y {kind index} {
+    global geometry track_pitch
+    return [expr {[dict get $geometry($kind) gate_y] + $index * $track_pitch}]
+}
+
+proc row_top {kind} {
+    global gate_lines
+    return [expr {[gate_track_y $kind [expr {$gate_lines($kind) - 1}]] + 0.15}]
+}
+
 # An n-tap row goes between the DAC rows and the output rows, because the
-# latch-up rule wants a well tie within 20 um of every p+ diffusion.
+# latch-up rule wants a well tie within 20 um of every p+ diffusion. The
+# output rows carry their gate lines above the devices only, so the step
+# across a tap row is padded to the larger of the two, which keeps the DAC
+# rows symmetric about the centre.
+set tap_step [expr {max([row_top out] - [channel_bottom dac $track_count],
+                        [row_top dac] - [channel_bottom out $track_count])
+                    + 2 * $tap_gap + $tap_height}]
 set y 0.0
 set row_y {}
 set tap_rows {}
 set previous {}
 foreach row $rows {
     set kind [lindex $row 0]
-    if {$previous ne ""} {
-        set y [expr {$y + [channel_bottom $previous $track_count]}]
-        if {$kind ne $previous} {
-            set y [expr {$y - $tap_gap}]
-            lappend tap_rows [expr {$y - $tap_height / 2}]
-            set y [expr {$y - $tap_height - $tap_gap}]
-        } else {
-            set y [expr {$y - $row_gap}]
-        }
-        set y [expr {$y - [dict get $geometry($kind) top]}]
+    if {$previous eq ""} {
+        set y 0.0
+    } elseif {$kind ne $previous} {
+        set above [expr {$y + [channel_bottom $previous $track_count]}]
+        set y [expr {$y - $tap_step}]
+        set below [expr {$y + [row_top $kind]}]
+        lappend tap_rows [expr {($above + $below) / 2}]
+    } else {
+        set y [expr {$y + [channel_bottom $previous $track_count] - $row_gap - [row_top $kind]}]
     }
     lappend row_y $y
     set previous $kind
@@ -224,7 +260,7 @@ proc trunk_reach {net side y} {
 # ----------------------------------------------------------------------------
 
 foreach row $rows y $row_y {
-    lassign $row kind gate drains
+    lassign $row kind gates drains
     set shape $geometry($kind)
     set pitch [expr {$kind eq "dac" ? $dac_pitch : $out_pitch}]
     set count [llength $drains]
@@ -236,9 +272,18 @@ foreach row $rows y $row_y {
     }
     if {[llength $tracks] > $track_count} {error "row needs [llength $tracks] tracks"}
 
+    # Gate lines: the row's main gate first, then the others in order of appearance
+    set gate_nets {}
+    foreach net [list $main_gate($kind) {*}$gates] {
+        if {$net ne "vdd" && $net in $gates && $net ni $gate_nets} {lappend gate_nets $net}
+    }
+    if {[llength $gate_nets] > $gate_lines($kind)} {error "row needs [llength $gate_nets] gate lines"}
+
     array unset span_low
     array unset span_high
-    foreach net $drains slot [lsearch -all $drains *] {
+    array unset gate_low
+    array unset gate_high
+    foreach net $drains gate $gates slot [lsearch -all $drains *] {
         set x [expr {($slot - ($count - 1) / 2.0) * $pitch}]
         set left_in    [expr {$x - [dict get $shape contact_in]}]
         set left_out   [expr {$x - [dict get $shape contact_out]}]
@@ -248,15 +293,27 @@ foreach row $rows y $row_y {
         set high       [expr {$y + [dict get $shape contact_high]}]
         set gate_y     [expr {$y + [dict get $shape gate_y]}]
 
+        set gate_index [lsearch $gate_nets $gate]
         if {$net eq "vdd"} {
-            place $cell(${kind}_dummy) $x $y
+            place $cell(${kind}_bare) $x $y
 
             # Drain, gate and source joined over the top
             rect m1 $left_out $low $left_in [expr {$gate_y + 0.08}]
             rect m1 $right_in $low $right_out [expr {$gate_y + 0.08}]
             rect m1 $left_out [expr {$gate_y - 0.08}] $right_out [expr {$gate_y + 0.08}]
-        } else {
+        } elseif {$gate_index == 0} {
             place $cell($kind) $x $y
+        } else {
+            place $cell(${kind}_bare) $x $y
+
+            # Gate stub up to its own line
+            set line_y [expr {$y + [gate_track_y $kind $gate_index]}]
+            rect m1 [expr {$x - 0.105}] [expr {$gate_y - 0.08}] [expr {$x + 0.105}] $line_y
+            via1 $x $line_y
+        }
+        if {$gate ne "vdd"} {
+            if {![info exists gate_low($gate)]} {set gate_low($gate) $x}
+            set gate_high($gate) $x
         }
 
         # Source to vdd, drain to its own track
@@ -297,20 +354,24 @@ foreach row $rows y $row_y {
         }
     }
 
-    # Gate line along the row, out to its trunk
-    if {$gate ne "vdd"} {
-        set gate_y [expr {$y + [dict get $shape gate_y]}]
-        set edge [expr {$count / 2.0 * $pitch}]
+    # Gate lines along the row, out to their trunks. Line 0 spans the full
+    # width over every gate contact, the others start at their first stub.
+    set edge [expr {$count / 2.0 * $pitch}]
+    foreach gate $gate_nets index [lsearch -all $gate_nets *] {
+        set line_y [expr {$y + [gate_track_y $kind $index]}]
+        set half   [expr {$index == 0 ? 0.145 : $track_width / 2}]
         if {$kind eq "dac"} {
             set x_trunk $trunk_x($gate,left)
-            rect m2 [expr {$x_trunk - 0.15}] [expr {$gate_y - 0.145}] [expr {$edge - 0.5}] [expr {$gate_y + 0.145}]
-            via2 $x_trunk $gate_y
-            trunk_reach $gate left $gate_y
+            set x_end   [expr {$index == 0 ? $edge - 0.5 : $gate_high($gate) + 0.3}]
+            rect m2 [expr {$x_trunk - 0.15}] [expr {$line_y - $half}] $x_end [expr {$line_y + $half}]
+            via2 $x_trunk $line_y
+            trunk_reach $gate left $line_y
         } else {
             set x_trunk $trunk_x($gate,right)
-            rect m2 [expr {0.5 - $edge}] [expr {$gate_y - 0.145}] [expr {$x_trunk + 0.15}] [expr {$gate_y + 0.145}]
-            via2 $x_trunk $gate_y
-            trunk_reach $gate right $gate_y
+            set x_start [expr {$index == 0 ? 0.5 - $edge : $gate_low($gate) - 0.3}]
+            rect m2 $x_start [expr {$line_y - $half}] [expr {$x_trunk + 0.15}] [expr {$line_y + $half}]
+            via2 $x_trunk $line_y
+            trunk_reach $gate right $line_y
         }
     }
 }
@@ -319,7 +380,7 @@ foreach row $rows y $row_y {
 # Well, tap ring and vdd grid
 # ----------------------------------------------------------------------------
 
-set top_y    [expr {[lindex $row_y 0] + [dict get $geometry(dac) top] + 0.4}]
+set top_y    [expr {[lindex $row_y 0] + [row_top dac] + 0.4}]
 set bottom_y [expr {[lindex $row_y end] + [track_y dac 0] - 0.5}]
 set tap_top    [expr {$top_y + 0.5}]
 set tap_bottom [expr {$bottom_y - 0.5}]
@@ -381,7 +442,8 @@ foreach key [array names trunk_x] {
 
 set ports {vdd vbp_ref vbp_t dfix d0 d1 d2 d3 d4 d5 rep
            u0_0 u0_1 u0_2 u0_3 u1_0 u1_1 u1_2 u1_3
-           u2_0 u2_1 u2_2 u2_3 u3_0 u3_1 u3_2 u3_3}
+           u2_0 u2_1 u2_2 u2_3 u3_0 u3_1 u3_2 u3_3
+           vbp_s0 vbp_s1 vbp_s2 vbp_s3}
 set order 1
 foreach net $ports {
     if {$net eq "vdd"} {
