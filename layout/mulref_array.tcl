@@ -116,7 +116,7 @@ snap internal
 # ----------------------------------------------------------------------------
 
 # Each row is {kind gates drains}, gates and drains listed slot by slot
-# across the full width with vdd for a dummy.
+# across the full width. A dummy has its gate on vdd.
 proc dac_drain {code} {
     switch -- $code {
         f       {return dfix}
@@ -138,10 +138,13 @@ foreach row $mirrored {
 
 proc dac_row {codes} {
     set drains {vdd vdd}
-    foreach code $codes {lappend drains [dac_drain $code]}
+    set gates  {vdd vdd}
+    foreach code $codes {
+        lappend drains [dac_drain $code]
+        lappend gates  [expr {$code in {s x} ? "vdd" : "vbp_ref"}]
+    }
     lappend drains vdd vdd
-    set gates {}
-    foreach net $drains {lappend gates [expr {$net eq "vdd" ? "vdd" : "vbp_ref"}]}
+    lappend gates  vdd vdd
     return [list dac $gates $drains]
 }
 
@@ -294,7 +297,7 @@ foreach row $rows y $row_y {
         set gate_y     [expr {$y + [dict get $shape gate_y]}]
 
         set gate_index [lsearch $gate_nets $gate]
-        if {$net eq "vdd"} {
+        if {$gate eq "vdd"} {
             place $cell(${kind}_bare) $x $y
 
             # Drain, gate and source joined over the top
@@ -320,7 +323,7 @@ foreach row $rows y $row_y {
         set vdd_y [expr {$y + [track_y $kind 0]}]
         rect m1 $right_in [expr {$vdd_y - 0.15}] $right_out $high
         via1 [expr {($right_in + $right_out) / 2}] $vdd_y
-        if {$net ne "vdd"} {
+        if {$gate ne "vdd"} {
             set track_index [lsearch $tracks $net]
             set net_y [expr {$y + [track_y $kind $track_index]}]
             rect m1 $left_out [expr {$net_y - 0.15}] $left_in $high
