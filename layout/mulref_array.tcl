@@ -49,7 +49,8 @@ set trunk_pitch  0.6
 set trunk_width  0.3
 
 set dac_nets     {vbp_ref dfix d0 d1 d2 d3 d4 d5 vdd}
-set out_nets     {vbp_t vbp_s0 vbp_s1 vbp_s2 vbp_s3 rep u0_0 u0_1 u0_2 u0_3 u1_0 u1_1 u1_2 u1_3
+set out_nets     {vbp_t vbp_s0 vbp_s1 vbp_s2 vbp_s3 rep
+                  u0_0 u0_1 u0_2 u0_3 u1_0 u1_1 u1_2 u1_3
                   u2_0 u2_1 u2_2 u2_3 u3_0 u3_1 u3_2 u3_3 vdd}
 
 # ----------------------------------------------------------------------------
@@ -202,7 +203,6 @@ proc row_top {kind} {
 set tap_step [expr {max([row_top out] - [channel_bottom dac $track_count],
                         [row_top dac] - [channel_bottom out $track_count])
                     + 2 * $tap_gap + $tap_height}]
-set y 0.0
 set row_y {}
 set tap_rows {}
 set previous {}
