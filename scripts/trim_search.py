@@ -21,6 +21,8 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 # Supply levels of the held-code sweep, in the order they are visited
 SWEEP_VOLTS = (1.20, 1.08, 1.14, 1.26, 1.32)
+RISE_VOLTS = (1.08, 1.32)
+THRESHOLD = 0.5
 DRIFT_TEMPS = (0.0, 85.0)
 TRIM_TEMP = 27.0
 RAMP_US = 1.6
@@ -49,6 +51,20 @@ def supply_shift(currents):
             change = abs(value / held - 1) * 100
             if change > worst:
                 worst, worst_output = change, output
+    return worst, worst_output
+
+
+def supply_rise(low, high):
+    """Outputs trimmed and held at the low supply, then at the high one. Worst change in %, and that output."""
+    if not low or len(low) != len(high):
+        raise SearchError(f"{len(low)} outputs at the low supply, {len(high)} at the high one")
+    if any(value <= 0 for value in low):
+        raise SearchError("an output delivers no current at the low supply")
+    worst, worst_output = -1.0, -1
+    for output, (before, after) in enumerate(zip(low, high)):
+        change = abs(after / before - 1) * 100
+        if change > worst:
+            worst, worst_output = change, output
     return worst, worst_output
 
 
@@ -119,15 +135,17 @@ def circuit(header, netlist, trim_volts):
 
 .param trim_volts = {trim_volts}
 .param phase = 0
-.csparam half_supply = {trim_volts / 2}
 .param b0 = 0 b1 = 0 b2 = 0 b3 = 0 b4 = 0 b5 = 0
 
-* Supply: held at the trim voltage in the search, stepped in the sweep
+* Supply steps: phase 0 trims, 1 sweeps 1.08 to 1.32 V, 2 steps straight to 1.32 V
+.param step1 = {{phase > 1.5 ? 1.32 : (phase > 0.5 ? 1.08 : trim_volts)}}
+.param step2 = {{phase > 1.5 ? 1.32 : (phase > 0.5 ? 1.14 : trim_volts)}}
+.param step3 = {{phase > 1.5 ? 1.32 : (phase > 0.5 ? 1.26 : trim_volts)}}
+.param step4 = {{phase > 0.5 ? 1.32 : trim_volts}}
+
 vsupply vdd 0 pwl(0 0 1u {{trim_volts}} 4u {{trim_volts}}
-+ 4.5u {{phase > 0.5 ? 1.08 : trim_volts}} 6.5u {{phase > 0.5 ? 1.08 : trim_volts}}
-+ 7u {{phase > 0.5 ? 1.14 : trim_volts}} 9u {{phase > 0.5 ? 1.14 : trim_volts}}
-+ 9.5u {{phase > 0.5 ? 1.26 : trim_volts}} 11.5u {{phase > 0.5 ? 1.26 : trim_volts}}
-+ 12u {{phase > 0.5 ? 1.32 : trim_volts}} 14u {{phase > 0.5 ? 1.32 : trim_volts}})
++ 4.5u {{step1}} 6.5u {{step1}} 7u {{step2}} 9u {{step2}}
++ 9.5u {{step3}} 11.5u {{step3}} 12u {{step4}} 14u {{step4}})
 
 * Logic inputs tied through 1 kOhm to either rail
 {ties}{tie("cal_en", "phase < 0.5")}
@@ -165,40 +183,42 @@ def temperature(temp):
     return f"option temp={temp:g}\n" if temp is not None else ""
 
 
-def search_control(trim_temp=None):
+def search_control(trim_volts, name="code", trim_temp=None):
     """Six trials, most significant bit first: a bit stays set where cmp is still low 1.6 us after release."""
+    bits = "\n".join(f"alterparam b{bit} = 0" for bit in range(6))
     return f"""
-.control
-save v(cmp) v(ramp_rst) v(xcore.ramp) v(xcore.xcmp.tap) i(vout0) i(vout1) i(vout2) i(vout3)
-let code = 0
+alterparam trim_volts = {trim_volts}
+alterparam phase = 0
+{bits}
+let {name} = 0
 let weight = 64
 foreach bit 5 4 3 2 1 0
   let weight = weight / 2
   alterparam b$bit = 1
   reset
   {temperature(trim_temp)}  tran 10n 5.7u 0 10n
-  meas tran t_release when v(ramp_rst)=half_supply fall=1
+  meas tran t_release when v(ramp_rst)={trim_volts / 2:g} fall=1
   let t_sample = t_release + 1.6u
   meas tran v_sample find v(cmp) at=$&t_sample
   meas tran v_supply find v(vdd) at=$&t_sample
   if v_sample > 0.5 * v_supply
     alterparam b$bit = 0
   else
-    let code = code + weight
+    let {name} = {name} + weight
   end
 end
-print code
+print {name}
 """
 
 
-def ramp_control(label, temp=None):
-    """The check ramp with the code held: release to the tap crossing."""
+def ramp_control(label, trim_volts, temp=None):
+    """The check ramp with the code held, from its release to the cells' fixed threshold."""
     return f"""
 reset
 {temperature(temp)}tran 10n 6u 0 10n
-meas tran t_release when v(ramp_rst)=half_supply fall=1
-meas tran t_tap when v(xcore.ramp)=v(xcore.xcmp.tap) rise=1 td=4u
-let ramp_{label}_us = (t_tap - t_release) * 1e6
+meas tran t_release when v(ramp_rst)={trim_volts / 2:g} fall=1
+meas tran t_fixed when v(xcore.ramp)={THRESHOLD:g} rise=1 td=4u
+let ramp_{label}_us = (t_fixed - t_release) * 1e6
 print ramp_{label}_us
 """
 
@@ -214,6 +234,17 @@ def sweep_control():
     return "\n" + "\n".join(lines) + "\n"
 
 
+def rise_control():
+    """Code trimmed at 1.08 V and held while the supply steps to 1.32 V."""
+    lines = ["alterparam phase = 2", "reset", "tran 10n 9u 0 10n"]
+    for volts, start, stop in ((1.08, 3.5, 4.0), (1.32, 8.5, 9.0)):
+        tag = f"{round(volts * 100):d}"
+        for output in range(4):
+            lines.append(f"meas tran i{output}_rise{tag} avg i(vout{output}) from={start}u to={stop}u")
+            lines.append(f"print i{output}_rise{tag}")
+    return "\n" + "\n".join(lines) + "\n"
+
+
 def outputs_control():
     lines = ["alterparam phase = 1", "reset", "tran 10n 4u 0 10n"]
     for output in range(4):
@@ -223,14 +254,24 @@ def outputs_control():
 
 
 def build_deck(kind, header, netlist, corner_vdd):
+    # Vectors made before the first tran live in the constant plot and outlast every later run.
+    start = ("\n.control\nsave v(cmp) v(ramp_rst) v(xcore.ramp) i(vout0) i(vout1) i(vout2) i(vout3)\n"
+             "let code = 0\nlet code_rise = 0\nlet weight = 64\n")
     if kind == "supply":
-        return circuit(header, netlist, 1.2) + search_control() + ramp_control("trim") + sweep_control() + ".endc\n.end\n"
+        low = RISE_VOLTS[0]
+        return (circuit(header, netlist, 1.2) + start
+                + search_control(1.2) + ramp_control("trim", 1.2) + sweep_control()
+                + search_control(low, "code_rise") + ramp_control("rise", low) + rise_control()
+                + ".endc\n.end\n")
     if kind == "mismatch":
-        return circuit(header, netlist, corner_vdd) + search_control() + ramp_control("trim") + outputs_control() + ".endc\n.end\n"
+        return (circuit(header, netlist, corner_vdd) + start
+                + search_control(corner_vdd) + ramp_control("trim", corner_vdd) + outputs_control()
+                + ".endc\n.end\n")
     if kind == "drift":
-        text = circuit(header, netlist, corner_vdd) + search_control(TRIM_TEMP) + ramp_control("trim", TRIM_TEMP)
+        text = (circuit(header, netlist, corner_vdd) + start
+                + search_control(corner_vdd, trim_temp=TRIM_TEMP) + ramp_control("trim", corner_vdd, TRIM_TEMP))
         for temp in DRIFT_TEMPS:
-            text += ramp_control(f"t{temp:g}", temp)
+            text += ramp_control(f"t{temp:g}", corner_vdd, temp)
         return text + ".endc\n.end\n"
     raise SearchError(f"unknown bench {kind}")
 
@@ -250,6 +291,12 @@ def figures(kind, text):
         currents = {volts: [values[f"i{output}_v{round(volts * 100):d}"] for output in range(4)] for volts in SWEEP_VOLTS}
         found["shift_pct"], found["worst_output"] = supply_shift(currents)
         found["iout_na"] = currents[1.2][0] * 1e9
+        rise = read_values(text, ["code_rise", "ramp_rise_us"]
+                           + [f"i{output}_rise{round(volts * 100):d}" for volts in RISE_VOLTS for output in range(4)])
+        low, high = ([rise[f"i{output}_rise{round(volts * 100):d}"] for output in range(4)] for volts in RISE_VOLTS)
+        found["code_rise"] = rise["code_rise"]
+        found["ramp_rise_us"] = rise["ramp_rise_us"]
+        found["rise_pct"], found["rise_output"] = supply_rise(low, high)
     elif kind == "mismatch":
         held = read_values(text, [f"i{output}_held" for output in range(4)])
         for output, deviation in enumerate(deviations([held[f"i{output}_held"] for output in range(4)])):

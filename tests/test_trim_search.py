@@ -41,6 +41,31 @@ class SupplyShift(unittest.TestCase):
             trim_search.supply_shift({1.2: [1e-7, 1e-7], 1.32: [1e-7]})
 
 
+class SupplyRise(unittest.TestCase):
+
+    def test_known_answer(self):
+        shift, output = trim_search.supply_rise([250e-9, 250e-9, 250e-9], [250e-9, 255e-9, 248e-9])
+        self.assertAlmostEqual(shift, 2.0)
+        self.assertEqual(output, 1)
+
+    def test_worst_in_either_order(self):
+        self.assertEqual(trim_search.supply_rise([100.0, 200.0], [97.0, 210.0])[1], 1)
+        self.assertEqual(trim_search.supply_rise([200.0, 100.0], [210.0, 97.0])[1], 0)
+        self.assertAlmostEqual(trim_search.supply_rise([100.0, 200.0], [97.0, 210.0])[0], 5.0)
+
+    def test_drop_counts_as_change(self):
+        shift, _ = trim_search.supply_rise([100e-9], [94e-9])
+        self.assertAlmostEqual(shift, 6.0)
+
+    def test_garbled_input_fails(self):
+        with self.assertRaises(SearchError):
+            trim_search.supply_rise([], [])
+        with self.assertRaises(SearchError):
+            trim_search.supply_rise([1e-7, 1e-7], [1e-7])
+        with self.assertRaises(SearchError):
+            trim_search.supply_rise([0.0, 1e-7], [1e-7, 1e-7])
+
+
 class Deviations(unittest.TestCase):
 
     def test_known_answer(self):
@@ -98,6 +123,20 @@ class Log(unittest.TestCase):
             trim_search.figures("mismatch", self.LOG.replace("2.52e-07", "nan"))
         with self.assertRaises(SearchError):
             trim_search.read_values("ramp_trim_us = 1.6.2\n", ["ramp_trim_us"])
+
+    def test_supply_figures(self):
+        sweep = "".join(f"i{output}_v{tag} = {250e-9 * (1 + 0.001 * index)}\n"
+                        for index, tag in enumerate(("120", "108", "114", "126", "132")) for output in range(4))
+        rise = "".join(f"i{output}_rise108 = 2.5e-07\ni{output}_rise132 = {2.5e-07 * (1 + 0.01 * output)}\n"
+                       for output in range(4))
+        log = "code = 27\nramp_trim_us = 1.6\n" + sweep + "code_rise = 28\nramp_rise_us = 1.61\n" + rise
+        found = trim_search.figures("supply", log)
+        self.assertAlmostEqual(found["shift_pct"], 0.4)
+        self.assertAlmostEqual(found["rise_pct"], 3.0)
+        self.assertEqual(found["rise_output"], 3)
+        self.assertEqual(found["code_rise"], 28)
+        with self.assertRaises(SearchError):
+            trim_search.figures("supply", log.replace("i2_rise132", "i2_rise"))
 
     def test_failed_run_is_reported(self):
         with self.assertRaises(SearchError):
