@@ -18,8 +18,9 @@ CELLS    := mulref_ref mulref_array mulref_dac mulref_out mulref_ramp mulref_cmp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
+CROSSINGS := signoff/crossings/mulref_crossings.toml
 
-.PHONY: all netlists sar calibrate calibrate-gates test test-sar test-scripts signoff
+.PHONY: all netlists sar calibrate calibrate-gates crossings test test-sar test-scripts signoff
 
 all: netlists sar
 
@@ -62,6 +63,16 @@ calibrate: all
 
 calibrate-gates: all
 	signoff sim signoff/mulref.toml calibrate_gates --corner $(CORNER)
+
+# The crossings stay out of CI. Their table is copied to doc/crossings even
+# when a row fails, because a miss is a result to keep.
+crossings: all
+	@mkdir -p doc/crossings
+	signoff run $(CROSSINGS) > build/crossings.log 2>&1; status=$$?; \
+	cat build/crossings.log; \
+	cp build/signoff/mulref_crossings/spec/table.md doc/crossings/table.md && \
+	cp build/signoff/mulref_crossings/spec/values.csv doc/crossings/values.csv && \
+	exit $$status
 
 # The sequence test runs on the RTL and again on the gate netlist.
 test-sar: build/sar/mulref_sar.v
