@@ -20,10 +20,10 @@ vmeter vdd vdd_ref 0
 xref   vdd_ref 0 vbp_ref mulref_ref
 
 * Every DAC unit conducts into the sum diode's voltage. The output and replica
-* units are held off with their gates (vbp_t) at vdd.
+* units are held off with their gates (vbp_t and vbp_s0 to vbp_s3) at vdd.
 xarray vdd vbp_ref vdd dfix sum sum sum sum sum sum sum
 +      sum sum sum sum sum sum sum sum sum sum sum sum sum sum sum sum
-+      mulref_array
++      vdd vdd vdd vdd mulref_array
 vfix   dfix 0 0.45
 vsum   sum  0 0.45
 

@@ -18,7 +18,8 @@ DIFFUSION = 0.34
 PORTS = (["vdd", "vbp_ref", "vbp_t", "dfix"]
          + [f"d{bit}" for bit in range(6)]
          + ["rep"]
-         + [f"u{output}_{unit}" for output in range(4) for unit in range(4)])
+         + [f"u{output}_{unit}" for output in range(4) for unit in range(4)]
+         + [f"vbp_s{output}" for output in range(4)])
 
 PITCH_X = 220
 PITCH_Y = 260
@@ -55,9 +56,11 @@ def text(x, y, words, size=0.3):
 
 
 def row(prefix, count, drain, gate, unit, y, x0=0):
+    """gate is a net name, or a function of the index for units on several gate lines."""
     lines = []
     for index in range(count):
-        lines += pmos(f"{prefix}{index}", x0 + index * PITCH_X, y, drain(index), gate, unit["w"], unit["l"])
+        net = gate(index) if callable(gate) else gate
+        lines += pmos(f"{prefix}{index}", x0 + index * PITCH_X, y, drain(index), net, unit["w"], unit["l"])
     return lines
 
 
@@ -97,8 +100,11 @@ def main():
     body += row("Mrep", 4, lambda i: "rep", "vbp_t", OUT_UNIT, y, 4 * PITCH_X)
     y += PITCH_Y
     x0 = 0
+    body.append(text(-400, y + 90, "Unit 0 of each output is on vbp_t, units 1 to 3 on that output's own line vbp_sN, "
+                                   "which mulref_out ties to vbp_t through 600 kOhm"))
     for output in range(4):
-        body += row(f"Mout{output}_", 4, lambda i, o=output: f"u{o}_{i}", "vbp_t", OUT_UNIT, y, x0)
+        body += row(f"Mout{output}_", 4, lambda i, o=output: f"u{o}_{i}",
+                    lambda i, o=output: "vbp_t" if i == 0 else f"vbp_s{o}", OUT_UNIT, y, x0)
         x0 += 4 * PITCH_X
 
     TARGET.write_text("\n".join(body) + "\n")

@@ -53,7 +53,8 @@ xref   vdd vss vbp_ref mulref_ref
 
 xarray vdd vbp_ref vbp_t dfix d0 d1 d2 d3 d4 d5 rep
 +      u0_0 u0_1 u0_2 u0_3 u1_0 u1_1 u1_2 u1_3
-+      u2_0 u2_1 u2_2 u2_3 u3_0 u3_1 u3_2 u3_3 mulref_array
++      u2_0 u2_1 u2_2 u2_3 u3_0 u3_1 u3_2 u3_3
++      vbp_s0 vbp_s1 vbp_s2 vbp_s3 mulref_array
 
 * ----------------------------------------------------------------------------
 * Trim DAC and outputs
@@ -61,10 +62,10 @@ xarray vdd vbp_ref vbp_t dfix d0 d1 d2 d3 d4 d5 rep
 
 xdac   vdd vss trim0 trim1 trim2 trim3 trim4 trim5 dfix d0 d1 d2 d3 d4 d5 vbp_t vbc mulref_dac
 
-xout0  vdd vss vbc ratio0_0 ratio0_1 u0_0 u0_1 u0_2 u0_3 iout0 mulref_out
-xout1  vdd vss vbc ratio1_0 ratio1_1 u1_0 u1_1 u1_2 u1_3 iout1 mulref_out
-xout2  vdd vss vbc ratio2_0 ratio2_1 u2_0 u2_1 u2_2 u2_3 iout2 mulref_out
-xout3  vdd vss vbc ratio3_0 ratio3_1 u3_0 u3_1 u3_2 u3_3 iout3 mulref_out
+xout0  vdd vss vbc ratio0_0 ratio0_1 u0_0 u0_1 u0_2 u0_3 iout0 vbp_t vbp_s0 cal_en mulref_out
+xout1  vdd vss vbc ratio1_0 ratio1_1 u1_0 u1_1 u1_2 u1_3 iout1 vbp_t vbp_s1 cal_en mulref_out
+xout2  vdd vss vbc ratio2_0 ratio2_1 u2_0 u2_1 u2_2 u2_3 iout2 vbp_t vbp_s2 cal_en mulref_out
+xout3  vdd vss vbc ratio3_0 ratio3_1 u3_0 u3_1 u3_2 u3_3 iout3 vbp_t vbp_s3 cal_en mulref_out
 
 * ----------------------------------------------------------------------------
 * Replica ramp and comparator
@@ -80,6 +81,10 @@ xcmp   vdd vss vbp_ref ramp cal_en cmp mulref_cmp
 * Removed net by net as the blocks are drawn and extracted.
 xw_vbp_ref  vbp_ref  vss cparasitic c=30f
 xw_vbp_t    vbp_t    vss cparasitic c=40f
+xw_vbp_s0   vbp_s0   vss cparasitic c=10f
+xw_vbp_s1   vbp_s1   vss cparasitic c=10f
+xw_vbp_s2   vbp_s2   vss cparasitic c=10f
+xw_vbp_s3   vbp_s3   vss cparasitic c=10f
 xw_vbc      vbc      vss cparasitic c=40f
 xw_rep      rep      vss cparasitic c=15f
 xw_dfix     dfix     vss cparasitic c=10f

@@ -5,7 +5,7 @@ template="name=x1"
 }
 T {@symname} -72 -6 0 0 0.3 0.3 {}
 T {@name} 135 -272 0 0 0.2 0.2 {}
-P 4 5 130 -260 -130 -260 -130 260 130 260 130 -260 {}
+P 4 5 130 -260 -130 -260 -130 340 130 340 130 -260 {}
 B 5 147.5 -252.5 152.5 -247.5 {name=vdd dir=inout}
 L 7 130 -250 150 -250 {}
 T {vdd} 125 -254 0 1 0.2 0.2 {}
@@ -87,3 +87,15 @@ T {u3_2} 125 226 0 1 0.2 0.2 {}
 B 5 147.5 247.5 152.5 252.5 {name=u3_3 dir=inout}
 L 7 130 250 150 250 {}
 T {u3_3} 125 246 0 1 0.2 0.2 {}
+B 5 147.5 267.5 152.5 272.5 {name=vbp_s0 dir=inout}
+L 7 130 270 150 270 {}
+T {vbp_s0} 125 266 0 1 0.2 0.2 {}
+B 5 147.5 287.5 152.5 292.5 {name=vbp_s1 dir=inout}
+L 7 130 290 150 290 {}
+T {vbp_s1} 125 286 0 1 0.2 0.2 {}
+B 5 147.5 307.5 152.5 312.5 {name=vbp_s2 dir=inout}
+L 7 130 310 150 310 {}
+T {vbp_s2} 125 306 0 1 0.2 0.2 {}
+B 5 147.5 327.5 152.5 332.5 {name=vbp_s3 dir=inout}
+L 7 130 330 150 330 {}
+T {vbp_s3} 125 326 0 1 0.2 0.2 {}

@@ -13,7 +13,7 @@ saturated with 0.2 V of Vsd at slow} -440 -840 0 0 0.18 0.18 {}
 T {Break-before-make for gate1: the pull-up releases before the pass gate closes} -600 -500 0 0 0.3 0.3 {}
 T {logic, minimum size} -440 -240 0 0 0.18 0.18 {}
 T {pulls the cascode gate to vdd, cuts the unit} 760 -240 0 0 0.18 0.18 {}
-T {passes vbc, about 0.8 V of Vgs at slow} 760 360 0 0 0.18 0.18 {}
+T {passes vbc_local, about 0.8 V of Vgs at slow} 760 360 0 0 0.18 0.18 {}
 T {Break-before-make for gate2: the pull-up releases before the pass gate closes} 1400 -500 0 0 0.3 0.3 {}
 C {iopin.sym} -900 -1300 0 0 {name=p0 lab=vdd}
 C {iopin.sym} -900 -1270 0 0 {name=p1 lab=vss}
@@ -25,12 +25,15 @@ C {iopin.sym} -900 -1120 0 0 {name=p6 lab=u1}
 C {iopin.sym} -900 -1090 0 0 {name=p7 lab=u2}
 C {iopin.sym} -900 -1060 0 0 {name=p8 lab=u3}
 C {opin.sym} -900 -1030 0 0 {name=p9 lab=iout}
+C {ipin.sym} -900 -1000 0 0 {name=p10 lab=vbp_t}
+C {iopin.sym} -900 -970 0 0 {name=p11 lab=vbp_s}
+C {ipin.sym} -900 -940 0 0 {name=p12 lab=cal_en}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 -900 0 0 {name=Mcas0 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} -380 -930 2 0 {name=l1 sig_type=std_logic lab=u0}
 C {lab_pin.sym} -380 -870 2 0 {name=l2 sig_type=std_logic lab=iout}
-C {lab_pin.sym} -420 -900 0 0 {name=l3 sig_type=std_logic lab=vbc}
+C {lab_pin.sym} -420 -900 0 0 {name=l3 sig_type=std_logic lab=vbc_local}
 C {lab_pin.sym} -380 -900 2 0 {name=l4 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -900 0 0 {name=Mcas1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -148,7 +151,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=Mpass0 l=0.13u w=0.5u ng=1 m=1 
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 820 270 2 0 {name=l69 sig_type=std_logic lab=gate1}
-C {lab_pin.sym} 820 330 2 0 {name=l70 sig_type=std_logic lab=vbc}
+C {lab_pin.sym} 820 330 2 0 {name=l70 sig_type=std_logic lab=vbc_local}
 C {lab_pin.sym} 780 300 0 0 {name=l71 sig_type=std_logic lab=gate1_close}
 C {lab_pin.sym} 820 300 2 0 {name=l72 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -300 0 0 {name=Mnor_pa1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
@@ -246,6 +249,141 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2800 300 0 0 {name=Mpass1 l=0.13u w=0.5u ng=1 m=1
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 2820 270 2 0 {name=l125 sig_type=std_logic lab=gate2}
-C {lab_pin.sym} 2820 330 2 0 {name=l126 sig_type=std_logic lab=vbc}
+C {lab_pin.sym} 2820 330 2 0 {name=l126 sig_type=std_logic lab=vbc_local}
 C {lab_pin.sym} 2780 300 0 0 {name=l127 sig_type=std_logic lab=gate2_close}
 C {lab_pin.sym} 2820 300 2 0 {name=l128 sig_type=std_logic lab=vss}
+T {Gate line of units 1 to 3, behind 600 kOhm from vbp_t, so that a ratio step kicks this output alone} -700 1500 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} -400 1700 0 0 {name=Rline0 w=0.5e-6 l=145.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -400 1670 0 1 {name=l129 sig_type=std_logic lab=vbp_t}
+C {lab_pin.sym} -400 1730 0 1 {name=l130 sig_type=std_logic lab=line1}
+C {sg13g2_pr/rppd.sym} -150 1700 0 0 {name=Rline1 w=0.5e-6 l=145.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -150 1670 0 1 {name=l131 sig_type=std_logic lab=line1}
+C {lab_pin.sym} -150 1730 0 1 {name=l132 sig_type=std_logic lab=line2}
+C {sg13g2_pr/rppd.sym} 100 1700 0 0 {name=Rline2 w=0.5e-6 l=145.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 1670 0 1 {name=l133 sig_type=std_logic lab=line2}
+C {lab_pin.sym} 100 1730 0 1 {name=l134 sig_type=std_logic lab=line3}
+C {sg13g2_pr/rppd.sym} 350 1700 0 0 {name=Rline3 w=0.5e-6 l=145.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 350 1670 0 1 {name=l135 sig_type=std_logic lab=line3}
+C {lab_pin.sym} 350 1730 0 1 {name=l136 sig_type=std_logic lab=line4}
+C {sg13g2_pr/rppd.sym} 600 1700 0 0 {name=Rline4 w=0.5e-6 l=145.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 1670 0 1 {name=l137 sig_type=std_logic lab=line4}
+C {lab_pin.sym} 600 1730 0 1 {name=l138 sig_type=std_logic lab=line5}
+C {sg13g2_pr/rppd.sym} 850 1700 0 0 {name=Rline5 w=0.5e-6 l=145.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 850 1670 0 1 {name=l139 sig_type=std_logic lab=line5}
+C {lab_pin.sym} 850 1730 0 1 {name=l140 sig_type=std_logic lab=line6}
+C {sg13g2_pr/rppd.sym} 1100 1700 0 0 {name=Rline6 w=0.5e-6 l=145.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1100 1670 0 1 {name=l141 sig_type=std_logic lab=line6}
+C {lab_pin.sym} 1100 1730 0 1 {name=l142 sig_type=std_logic lab=line7}
+C {sg13g2_pr/rppd.sym} 1350 1700 0 0 {name=Rline7 w=0.5e-6 l=145.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1350 1670 0 1 {name=l143 sig_type=std_logic lab=line7}
+C {lab_pin.sym} 1350 1730 0 1 {name=l144 sig_type=std_logic lab=vbp_s}
+T {8 x 75 kOhm: with the 0.45 pF of units 1 to 3 and the dummies, 0.27 us,
+slow against a kick and fast against the 2 us settling of this output} -440 1780 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1700 0 0 {name=Mbypass_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 1820 1670 2 0 {name=l145 sig_type=std_logic lab=vbp_t}
+C {lab_pin.sym} 1820 1730 2 0 {name=l146 sig_type=std_logic lab=vbp_s}
+C {lab_pin.sym} 1780 1700 0 0 {name=l147 sig_type=std_logic lab=cal_en}
+C {lab_pin.sym} 1820 1700 2 0 {name=l148 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1700 0 0 {name=Mbypass_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 2120 1670 2 0 {name=l149 sig_type=std_logic lab=vbp_s}
+C {lab_pin.sym} 2120 1730 2 0 {name=l150 sig_type=std_logic lab=vbp_t}
+C {lab_pin.sym} 2080 1700 0 0 {name=l151 sig_type=std_logic lab=cal_en_b}
+C {lab_pin.sym} 2120 1700 2 0 {name=l152 sig_type=std_logic lab=vdd}
+T {shorts the line while cal_en is high, so that
+vbp_t settles during the trim as fast as before} 1760 1780 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1700 0 0 {name=Mcal_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+C {lab_pin.sym} 2420 1670 2 0 {name=l153 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2420 1730 2 0 {name=l154 sig_type=std_logic lab=cal_en_b}
+C {lab_pin.sym} 2380 1700 0 0 {name=l155 sig_type=std_logic lab=cal_en}
+C {lab_pin.sym} 2420 1700 2 0 {name=l156 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 1700 0 0 {name=Mcal_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 2720 1670 2 0 {name=l157 sig_type=std_logic lab=cal_en_b}
+C {lab_pin.sym} 2720 1730 2 0 {name=l158 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2680 1700 0 0 {name=l159 sig_type=std_logic lab=cal_en}
+C {lab_pin.sym} 2720 1700 2 0 {name=l160 sig_type=std_logic lab=vss}
+T {inverter for the bypass, minimum size} 2360 1780 0 0 0.18 0.18 {}
+T {Charge dummies and drain clamps} -700 1950 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 2150 0 0 {name=Mdummy1 l=2.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} -380 2120 2 0 {name=l161 sig_type=std_logic lab=gate1_close}
+C {lab_pin.sym} -380 2180 2 0 {name=l162 sig_type=std_logic lab=gate1_close}
+C {lab_pin.sym} -420 2150 0 0 {name=l163 sig_type=std_logic lab=vbp_s}
+C {lab_pin.sym} -380 2150 2 0 {name=l164 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 2150 0 0 {name=Mdummy2 l=2.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} -80 2120 2 0 {name=l165 sig_type=std_logic lab=gate2_close}
+C {lab_pin.sym} -80 2180 2 0 {name=l166 sig_type=std_logic lab=gate2_close}
+C {lab_pin.sym} -120 2150 0 0 {name=l167 sig_type=std_logic lab=vbp_s}
+C {lab_pin.sym} -80 2150 2 0 {name=l168 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 2150 0 0 {name=Mdummy3 l=2.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 220 2120 2 0 {name=l169 sig_type=std_logic lab=gate2_close}
+C {lab_pin.sym} 220 2180 2 0 {name=l170 sig_type=std_logic lab=gate2_close}
+C {lab_pin.sym} 180 2150 0 0 {name=l171 sig_type=std_logic lab=vbp_s}
+C {lab_pin.sym} 220 2150 2 0 {name=l172 sig_type=std_logic lab=vdd}
+T {PMOS caps, W 1u L 2.5u, about a third of a unit's channel: they invert as a unit
+leaves triode and take up the charge that it gives back to vbp_s} -440 2230 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 2150 0 0 {name=Mclamp1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 920 2120 2 0 {name=l173 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 2180 2 0 {name=l174 sig_type=std_logic lab=u1}
+C {lab_pin.sym} 880 2150 0 0 {name=l175 sig_type=std_logic lab=gate1_close}
+C {lab_pin.sym} 920 2150 2 0 {name=l176 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2150 0 0 {name=Mclamp2 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 1220 2120 2 0 {name=l177 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 2180 2 0 {name=l178 sig_type=std_logic lab=u2}
+C {lab_pin.sym} 1180 2150 0 0 {name=l179 sig_type=std_logic lab=gate2_close}
+C {lab_pin.sym} 1220 2150 2 0 {name=l180 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2150 0 0 {name=Mclamp3 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 1520 2120 2 0 {name=l181 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1520 2180 2 0 {name=l182 sig_type=std_logic lab=u3}
+C {lab_pin.sym} 1480 2150 0 0 {name=l183 sig_type=std_logic lab=gate2_close}
+C {lab_pin.sym} 1520 2150 2 0 {name=l184 sig_type=std_logic lab=vdd}
+T {hold a cut unit's drain at vdd, so that it enters triode
+as fast as it leaves it; L 0.5u for low leakage when off} 860 2230 0 0 0.18 0.18 {}
+T {Cascode gate bias of this output, filtered from the shared vbc} -700 2400 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} -400 2600 0 0 {name=Rvbc0 w=0.5e-6 l=121.1u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -400 2570 0 1 {name=l185 sig_type=std_logic lab=vbc}
+C {lab_pin.sym} -400 2630 0 1 {name=l186 sig_type=std_logic lab=vbc_filter1}
+C {sg13g2_pr/rppd.sym} -150 2600 0 0 {name=Rvbc1 w=0.5e-6 l=121.1u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -150 2570 0 1 {name=l187 sig_type=std_logic lab=vbc_filter1}
+C {lab_pin.sym} -150 2630 0 1 {name=l188 sig_type=std_logic lab=vbc_filter2}
+C {sg13g2_pr/rppd.sym} 100 2600 0 0 {name=Rvbc2 w=0.5e-6 l=121.1u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 2570 0 1 {name=l189 sig_type=std_logic lab=vbc_filter2}
+C {lab_pin.sym} 100 2630 0 1 {name=l190 sig_type=std_logic lab=vbc_filter3}
+C {sg13g2_pr/rppd.sym} 350 2600 0 0 {name=Rvbc3 w=0.5e-6 l=121.1u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 350 2570 0 1 {name=l191 sig_type=std_logic lab=vbc_filter3}
+C {lab_pin.sym} 350 2630 0 1 {name=l192 sig_type=std_logic lab=vbc_filter4}
+C {sg13g2_pr/rppd.sym} 600 2600 0 0 {name=Rvbc4 w=0.5e-6 l=121.1u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 2570 0 1 {name=l193 sig_type=std_logic lab=vbc_filter4}
+C {lab_pin.sym} 600 2630 0 1 {name=l194 sig_type=std_logic lab=vbc_filter5}
+C {sg13g2_pr/rppd.sym} 850 2600 0 0 {name=Rvbc5 w=0.5e-6 l=121.1u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 850 2570 0 1 {name=l195 sig_type=std_logic lab=vbc_filter5}
+C {lab_pin.sym} 850 2630 0 1 {name=l196 sig_type=std_logic lab=vbc_filter6}
+C {sg13g2_pr/rppd.sym} 1100 2600 0 0 {name=Rvbc6 w=0.5e-6 l=121.1u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1100 2570 0 1 {name=l197 sig_type=std_logic lab=vbc_filter6}
+C {lab_pin.sym} 1100 2630 0 1 {name=l198 sig_type=std_logic lab=vbc_filter7}
+C {sg13g2_pr/rppd.sym} 1350 2600 0 0 {name=Rvbc7 w=0.5e-6 l=121.1u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1350 2570 0 1 {name=l199 sig_type=std_logic lab=vbc_filter7}
+C {lab_pin.sym} 1350 2630 0 1 {name=l200 sig_type=std_logic lab=vbc_local}
+C {sg13g2_pr/cap_cmim.sym} 1800 2600 0 0 {name=Cvbc model=cap_cmim w=18.3u l=18.3u m=1 spiceprefix=X}
+C {lab_pin.sym} 1800 2570 0 1 {name=l201 sig_type=std_logic lab=vbc_local}
+C {lab_pin.sym} 1800 2630 0 1 {name=l202 sig_type=std_logic lab=vdd}
+T {8 x 62.5 kOhm and 0.5 pF, 0.25 us: the cascode gates' swing on a ratio step
+reaches the other outputs' cascodes slowly, not as a nanosecond step} -440 2680 0 0 0.18 0.18 {}
