@@ -382,8 +382,8 @@ C {lab_pin.sym} 1100 2630 0 1 {name=l198 sig_type=std_logic lab=vbc_filter7}
 C {sg13g2_pr/rppd.sym} 1350 2600 0 0 {name=Rvbc7 w=0.5e-6 l=121.1u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1350 2570 0 1 {name=l199 sig_type=std_logic lab=vbc_filter7}
 C {lab_pin.sym} 1350 2630 0 1 {name=l200 sig_type=std_logic lab=vbc_local}
-C {sg13g2_pr/cap_cmim.sym} 1800 2600 0 0 {name=Cvbc model=cap_cmim w=18.3u l=18.3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 2600 0 0 {name=Cvbc model=cap_cmim w=8.2u l=8.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 2570 0 1 {name=l201 sig_type=std_logic lab=vbc_local}
 C {lab_pin.sym} 1800 2630 0 1 {name=l202 sig_type=std_logic lab=vdd}
-T {8 x 62.5 kOhm and 0.5 pF, 0.25 us: the cascode gates' swing on a ratio step
+T {8 x 62.5 kOhm and 0.1 pF, about 85 ns with the cascode gates: their swing on a ratio step
 reaches the other outputs' cascodes slowly, not as a nanosecond step} -440 2680 0 0 0.18 0.18 {}
