@@ -27,9 +27,9 @@ T {Cascode gate bias vbc and NMOS cascode bias vcn} -700 800 0 0 0.3 0.3 {}
 T {vbc diode at I_dac / 2, W 0.5u L 16u: its Vsg exceeds the
 cascode's by 0.33 V of unit headroom at slow} -440 1060 0 0 0.18 0.18 {}
 T {one mirror unit, I_dac / 2} -440 1360 0 0 0.18 0.18 {}
-T {0.6 pF on vbc, bottom plate on vdd; with the
-0.1 pF filter of each output the line still holds
-1 pF against the replica's switching at cal_en} 460 1210 0 0 0.18 0.18 {}
+T {0.4 pF on vbc, bottom plate on vdd: with the 0.1 pF
+filter of each output it holds the line against the
+replica's switching at cal_en and settles it in WAIT} 460 1210 0 0 0.18 0.18 {}
 T {copy of the vbc diode, about 0.27 uA} 1160 1060 0 0 0.18 0.18 {}
 T {vcn diode, W 0.3u L 12u: puts the mirror
 drains near 0.2 V at every corner} 1160 1360 0 0 0.18 0.18 {}
@@ -400,7 +400,7 @@ C {lab_pin.sym} -380 1270 2 0 {name=l197 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} -380 1330 2 0 {name=l198 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -420 1300 0 0 {name=l199 sig_type=std_logic lab=sum}
 C {lab_pin.sym} -380 1300 2 0 {name=l200 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 500 1150 0 0 {name=Cvbc model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 1150 0 0 {name=Cvbc model=cap_cmim w=16.3u l=16.3u m=1 spiceprefix=X}
 C {lab_pin.sym} 500 1120 2 0 {name=l201 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 500 1180 2 0 {name=l202 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1000 0 0 {name=Mvcn_src l=16u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X

@@ -4,6 +4,6 @@ When the ratio pins of one output went from 1x to 4x, units 1 to 3 of that outpu
 
 A larger capacitor on vbc or slower switch edges cannot mend the vbp_t part. The whole charge has to be taken up by the diode, and a turn-on slow enough to keep vbp_t within 0.5 mV would last about 6 us, three times the 2 us that the switched output is allowed. A filter on each output's cascode bias alone brought the figure only to 83%. A charge dummy on vbp_t alone left spikes of about 100% in the first 3 ns, because its charge arrives before the units' charge.
 
-Units 1 to 3 of each output are now on their own gate line vbp_sN, which mulref_out ties to vbp_t through 600 kOhm (about 0.27 us with the units' own gate capacitance). A transmission gate shorts that resistor while cal_en is high, so vbp_t settles during the trim as it did before. Three PMOS capacitors of W 1u L 2.5u on vbp_sN, driven by the pass-gate enables, take up the charge that the units give back, and small PMOS clamps hold a cut unit's drain at vdd, so that a unit enters triode as quickly as it leaves it. Any mismatch in time between the dummies and the units now lands on vbp_sN alone. The cascode gates of each output take vbc through 500 kOhm and 0.1 pF, so the swing of a switched output's cascode gates reaches the other outputs slowly. The bench now gives about 0.5% for the other outputs and under 10 ns for the switched output.
+Units 1 to 3 of each output are now on their own gate line vbp_sN, which mulref_out ties to vbp_t through 600 kOhm (about 0.27 us with the units' own gate capacitance). A transmission gate shorts that resistor while cal_en is high, so vbp_t settles during the trim as it did before. Three PMOS capacitors of W 1u L 2.5u on vbp_sN, driven by the pass-gate enables, take up the charge that the units give back, and small PMOS clamps hold a cut unit's drain at vdd, so that a unit enters triode as quickly as it leaves it. Any mismatch in time between the dummies and the units now lands on vbp_sN alone. The cascode gates of each output take vbc through 500 kOhm and 0.1 pF, so the swing of a switched output's cascode gates reaches the other outputs slowly. The shared capacitor on vbc in mulref_dac went from 1 pF to 0.4 pF at the same time, because the filters' capacitors had slowed vbc in WAIT and doubled the output drift there (0.29% at the typical corner and 17 C, against 0.10% before). The ratio_step bench now gives 0.42 to 0.61% for the other outputs and under 10 ns for the switched output, and the WAIT drift is 0.16%.
 
 The array therefore has four more gate lines. Each output's unit 0 stays on vbp_t, so the matching at 1x is unchanged.
