@@ -33,10 +33,6 @@ rcal   vdd cal_en 1k
 rramp  ramp 0 1k
 xw_cmp cmp 0 cparasitic c=5f
 
-* Wire loads
-xw_ref  vbp_ref 0 cparasitic c=40f
-xw_fix  dfix    0 cparasitic c=10f
-
 * -----------------------------------------------------------------------------
 * Run and figures
 * -----------------------------------------------------------------------------
