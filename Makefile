@@ -87,7 +87,8 @@ crossings: all
 	@mkdir -p doc/crossings
 	signoff run $(CROSSINGS) > build/crossings.log 2>&1; status=$$?; \
 	cat build/crossings.log; \
-	cp build/signoff/mulref_crossings/spec/table.md doc/crossings/table.md && \
+	{ echo "<!-- Written by make crossings from build/signoff/mulref_crossings/spec/table.md; do not edit -->"; \
+	  cat build/signoff/mulref_crossings/spec/table.md; } > doc/crossings/table.md && \
 	cp build/signoff/mulref_crossings/spec/values.csv doc/crossings/values.csv && \
 	exit $$status
 

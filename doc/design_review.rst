@@ -11,10 +11,11 @@ mulref design review findings
 
 The mulref architecture was read against the specification by reviewers who
 had no part in it. They worked concrete cases through it by hand, and nothing
-was simulated at that stage. A second reading of the architecture added the
-last two rows. Each row below names the failing case, its severity, the fix or the reason for none, and the
-test or run that covers it. A row whose cover is a pending item stays open
-until that item is built.
+was simulated at that stage (rows 1 to 11). A second round read the first
+landing's netlists, benches, waveform and results and the changed plan (rows 12
+to 21). Each row below names the failing case, its severity, the fix or the
+reason for none, and the test or run that covers it. A row whose cover is a
+pending item stays open until that item is built.
 
 .. list-table::
    :header-rows: 1
@@ -48,7 +49,7 @@ until that item is built.
      - Serious
      - The tail carries at least 3 uA while calibrating and is cut afterwards.
        The delay is budgeted by the integrating formula.
-     - cmp bench, project row cmp_delay (at most 32 ns) at every corner;
+     - cmp bench, project row cmp_delay (at most 25 ns) at every corner;
        model_agreement once the model exists (pending).
    * - 4
      - The trim range was nearly used up at the cold, high-supply crossing
@@ -57,17 +58,18 @@ until that item is built.
      - 30 fixed units put the typical trim near code 26, with a range of 0.54
        to 1.66 times the typical current. A saturated search is reported.
      - Rows dac_span_down and dac_span_up; calibrate prints code and
-       saturated; the crossing runs outside CI (mulref README, section 7), which
-       trimmed to codes 54 and 4.
+       saturated; ``make crossings`` (mulref README, section 7) holds every
+       crossing to an unsaturated search.
    * - 5
      - Calibration on a supply still rising on a 50 us ramp left the held ramp
-       5.8% long at the fast corner.
+       5.8% long at the fast corner, because the tap followed VDD.
      - Serious
-     - The supply must be within 1% of its final value by the end of WAIT.
-       The calibrate bench ramps the supply in 2 us.
-     - calibrate at every corner; the 20 us supply ramp at the fast corner is
-       a recorded run outside CI (mulref README, section 7), which trimmed to
-       1.613 us.
+     - First fixed by requiring the supply to settle by the end of WAIT. That
+       rule is dropped, because the threshold no longer follows VDD (row 12)
+       and calibration on a rising supply holds.
+     - ``make crossings``: calibrate at the fast corner on 20 us and 50 us
+       supply ramps; project row supply_rise (trim at 1.08 V, held at
+       1.32 V).
    * - 6
      - vbp_t carries 2.2 to 2.8 pF, so it settles with tau of 0.25 to 0.36 us
        and a short SETTLE left 0.5 to 0.7 LSB.
@@ -82,8 +84,8 @@ until that item is built.
      - Serious for the tag
      - cal_en falls at the end of CHECK and ready rises 8 clocks later. vbc
        has a cap_cmim and the ratio switches break before they make.
-     - Row ready_time (the later of ready and every output within 1%); the
-       ratio-step case is pending.
+     - Row ready_time (the later of ready and every output within 1%);
+       project rows ratio_others and ratio_settle (ratio_step bench).
    * - 8
      - The supply-current table missed the steered DAC current and flip-flops
        on the free-running clock.
@@ -104,35 +106,117 @@ until that item is built.
      - Serious for CI
      - The run stops about 1.3 us after ready and the crossing is
        interpolated. XSPICE co-simulation of the SAR is the fallback.
-     - The CPU time of calibrate at each corner, recorded in the README.
+     - Superseded by row 14. The CPU time of each bench is recorded in the
+       README.
    * - 11
      - The threshold follows VDD while the specification names a 0.5 V
        threshold, so the time to a fixed 0.5 V moves with the supply.
-     - Reported as fatal, not changed
-     - Only a fraction of VDD is precise to a resistor ratio among the five
-       blocks. The ramp time is defined to the tap, which is 0.5 V at 1.2 V.
-     - calibrate prints ramp_abs_us, the time to a fixed 0.5 V.
+     - Reported as fatal, not changed in the first round
+     - Reversed in the second round (row 12).
+     - Row 12's tests.
    * - 12
-     - The trim threshold follows VDD. At 1.08 V the tap is 0.45 V, so a ramp
-       trimmed to the tap takes about 1.78 us to reach a fixed 0.5 V, while
-       ramp_time reads 1.6 us. A supply that rises after calibration moves the
+     - The trim threshold followed VDD. The first landing's ramp to a fixed
+       0.5 V was 1.771 us at slow and 1.466 us at fast while ramp_time, taken
+       to the tap, passed. A supply that rises after calibration moved the
        cells' threshold but not the held current.
-     - Serious for cells with a fixed threshold
-     - Not changed yet. A supply-independent tap trades the supply error for
-       the process spread of whatever sets the tap, so it needs its own
-       design. The figure is held to the ramp-time limits as a row of the
-       project's own.
-     - Project row ramp_abs_time (calibrate.ramp_abs_us) at every corner,
-       listed in the pending list where missed.
+     - Fatal for the tag
+     - The tap is now a fixed 0.5 V from pnpMPA, an rppd divider and two PTAT
+       currents mirrored from vbp_ref. Every ramp figure is taken from the
+       release to a fixed 0.5 V. The project row ramp_abs_time is removed,
+       because ramp_time now measures the same thing.
+     - Rows ramp_time and calibrated_tt; project rows cmp_threshold,
+       cmp_threshold_temp and supply_rise; ``make crossings``.
    * - 13
      - Bit 5 could be decided before vbp_t has started up after a fast supply
        ramp, which at typical process and 17 C, where the right code lies near
        32, would end the search at 32.
      - Wrong for this design
-     - No change. The reference starts within 1.2 us of the supply reaching
-       1.08 V at every corner and crossing (startup bench), and vbp_t settles
-       with tau of about 0.2 us, so the outputs drift by 0.1% (0.06 LSB) over
-       the last microsecond of WAIT at 17 C with a 1 us supply ramp, and by
-       0.18% at the slow corner.
-     - Project row wait_settle_17c (calibrate_cosim at typical process, 17 C,
-       1 us supply ramp); every calibrate run prints wait_drift_pct.
+     - No change. The outputs drift by about 0.1% (0.06 LSB) over the last
+       microsecond of WAIT in that case.
+     - Project row wait_settle_17c (calibrate at typical process, 17 C, 1 us
+       supply ramp); every calibrate run prints wait_drift_pct.
+   * - 14
+     - The whole-circuit run with the SAR as standard cells took 26 to 30 CPU
+       minutes a corner, so CI would take over 60 minutes on two cores.
+     - Serious for CI
+     - calibrate co-simulates the SAR's RTL in d_cosim behind kit buffers at
+       every corner. calibrate_gates keeps the standard cells at the typical
+       corner alone, for calibrated_tt and supply_current.
+     - The CPU time of each bench, recorded in the README.
+   * - 15
+     - The block figures at the crossings came from decks that were not kept.
+     - Minor
+     - ``make crossings`` runs a configuration that CI does not loop over.
+     - That target, whose table is kept in doc/crossings.
+   * - 16
+     - The ramp budget did not carry the threshold's whole error, and a
+       32 ns delay row with a loose threshold let the fast corner reach +5.5%.
+     - Serious
+     - The threshold is held to 0.5 V within 1.5% and the comparator delay to
+       25 ns, which together close the ramp budget at both corners.
+     - Project rows cmp_threshold, cmp_threshold_temp and cmp_delay; row
+       ramp_time; ``make crossings``.
+   * - 17
+     - The stated divider put the tap at 0.486 V, because the first check
+       judged flatness and not level.
+     - Serious
+     - The divider was sized with the real mirrored currents, and the bench
+       judges the level.
+     - Project rows cmp_threshold (every corner) and cmp_threshold_temp (0 C
+       and 85 C at every corner).
+   * - 18
+     - calibrate_gates could time out at signoff's default limit of 30
+       minutes.
+     - Serious for CI
+     - The bench sets minutes = 60 and its run ends about 1.3 us after ready.
+     - CI.
+   * - 19
+     - HOLD is shorter than the vbp_t recovery at tau = 0.36 us.
+     - Minor
+     - Not changed. ready_time takes the later of ready and the outputs being
+       within 1%.
+     - Row ready_time.
+   * - 20
+     - A common centroid over all units does not cancel gradients at 1x, where
+       only unit 0 of each output conducts.
+     - Minor
+     - The four unit-0 devices form a cross-quad at the array centre, and the
+       unit-1 devices the next ring.
+     - Layout script (layout/mulref_array.tcl); row array_match on the
+       extracted array; rows match0 to match3 on the extracted array.
+   * - 21
+     - The figure of about 38 mV of process spread for a MOS threshold could
+       not be checked.
+     - Minor
+     - The mulref architecture (section 1) now names the run that gave it.
+     - None needed, since the MOS threshold was not chosen.
+
+2. Changes not yet reviewed
+===========================
+
+The changes below were made while the rows above were closed. They change the
+architecture and have not had a review of their own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Change
+     - Reason
+     - Shown by
+   * - Units 1 to 3 of each output take their gate from a line of their own
+       (vbp_s0 to vbp_s3), tied to vbp_t through 600 kOhm in mulref_out and
+       shorted while cal_en is high, with charge dummies and drain clamps.
+       Each output's cascode gates take vbc through 500 kOhm and 0.1 pF.
+     - A ratio step on a shared vbp_t moved the other outputs by 82 to 96%
+       (failure note ratio-step-gate-line-kick).
+     - Project rows ratio_others, ratio_settle and supply_shift.
+   * - The threshold's mirrors are L 2u, and carry 1.38 uA and 0.92 uA at
+       typical in place of 1.5 uA and 1 uA.
+     - At L 4u the cal_en edges kicked vbp_ref by 16 mV (failure note
+       threshold-mirror-kick).
+     - Project row wait_settle_17c; row ready_time.
+   * - The outputs now settle about 0.7 us after ready, because cal_en's fall
+       kicks vbp_ref through the threshold's mirrors.
+     - Not mended; the margin to 25 us is about 3.7 us.
+     - Row ready_time.

@@ -15,7 +15,7 @@ deliver the trimmed current, 250 nA a unit, 1x to 4x each.
  vdd ─┬──────────────┬───────────────────────────┬─────────────────────────┐
       │              │                           │                         │
  ┌────┴──────┐ vbp_ref  ┌──────────────────────────┴───────────┐           │
- │mulref_ref │─────────►│ mulref_array                         │           │
+ │mulref_ref │─────────►│ mulref_array (drawn)                 │           │
  │beta mult. │          │ 93 DAC units │ 24 output units       │           │
  └───────────┘          └──┬──────────────┬──────────┬─────────┘           │
                   bit drains│        vbp_t │ unit drains                   │
@@ -26,7 +26,7 @@ deliver the trimmed current, 250 nA a unit, 1x to 4x each.
               └────────────────┘      ┌─────────────────┐  ramp  ┌────────┴───┐
  clk ──►┌───────────┐ ramp_rst,cal_en │ mulref_ramp     ├───────►│ mulref_cmp │
  rst_n─►│mulref_sar │────────────────►│ 3.2 pF, switch  │        │ 5T OTA,    │
-        │SAR,counter│◄────────────────┼─────────────────┼─ cmp ──┤ rppd div.  │
+        │SAR,counter│◄────────────────┼─────────────────┼─ cmp ──┤ PNP tap    │
         └─────┬─────┘                 └─────────────────┘        └────────────┘
               └──► trim[5:0], ready
 ```
@@ -84,19 +84,35 @@ mulref_array: 30 fixed units and 1, 2, 4, 8, 16 and 32 units for the six trim
 bits. mulref_dac steers each bit's units either into an NMOS sum diode or into a
 dump node held near the sum voltage, so that vbp_ref never moves during the
 search. A cascoded NMOS mirror sinks twice the DAC current from the vbp_t diode
-of four array units, and vbp_t biases 16 output units and a replica of four
-units. The unit current is therefore 8.93 nA × (30 + code) × 2 / 4, which is
-250 nA at code 26.
+of four array units. vbp_t biases unit 0 of each output and a replica of four
+units directly, and units 1 to 3 of each output through that output's own gate
+line (vbp_s0 to vbp_s3). The unit current is therefore 8.93 nA × (30 + code) ×
+2 / 4, which is 250 nA at code 26.
 
 The replica charges a 3.2 pF cap_cmim (mulref_ramp) through its own cascodes
-while the comparator (mulref_cmp) watches it against 5/12 of VDD from a 240 kOhm
-rppd divider, which is 0.5 V at 1.2 V. The SAR (mulref_sar) releases the ramp on
-a clock edge, samples the comparator on the 16th edge after it, and clears the
-bit where the ramp had already crossed. After six trials a seventh ramp with the
-final code is held released for 20 clocks so that its crossing can be measured.
-cal_en then falls, which turns off the replica, the comparator and the divider,
-and ready rises eight clocks later. The clock is gated inside the SAR, and the
-code is held until the next reset.
+while the comparator (mulref_cmp) watches it against a fixed 0.5 V threshold.
+The threshold is the tap of an rppd divider that hangs from the emitter of the
+kit's vertical PNP (pnpMPA) and takes a second PTAT current at the tap. Both
+currents are mirrored from vbp_ref, so the tap is a fraction of V_BE, which
+falls with temperature, plus a PTAT drop, which rises, and it follows neither
+VDD nor the rppd corner. A 1 pF cap_cmim on the tap absorbs the comparator's
+kick-back. The ramp time is taken from the release of the reset switch to the
+ramp crossing a fixed 0.5 V, which is what the tag's delay cells see.
+
+The SAR (mulref_sar) releases the ramp on a clock edge, samples the comparator
+on the 16th edge after it, and clears the bit where the ramp had already
+crossed. After six trials a seventh ramp with the final code is held released
+for 20 clocks so that its crossing can be measured. cal_en then falls, which
+turns off the replica, the comparator and the threshold, and ready rises eight
+clocks later. The clock is gated inside the SAR, and the code is held until the
+next reset.
+
+Each output's ratio pins cut or enable the cascodes of units 1 to 3. A unit
+that enters saturation gives back channel charge to its gate, so units 1 to 3
+take their gate from vbp_t through 600 kOhm, which is shorted while cal_en is
+high, and three charge dummies on the line take up that charge. Each output's
+cascode gates take vbc through 500 kOhm and 0.1 pF. A ratio step on one output
+therefore leaves the others within 1%.
 
 The sequence is given below in clocks of the 10 MHz bench clock.
 
@@ -111,9 +127,11 @@ The sequence is given below in clocks of the 10 MHz bench clock.
 | HOLD   | 8               | cal_en low, outputs settle |
 | DONE   | held            | ready high, clock gated, code held |
 
-Ready rises 206 clocks (20.6 us) after reset release. The supply must be within
-1% of its final value by the end of WAIT, because the trim holds for the supply
-at which it ran.
+Ready rises 206 clocks (20.6 us) after reset release. The outputs are within
+1% of their final value about 0.7 us later, because the fall of cal_en kicks
+vbp_ref through the threshold's mirrors. Since the threshold does not follow
+VDD, calibration may run while the supply is still rising, and the held code
+serves at any supply in range.
 
 ## 4. Ports
 
@@ -136,13 +154,15 @@ The design is kept in the files below.
 | Path | Contents |
 |------|----------|
 | xschem/ | Leaf cells as xschem schematics with their symbols |
+| layout/mulref_array.tcl | Magic script that draws the unit array |
 | spice/mulref.spice | Top cell and its analog core, with estimated wire loads |
 | rtl/mulref_sar.sv | SAR, cycle counter, synchronisers and clock gate |
 | scripts/ | SAR synthesis, gate netlist to SPICE, trim search, array generator, plots |
 | benches/ | ngspice benches, one a row of the specification |
-| signoff/ | Sign-off configuration, locked limits and the list of open items |
+| signoff/ | Sign-off configurations, locked limits and the list of open items |
+| signoff/crossings/ | Configuration of the crossing runs, which CI does not run |
 | tests/ | SAR sequence test, script tests and planted faults |
-| doc/ | Design review table, failure notes and plots |
+| doc/ | Design review table, failure notes, plots and the crossing table |
 
 ## 6. Building and testing
 
