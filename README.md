@@ -201,34 +201,56 @@ and a ramp time within 0.2% of the standard-cell run.
 
 ## 7. Runs outside CI
 
-The runs below were made once with `signoff sim` and are recorded here. They use
-calibrate_cosim, the co-simulated fallback, in which the analog core is on
-transistors and the SAR runs as its RTL in Icarus through XSPICE d_cosim, with
-kit buffers on every SAR pin. Its supply current leaves out the SAR. The runs
-were made before the bench gained its 100 fF of pin capacitance on clk and
-rst_n.
+`make crossings` runs calibrate and each block's shortest bench at the crossings
+that the specification's ranges allow, from signoff/crossings/mulref_crossings.toml,
+which `make test` does not loop over. It copies its table to doc/crossings/.
+The crossings are given below.
 
-| Case | Conditions | Code | ramp_us | ramp_abs_us | ready_us | wait_drift_pct |
-|------|------------|------|---------|-------------|----------|----------------|
-| Cold crossing | ss, 0 C, 1.32 V, res and cap wcs | 54 | 1.588 | 1.441 | 20.51 | 0.26 |
-| Hot crossing | ff, 85 C, 1.08 V, res and cap bcs | 4 | 1.599 | 1.773 | 20.55 | 0.01 |
-| Slow supply | fast corner, 20 us supply ramp | 11 | 1.613 | 1.463 | 20.59 | 0.13 |
-| Fast supply, 17 C | tt, 17 C, 1.2 V, 1 us supply ramp | 29 | 1.599 | 1.596 | 20.55 | 0.10 |
-| Fast supply, slow | slow corner, 1 us supply ramp | 39 | 1.595 | 1.769 | 20.55 | 0.18 |
-| Typical | tt, 27 C, 1.2 V, 2 us supply ramp | 27 | 1.597 | 1.594 | 20.55 | 0.07 |
+| Case | Process | R, C and bipolar | Temperature | Supply |
+|------|---------|------------------|-------------|--------|
+| cold_high | ss | wcs | 0 C | 1.32 V |
+| hot_low | ff | bcs | 85 C | 1.08 V |
+| fast_cold | ff | wcs | 0 C | 1.32 V |
+| slow_hot | ss | bcs | 85 C | 1.08 V |
+| fast, slow supply | ff | bcs | 85 C | 1.32 V, ramped in 20 us and 50 us |
 
-The search stays inside the code range at both crossings, with 9 codes to spare
-at the cold end and 4 at the hot end. The hot end is the closer one. The slow
-20 us supply ramp at the fast corner still trims to 1.613 us, because the supply
-is settled before the first trial.
+fast_cold runs at 1.32 V, where the cascode gates, the reset switch and the
+ratio pins swing the most charge with the fastest edges, and slow_hot at
+1.08 V, where the slow process leaves the comparator and the switches the least
+gate drive. The calibrate figures below come from the `make crossings` run of
+2026-12-22, with the drawn array extracted and every other block a schematic.
+The calibrate bench co-simulates the SAR's RTL.
 
-The blocks' shortest benches were also run by hand at the same two crossings,
-from scratch decks that are not kept. Their figures are given below.
+| Case | Code | ramp_us | vth_mv at the check crossing | ready_us |
+|------|------|---------|------------------------------|----------|
+| cold_high | 46 | 1.595 | 500.4 | 21.45 |
+| hot_low | 8 | 1.589 | 502.8 | 21.35 |
+| fast_cold | 47 | 1.614 | 493.7 | 21.51 |
+| slow_hot | 8 | 1.580 | 506.6 | 21.34 |
+| fast, 20 us supply ramp | 8 | 1.580 | 504.4 | 21.45 |
+| fast, 50 us supply ramp | 7 | 1.625 | 504.4 | 21.43 |
 
-| Block figure | Cold crossing | Hot crossing |
-|--------------|---------------|--------------|
-| Reference start-up after a 1 us supply ramp (us) | 1.14 | 0.74 |
-| Reference unit current change over 1.08 to 1.32 V (%) | 0.56 | 0.52 |
-| Comparator delay on the trimmed ramp (ns) | 17.5 | 9.6 |
-| Comparator offset, bench definition (mV) | +0.75 | -1.24 |
-| Reset switch R_on at 1 uA (Ohm) | 389 | 565 |
+Every crossing trims to within 1.6 us ±5% of a fixed 0.5 V, and no search
+saturates. The hot end keeps 8 codes of margin and the cold end 16. On the
+50 us supply ramp the reset is released at 1.08 V and the first bits are
+decided while the supply is still rising, and the held ramp is 1.625 us. The
+block figures of the same run are given below.
+
+| Block figure | cold_high | hot_low | fast_cold | slow_hot |
+|--------------|-----------|---------|-----------|----------|
+| Reference start-up, 1 us supply ramp (us) | 1.30 | 0.61 | 1.53 | 1.54 |
+| Reference start-up, 50 us supply ramp (us) | 9.10 | 0 | 9.11 | 0 |
+| DAC span below and above code 32 (%) | 51.7, 50.1 | 51.2, 49.9 | 51.5, 49.9 | 51.5, 49.4 |
+| Comparator threshold (mV) | 498.6 | 501.4 | 492.3 | 504.8 |
+| Comparator delay on the trimmed ramp (ns) | 15.3 | 13.5 | 14.4 | 16.3 |
+| Reset switch R_on at the replica current (Ohm) | 389 | 564 | 381 | 634 |
+| Output change over 0 to 0.55 V, 1x and 4x (%) | 0.009 | 0.081 | 0.012 | 0.056 |
+
+Two block rows are missed there, and both stand in signoff/pending. The
+reference start-up on a 50 us supply ramp to 1.32 V at 0 C is 9.1 us, because
+the fixed units' current runs 2.7% above its final value while the supply still
+rises, and settles about 5 us after the supply stops. The drawn array adds
+about 190 fF of wiring to vbp_ref, and with the schematic array the same case
+stays within 2%. The threshold at fast_cold is 492.3 mV, 1.54% under 0.5 V,
+which is inside the 3% that the mulref architecture (section 5.10) budgets for
+the crossings, and that case still trims to 1.614 us.
