@@ -40,18 +40,27 @@ set slots        16
 
 set track_pitch  0.5
 set track_width  0.24
-set track_count  6
-set gate_count   4
 set row_gap      0.26
 set tap_gap      0.5
 set tap_height   0.5
 set trunk_pitch  0.6
 set trunk_width  0.3
 
-set dac_nets     {vbp_ref dfix d0 d1 d2 d3 d4 d5 vdd}
-set out_nets     {vbp_t vbp_s0 vbp_s1 vbp_s2 vbp_s3 rep
-                  u0_0 u0_1 u0_2 u0_3 u1_0 u1_1 u1_2 u1_3
-                  u2_0 u2_1 u2_2 u2_3 u3_0 u3_1 u3_2 u3_3 vdd}
+# Channel tracks below each row and gate lines above it. An output row
+# carries a vdd shield between every two groups of nets, see shielded_order.
+set channel_tracks(dac)  6
+set channel_tracks(out)  9
+set gate_lines(dac)      1
+set gate_lines(out)      9
+
+# Trunks from the array outwards. On the right vbp_t and rep come first,
+# then the nets of each output as a group, with a vdd trunk after every group.
+set dac_trunks   {vbp_ref dfix d0 d1 d2 d3 d4 d5 vdd}
+set out_trunks   {vbp_t rep vdd
+                  u0_0 u0_1 u0_2 u0_3 vbp_s0 vdd
+                  u1_0 u1_1 u1_2 u1_3 vbp_s1 vdd
+                  u2_0 u2_1 u2_2 u2_3 vbp_s2 vdd
+                  u3_0 u3_1 u3_2 u3_3 vbp_s3 vdd}
 
 # ----------------------------------------------------------------------------
 # Drawing helpers
@@ -99,14 +108,9 @@ proc unit_geometry {w l} {
 set common {nf 1 topc 1 botc 0 viasrc 0 viadrn 0}
 set cell(dac)       [magic::gencell_makecell sg13g2::sg13_lv_pmos w $dac_w l $dac_l {*}$common viagate 100]
 set cell(dac_bare)  [magic::gencell_makecell sg13g2::sg13_lv_pmos w $dac_w l $dac_l {*}$common viagate 0]
-set cell(out)       [magic::gencell_makecell sg13g2::sg13_lv_pmos w $out_w l $out_l {*}$common viagate 100]
 set cell(out_bare)  [magic::gencell_makecell sg13g2::sg13_lv_pmos w $out_w l $out_l {*}$common viagate 0]
 set geometry(dac)   [unit_geometry $dac_w $dac_l]
 set geometry(out)   [unit_geometry $out_w $out_l]
-set gate_lines(dac) 1
-set gate_lines(out) $gate_count
-set main_gate(dac)  vbp_ref
-set main_gate(out)  vbp_t
 
 cellname create mulref_array
 load mulref_array
@@ -170,18 +174,60 @@ foreach codes $dac_lower {lappend rows [dac_row $codes]}
 lappend rows $dummy_row
 
 # ----------------------------------------------------------------------------
-# Row heights
+# Track order
 # ----------------------------------------------------------------------------
 
-proc channel_bottom {kind count} {
-    global geometry track_pitch track_width
-    set first [expr {[dict get $geometry($kind) poly_bottom] - 0.3 - $track_width / 2}]
-    return [expr {$first - ($count - 1) * $track_pitch - $track_width / 2}]
+# The output whose ratio switch moves a net, or steady for vbp_t and rep.
+# Unit 0's drain belongs to its output too, because it follows the kick on
+# that output's cascode gate (about 50 mV for 0.3 us at the slow corner).
+proc owner {net} {
+    if {[regexp {^u(\d)_\d$} $net -> output]} {return $output}
+    if {[regexp {^vbp_s(\d)$} $net -> output]} {return $output}
+    return steady
 }
+
+# Channel or gate-line order of an output row, starting from the units. The
+# nets are grouped by owner and every group is preceded by a vdd shield, so
+# no net faces another group's net on the same layer. The group that starts
+# furthest right goes nearest the units, because every track runs right to
+# its trunk and a stub then crosses few tracks of other groups.
+proc shielded_order {nets positions} {
+    foreach net $nets x $positions {
+        if {$net eq "vdd"} continue
+        if {![info exists start($net)]} {set start($net) $x}
+    }
+    foreach net [array names start] {
+        set group [owner $net]
+        if {![info exists first($group)] || $start($net) < $first($group)} {
+            set first($group) $start($net)
+        }
+        lappend members($group) [list $start($net) $net]
+    }
+
+    set ranked {}
+    foreach group [array names first] {lappend ranked [list $first($group) $group]}
+    set order {}
+    foreach item [lsort -real -decreasing -index 0 $ranked] {
+        lappend order vdd
+        foreach member [lsort -real -decreasing -index 0 $members([lindex $item 1])] {
+            lappend order [lindex $member 1]
+        }
+    }
+    return $order
+}
+
+# ----------------------------------------------------------------------------
+# Row heights
+# ----------------------------------------------------------------------------
 
 proc track_y {kind index} {
     global geometry track_pitch track_width
     return [expr {[dict get $geometry($kind) poly_bottom] - 0.3 - $track_width / 2 - $index * $track_pitch}]
+}
+
+proc channel_bottom {kind} {
+    global channel_tracks track_width
+    return [expr {[track_y $kind [expr {$channel_tracks($kind) - 1}]] - $track_width / 2}]
 }
 
 # Gate line 0 runs over the gate contacts, the others above it
@@ -197,11 +243,10 @@ proc row_top {kind} {
 
 # An n-tap row goes between the DAC rows and the output rows, because the
 # latch-up rule wants a well tie within 20 um of every p+ diffusion. The
-# output rows carry their gate lines above the devices only, so the step
-# across a tap row is padded to the larger of the two, which keeps the DAC
-# rows symmetric about the centre.
-set tap_step [expr {max([row_top out] - [channel_bottom dac $track_count],
-                        [row_top dac] - [channel_bottom out $track_count])
+# step across a tap row is padded to the larger of the two transitions,
+# which keeps the DAC rows symmetric about the centre.
+set tap_step [expr {max([row_top out] - [channel_bottom dac],
+                        [row_top dac] - [channel_bottom out])
                     + 2 * $tap_gap + $tap_height}]
 set row_y {}
 set tap_rows {}
@@ -211,12 +256,12 @@ foreach row $rows {
     if {$previous eq ""} {
         set y 0.0
     } elseif {$kind ne $previous} {
-        set above [expr {$y + [channel_bottom $previous $track_count]}]
+        set above [expr {$y + [channel_bottom $previous]}]
         set y [expr {$y - $tap_step}]
         set below [expr {$y + [row_top $kind]}]
         lappend tap_rows [expr {($above + $below) / 2}]
     } else {
-        set y [expr {$y + [channel_bottom $previous $track_count] - $row_gap - [row_top $kind]}]
+        set y [expr {$y + [channel_bottom $previous] - $row_gap - [row_top $kind]}]
     }
     lappend row_y $y
     set previous $kind
@@ -235,18 +280,32 @@ set tap_rows $shifted
 # Side regions
 # ----------------------------------------------------------------------------
 
-set half_width [expr {$slots * $dac_pitch / 2}]
-set tap_inner  [expr {$half_width + 0.4}]
-set tap_outer  [expr {$tap_inner + 0.5}]
-set well_edge  [expr {$tap_outer + 0.4}]
+set half_width  [expr {$slots * $dac_pitch / 2}]
+set tap_inner   [expr {$half_width + 0.4}]
+set tap_outer   [expr {$tap_inner + 0.5}]
+set well_edge   [expr {$tap_outer + 0.4}]
 set trunk_start [expr {$well_edge + 0.7}]
 
-foreach net $dac_nets index [lsearch -all $dac_nets *] {
+foreach net $dac_trunks index [lsearch -all $dac_trunks *] {
     set trunk_x($net,left) [expr {-($trunk_start + $index * $trunk_pitch)}]
 }
-foreach net $out_nets index [lsearch -all $out_nets *] {
-    set trunk_x($net,right) [expr {$trunk_start + $index * $trunk_pitch}]
+set shield_x {}
+foreach net $out_trunks index [lsearch -all $out_trunks *] {
+    set x [expr {$trunk_start + $index * $trunk_pitch}]
+    if {$net eq "vdd"} {
+        lappend shield_x $x
+    } else {
+        set trunk_x($net,right) $x
+    }
 }
+set trunk_x(vdd,right) [lindex $shield_x end]
+
+# vdd straps over the array at every output column edge
+set strap_x {}
+for {set column -4} {$column <= 4} {incr column} {
+    lappend strap_x [expr {$column * $out_pitch}]
+}
+set vdd_columns [list $trunk_x(vdd,left) {*}$strap_x {*}$shield_x]
 
 proc trunk_reach {net side y} {
     global reach
@@ -258,6 +317,13 @@ proc trunk_reach {net side y} {
     }
 }
 
+# A vdd line across the full width, tied to every vdd strap and trunk
+proc vdd_line {y half} {
+    global trunk_x vdd_columns
+    rect m2 [expr {$trunk_x(vdd,left) - 0.15}] [expr {$y - $half}] [expr {$trunk_x(vdd,right) + 0.15}] [expr {$y + $half}]
+    foreach x $vdd_columns {via2 $x $y}
+}
+
 # ----------------------------------------------------------------------------
 # Units, stubs and channel tracks
 # ----------------------------------------------------------------------------
@@ -267,27 +333,32 @@ foreach row $rows y $row_y {
     set shape $geometry($kind)
     set pitch [expr {$kind eq "dac" ? $dac_pitch : $out_pitch}]
     set count [llength $drains]
-
-    # Tracks: vdd first, then the drains in order of appearance
-    set tracks {vdd}
-    foreach net $drains {
-        if {[lsearch $tracks $net] < 0} {lappend tracks $net}
+    set positions {}
+    foreach slot [lsearch -all $drains *] {
+        lappend positions [expr {($slot - ($count - 1) / 2.0) * $pitch}]
     }
-    if {[llength $tracks] > $track_count} {error "row needs [llength $tracks] tracks"}
 
-    # Gate lines: the row's main gate first, then the others in order of appearance
-    set gate_nets {}
-    foreach net [list $main_gate($kind) {*}$gates] {
-        if {$net ne "vdd" && $net in $gates && $net ni $gate_nets} {lappend gate_nets $net}
+    # DAC rows: vdd, then the drains in order of appearance, and vbp_ref on
+    # the gate contacts. Output rows: shielded groups, and vdd on the gate
+    # contacts.
+    if {$kind eq "dac"} {
+        set tracks {vdd}
+        foreach net $drains {
+            if {$net ni $tracks} {lappend tracks $net}
+        }
+        set stack [expr {"vbp_ref" in $gates ? {vbp_ref} : {}}]
+    } else {
+        set tracks [shielded_order $drains $positions]
+        set stack  [list {*}[shielded_order $gates $positions] vdd]
     }
-    if {[llength $gate_nets] > $gate_lines($kind)} {error "row needs [llength $gate_nets] gate lines"}
+    if {[llength $tracks] > $channel_tracks($kind)} {error "row needs [llength $tracks] tracks"}
+    if {[llength $stack] > $gate_lines($kind)} {error "row needs [llength $stack] gate lines"}
 
     array unset span_low
     array unset span_high
     array unset gate_low
     array unset gate_high
-    foreach net $drains gate $gates slot [lsearch -all $drains *] {
-        set x [expr {($slot - ($count - 1) / 2.0) * $pitch}]
+    foreach net $drains gate $gates x $positions {
         set left_in    [expr {$x - [dict get $shape contact_in]}]
         set left_out   [expr {$x - [dict get $shape contact_out]}]
         set right_in   [expr {$x + [dict get $shape contact_in]}]
@@ -296,7 +367,7 @@ foreach row $rows y $row_y {
         set high       [expr {$y + [dict get $shape contact_high]}]
         set gate_y     [expr {$y + [dict get $shape gate_y]}]
 
-        set gate_index [lsearch $gate_nets $gate]
+        set gate_index [lsearch -exact $stack $gate]
         if {$gate eq "vdd"} {
             place $cell(${kind}_bare) $x $y
 
@@ -324,8 +395,7 @@ foreach row $rows y $row_y {
         rect m1 $right_in [expr {$vdd_y - 0.15}] $right_out $high
         via1 [expr {($right_in + $right_out) / 2}] $vdd_y
         if {$gate ne "vdd"} {
-            set track_index [lsearch $tracks $net]
-            set net_y [expr {$y + [track_y $kind $track_index]}]
+            set net_y [expr {$y + [track_y $kind [lsearch -exact $tracks $net]]}]
             rect m1 $left_out [expr {$net_y - 0.15}] $left_in $high
             set stub_x [expr {($left_in + $left_out) / 2}]
             via1 $stub_x $net_y
@@ -337,14 +407,13 @@ foreach row $rows y $row_y {
     # Tracks out to the trunks: DAC nets to the left, output nets to the right
     set half [expr {$track_width / 2}]
     set vdd_y [expr {$y + [track_y $kind 0]}]
-    rect m2 [expr {$trunk_x(vdd,left) - 0.15}] [expr {$vdd_y - $half}] [expr {$trunk_x(vdd,right) + 0.15}] [expr {$vdd_y + $half}]
-    via2 $trunk_x(vdd,left) $vdd_y
-    via2 $trunk_x(vdd,right) $vdd_y
     via1 [expr {-($tap_inner + $tap_outer) / 2}] $vdd_y
     via1 [expr {($tap_inner + $tap_outer) / 2}] $vdd_y
-    foreach net [lrange $tracks 1 end] {
-        set net_y [expr {$y + [track_y $kind [lsearch $tracks $net]]}]
-        if {$kind eq "dac"} {
+    foreach net $tracks index [lsearch -all $tracks *] {
+        set net_y [expr {$y + [track_y $kind $index]}]
+        if {$net eq "vdd"} {
+            vdd_line $net_y $half
+        } elseif {$kind eq "dac"} {
             set x_trunk $trunk_x($net,left)
             rect m2 [expr {$x_trunk - 0.15}] [expr {$net_y - $half}] [expr {$span_high($net) + 0.3}] [expr {$net_y + $half}]
             via2 $x_trunk $net_y
@@ -357,13 +426,16 @@ foreach row $rows y $row_y {
         }
     }
 
-    # Gate lines along the row, out to their trunks. Line 0 spans the full
-    # width over every gate contact, the others start at their first stub.
+    # Gate lines along the row, out to their trunks. Line 0 is wider and
+    # spans the full width over every gate contact (vbp_ref in a DAC row,
+    # vdd in an output row), the others start at their first stub.
     set edge [expr {$count / 2.0 * $pitch}]
-    foreach gate $gate_nets index [lsearch -all $gate_nets *] {
+    foreach gate $stack index [lsearch -all $stack *] {
         set line_y [expr {$y + [gate_track_y $kind $index]}]
         set half   [expr {$index == 0 ? 0.145 : $track_width / 2}]
-        if {$kind eq "dac"} {
+        if {$gate eq "vdd"} {
+            vdd_line $line_y $half
+        } elseif {$kind eq "dac"} {
             set x_trunk $trunk_x($gate,left)
             set x_end   [expr {$index == 0 ? $edge - 0.5 : $gate_high($gate) + 0.3}]
             rect m2 [expr {$x_trunk - 0.15}] [expr {$line_y - $half}] $x_end [expr {$line_y + $half}]
@@ -371,8 +443,7 @@ foreach row $rows y $row_y {
             trunk_reach $gate left $line_y
         } else {
             set x_trunk $trunk_x($gate,right)
-            set x_start [expr {$index == 0 ? 0.5 - $edge : $gate_low($gate) - 0.3}]
-            rect m2 $x_start [expr {$line_y - $half}] [expr {$x_trunk + 0.15}] [expr {$line_y + $half}]
+            rect m2 [expr {$gate_low($gate) - 0.3}] [expr {$line_y - $half}] [expr {$x_trunk + 0.15}] [expr {$line_y + $half}]
             via2 $x_trunk $line_y
             trunk_reach $gate right $line_y
         }
@@ -405,25 +476,17 @@ foreach middle [list [expr {$tap_bottom + 0.25}] {*}$tap_rows [expr {$tap_top - 
     rect m1 [expr {0.12 - $tap_outer}] [expr {$middle - 0.13}] [expr {$tap_outer - 0.12}] [expr {$middle + 0.13}]
 }
 
-# vdd straps over the array at every output column edge
+# Straps and vdd trunks, tied to every vdd line on the way
 set strap_low  [expr {[lindex $row_y end] + [track_y dac 0] - 0.2}]
 set strap_high [expr {[lindex $row_y 0] + [track_y dac 0] + 0.2}]
-for {set column -4} {$column <= 4} {incr column} {
-    set x [expr {$column * $out_pitch}]
+foreach x $vdd_columns {
     rect m3 [expr {$x - 0.15}] $strap_low [expr {$x + 0.15}] $strap_high
-    foreach row $rows y $row_y {
-        via2 $x [expr {$y + [track_y [lindex $row 0] 0]}]
-    }
 }
 
 # ----------------------------------------------------------------------------
 # Trunks and port labels
 # ----------------------------------------------------------------------------
 
-foreach side {left right} {
-    set x $trunk_x(vdd,$side)
-    rect m3 [expr {$x - $trunk_width / 2}] $strap_low [expr {$x + $trunk_width / 2}] $strap_high
-}
 # Every trunk of a side spans the same rows, so that each port has its
 # label at the top of its trunk.
 foreach side {left right} {
