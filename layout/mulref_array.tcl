@@ -54,13 +54,16 @@ set gate_lines(dac)      1
 set gate_lines(out)      9
 
 # Trunks from the array outwards. On the right vbp_t and rep come first,
-# then the nets of each output as a group, with a vdd trunk after every group.
+# then the drains and the gate line of each output, with a vdd trunk after
+# every group. A gate line gets vdd on both sides even against its own
+# drains, because charge that a switched drain puts on vbp_sK drains off
+# through 600 kOhm and slows the switched output.
 set dac_trunks   {vbp_ref dfix d0 d1 d2 d3 d4 d5 vdd}
 set out_trunks   {vbp_t rep vdd
-                  u0_0 u0_1 u0_2 u0_3 vbp_s0 vdd
-                  u1_0 u1_1 u1_2 u1_3 vbp_s1 vdd
-                  u2_0 u2_1 u2_2 u2_3 vbp_s2 vdd
-                  u3_0 u3_1 u3_2 u3_3 vbp_s3 vdd}
+                  u0_0 u0_1 u0_2 u0_3 vdd vbp_s0 vdd
+                  u1_0 u1_1 u1_2 u1_3 vdd vbp_s1 vdd
+                  u2_0 u2_1 u2_2 u2_3 vdd vbp_s2 vdd
+                  u3_0 u3_1 u3_2 u3_3 vdd vbp_s3 vdd}
 
 # ----------------------------------------------------------------------------
 # Drawing helpers
