@@ -490,23 +490,35 @@ foreach x $vdd_columns {
 # Trunks and port labels
 # ----------------------------------------------------------------------------
 
-# Every trunk of a side spans the same rows, so that each port has its
-# label at the top of its trunk.
-foreach side {left right} {
-    set low  {}
-    set high {}
-    foreach key [array names reach *,$side] {
-        lappend low  [lindex $reach($key) 0]
-        lappend high [lindex $reach($key) 1]
-    }
-    set trunk_low($side)  [expr {[tcl::mathfunc::min {*}$low] - 0.3}]
-    set trunk_high($side) [expr {[tcl::mathfunc::max {*}$high] + 0.3}]
+# The DAC trunks all span the same rows. Each output trunk ends at its own
+# rows, because a kick on vbc moves the unit-0 drains by a few mV and any
+# capacitance on them turns that into current in the other outputs.
+set low  {}
+set high {}
+foreach key [array names reach *,left] {
+    lappend low  [lindex $reach($key) 0]
+    lappend high [lindex $reach($key) 1]
 }
-foreach key [array names trunk_x] {
-    lassign [split $key ,] net side
-    if {$net eq "vdd"} continue
+foreach key [array names reach *,left] {
+    set trunk_low($key)  [expr {[tcl::mathfunc::min {*}$low] - 0.3}]
+    set trunk_high($key) [expr {[tcl::mathfunc::max {*}$high] + 0.3}]
+}
+set top {}
+foreach key [array names reach *,right] {
+    set trunk_low($key)  [expr {[lindex $reach($key) 0] - 0.3}]
+    set trunk_high($key) [expr {[lindex $reach($key) 1] + 0.3}]
+    lappend top $trunk_high($key)
+}
+
+# A port with no unit still gets a short trunk for its label
+foreach key [array names trunk_x *,right] {
+    if {[info exists reach($key)] || $key eq "vdd,right"} continue
+    set trunk_high($key) [tcl::mathfunc::max {*}$top]
+    set trunk_low($key)  [expr {$trunk_high($key) - 0.6}]
+}
+foreach key [array names trunk_low] {
     set x $trunk_x($key)
-    rect m3 [expr {$x - $trunk_width / 2}] $trunk_low($side) [expr {$x + $trunk_width / 2}] $trunk_high($side)
+    rect m3 [expr {$x - $trunk_width / 2}] $trunk_low($key) [expr {$x + $trunk_width / 2}] $trunk_high($key)
 }
 
 set ports {vdd vbp_ref vbp_t dfix d0 d1 d2 d3 d4 d5 rep
@@ -521,7 +533,7 @@ foreach net $ports {
     } else {
         set side [expr {[info exists trunk_x($net,left)] ? "left" : "right"}]
         set x $trunk_x($net,$side)
-        set y [expr {$trunk_high($side) - 0.15}]
+        set y [expr {$trunk_high($net,$side) - 0.15}]
     }
     box values ${x}um ${y}um ${x}um ${y}um
     label $net c m3
