@@ -50,15 +50,20 @@ set trunk_width  0.3
 # carries a vdd shield between every two groups of nets, see shielded_order.
 set channel_tracks(dac)  6
 set channel_tracks(out)  9
-set gate_lines(dac)      1
+set gate_lines(dac)      2
 set gate_lines(out)      9
 
-# Trunks from the array outwards. On the right vbp_t and rep come first,
-# then the drains and the gate line of each output, with a vdd trunk after
-# every group. A gate line gets vdd on both sides even against its own
-# drains, because charge that a switched drain puts on vbp_sK drains off
-# through 600 kOhm and slows the switched output.
-set dac_trunks   {vbp_ref dfix d0 d1 d2 d3 d4 d5 vdd}
+# Trunks from the array outwards. On the left vbp_ref runs between two vdd
+# trunks and dfix sits in the middle of the DAC drains. On a slow supply
+# ramp any capacitance from vbp_ref to a drain, or from dfix to vdd, carries
+# displacement current into the fixed units.
+#
+# On the right vbp_t and rep come first, then the drains and the gate line
+# of each output, with a vdd trunk after every group. A gate line gets vdd
+# on both sides even against its own drains, because charge that a switched
+# drain puts on vbp_sK drains off through 600 kOhm and slows the switched
+# output.
+set dac_trunks   {vdd vbp_ref vdd d0 d1 d2 dfix d3 d4 d5 vdd}
 set out_trunks   {vbp_t rep vdd
                   u0_0 u0_1 u0_2 u0_3 vdd vbp_s0 vdd
                   u1_0 u1_1 u1_2 u1_3 vdd vbp_s1 vdd
@@ -289,9 +294,16 @@ set tap_outer   [expr {$tap_inner + 0.5}]
 set well_edge   [expr {$tap_outer + 0.4}]
 set trunk_start [expr {$well_edge + 0.7}]
 
+set left_shield_x {}
 foreach net $dac_trunks index [lsearch -all $dac_trunks *] {
-    set trunk_x($net,left) [expr {-($trunk_start + $index * $trunk_pitch)}]
+    set x [expr {-($trunk_start + $index * $trunk_pitch)}]
+    if {$net eq "vdd"} {
+        lappend left_shield_x $x
+    } else {
+        set trunk_x($net,left) $x
+    }
 }
+set trunk_x(vdd,left) [lindex $left_shield_x end]
 set shield_x {}
 foreach net $out_trunks index [lsearch -all $out_trunks *] {
     set x [expr {$trunk_start + $index * $trunk_pitch}]
@@ -308,7 +320,7 @@ set strap_x {}
 for {set column -4} {$column <= 4} {incr column} {
     lappend strap_x [expr {$column * $out_pitch}]
 }
-set vdd_columns [list $trunk_x(vdd,left) {*}$strap_x {*}$shield_x]
+set vdd_columns [list {*}$left_shield_x {*}$strap_x {*}$shield_x]
 
 proc trunk_reach {net side y} {
     global reach
@@ -341,15 +353,21 @@ foreach row $rows y $row_y {
         lappend positions [expr {($slot - ($count - 1) / 2.0) * $pitch}]
     }
 
-    # DAC rows: vdd, then the drains in order of appearance, and vbp_ref on
-    # the gate contacts. Output rows: shielded groups, and vdd on the gate
+    # DAC rows: vdd, then the drains in order of appearance with dfix moved
+    # to the middle, away from both vdd lines. vbp_ref runs on the gate
+    # contacts with a vdd line above it, which keeps it off the drain tracks
+    # of the row above. Output rows: shielded groups, and vdd on the gate
     # contacts.
     if {$kind eq "dac"} {
-        set tracks {vdd}
+        set others {}
         foreach net $drains {
-            if {$net ni $tracks} {lappend tracks $net}
+            if {$net ni [list vdd dfix {*}$others]} {lappend others $net}
         }
-        set stack [expr {"vbp_ref" in $gates ? {vbp_ref} : {}}]
+        set middle [expr {[llength $others] / 2}]
+        set tracks [list vdd {*}[lrange $others 0 [expr {$middle - 1}]]]
+        if {"dfix" in $drains} {lappend tracks dfix}
+        lappend tracks {*}[lrange $others $middle end]
+        set stack [expr {"vbp_ref" in $gates ? {vbp_ref vdd} : {}}]
     } else {
         set tracks [shielded_order $drains $positions]
         set stack  [list {*}[shielded_order $gates $positions] vdd]
