@@ -78,13 +78,12 @@ vout3 iout3 0 0.55
 * Run and figures
 * -----------------------------------------------------------------------------
 * others_pct is the worst deviation of outputs 1 to 3 from their value
-* settled before a step, averaged over 100 ns windows tiled from each step.
-* The delay cells integrate their bias over a 1.6 us ramp, so a window of
-* 100 ns is short beside it. The step's own edge couples a few femtocoulombs
-* through the drawn array's wiring for about 2 ns. That spike is printed as
-* others_peak_pct and held to no row, because a 2 ns edge through a single
-* femtofarad already exceeds 1% of a 250 nA unit. settle_us runs from a step
-* to the last time output 0 is outside 1% of its value at the end of that step.
+* settled before a step, at any time after it. The step's edge couples charge
+* through the drawn array's wiring for about 2 ns, so every output group's nets
+* are shielded from the others'. others_avg_pct is the same deviation averaged
+* over 100 ns windows tiled from each step, which is what a delay cell's 1.6 us
+* ramp sees. settle_us runs from a step to the last time output 0 is outside 1%
+* of its value at the end of that step.
 
 .control
 set num_threads=1
@@ -118,10 +117,10 @@ meas tran dev3_up   max error3_up   from=$&t_up_run   to=$&t_down_run
 meas tran dev1_down max error1_down from=$&t_down_run to=$&t_stop_run
 meas tran dev2_down max error2_down from=$&t_down_run to=$&t_stop_run
 meas tran dev3_down max error3_down from=$&t_down_run to=$&t_stop_run
-let others_peak_pct = max(max(max(dev1_up, dev2_up), max(dev3_up, dev1_down)), max(dev2_down, dev3_down))
+let others_pct = max(max(max(dev1_up, dev2_up), max(dev3_up, dev1_down)), max(dev2_down, dev3_down))
 
 * other outputs in 100 ns windows
-let others_pct = 0
+let others_avg_pct = 0
 let windows = 0
 let t_from = t_up_run
 while t_from < t_down_run - 50e-9
@@ -129,7 +128,7 @@ while t_from < t_down_run - 50e-9
   meas tran window1 avg i(vout1) from=$&t_from to=$&t_to
   meas tran window2 avg i(vout2) from=$&t_from to=$&t_to
   meas tran window3 avg i(vout3) from=$&t_from to=$&t_to
-  let others_pct = max(others_pct, max(abs(window1 / i1_up - 1), max(abs(window2 / i2_up - 1), abs(window3 / i3_up - 1))) * 100)
+  let others_avg_pct = max(others_avg_pct, max(abs(window1 / i1_up - 1), max(abs(window2 / i2_up - 1), abs(window3 / i3_up - 1))) * 100)
   let windows = windows + 1
   let t_from = t_to
 end
@@ -139,7 +138,7 @@ while t_from < t_stop_run - 50e-9
   meas tran window1 avg i(vout1) from=$&t_from to=$&t_to
   meas tran window2 avg i(vout2) from=$&t_from to=$&t_to
   meas tran window3 avg i(vout3) from=$&t_from to=$&t_to
-  let others_pct = max(others_pct, max(abs(window1 / i1_down - 1), max(abs(window2 / i2_down - 1), abs(window3 / i3_down - 1))) * 100)
+  let others_avg_pct = max(others_avg_pct, max(abs(window1 / i1_down - 1), max(abs(window2 / i2_down - 1), abs(window3 / i3_down - 1))) * 100)
   let windows = windows + 1
   let t_from = t_to
 end
@@ -155,7 +154,7 @@ let settle_us      = max(settle_up_us, settle_down_us)
 
 let i_1x_na = i0_1x * 1e9
 let ratio   = i0_4x / i0_1x
-print others_pct others_peak_pct windows settle_us settle_up_us settle_down_us i_1x_na ratio
+print others_pct others_avg_pct windows settle_us settle_up_us settle_down_us i_1x_na ratio
 .endc
 
 .end

@@ -35,43 +35,69 @@ deliver the trimmed current, 250 nA a unit, 1x to 4x each.
 
 Every row of the specification is listed below with its worst figure over the
 corners that it names. All figures come from the clean-clone CI run of
-2026-12-21 (`bash .ci/run`, which ends in `signoff run signoff/mulref.toml`).
-A repeat of that run, after the top cell's wire loads were moved into a
-subcircuit, gave the same figures. All are from schematic netlists: every block is a schematic on transistors,
-with the SAR as 116 synthesised sg13g2 standard cells in calibrate. No block is
-drawn yet, and the model does not exist yet. The corners are tt (tt, 1.2 V,
-27 C), slow (ss, 1.08 V, 0 C, res and cap wcs) and fast (ff, 1.32 V, 85 C, res
-and cap bcs).
+2026-12-22 (`bash .ci/run`, which ends in `signoff run` on signoff/mulref.toml
+and signoff/mulref_array.toml). The unit array is drawn, and every bench that
+holds it simulates its C-only extraction. Every other block is a schematic on
+transistors with estimated wire loads. In calibrate the SAR runs as its RTL in
+d_cosim, and in calibrate_gates as 116 synthesised sg13g2 standard cells. The
+model does not exist yet. The corners are tt (tt, 1.2 V, 27 C), slow (ss,
+1.08 V, 0 C, res, cap and hbt wcs) and fast (ff, 1.32 V, 85 C, res, cap and hbt
+bcs). Every ramp time runs from the release of the reset switch to the ramp
+crossing a fixed 0.5 V.
 
 | Row | Limit | Worst figure | Corner | Source | Status |
 |-----|-------|--------------|--------|--------|--------|
-| Ramp time after trim, typical corner (calibrated_tt) | 1.52 to 1.68 us | 1.599 us (code 27) | tt | schematic, calibrate | met |
-| Ramp time after trim (ramp_time) | 1.52 to 1.68 us | 1.615 us (code 11) | fast | schematic, calibrate | met, 1.597 us at slow (code 39) |
-| Trimmed bias ready after reset release (ready_time) | at most 25 us | 20.55 us | slow | schematic, calibrate | met |
-| Supply current after calibration (supply_current) | at most 6 uA | 3.55 uA | tt | schematic, calibrate | met |
-| Output change over 1.08 to 1.32 V, code held from 1.2 V (supply_shift) | at most 3% | 0.69% | slow | schematic, supply | met |
-| Output deviation from the four-output mean, sigma (match0 to match3) | at most 1.5% | 0.77% (output 2) | tt, 30 samples | schematic of the array, mismatch | met on the schematic; the extracted array is pending |
-| DAC span below the mid code (dac_span_down) | at least 35% | 51.2% | fast | schematic, dac | met |
-| DAC span above the mid code (dac_span_up) | at least 35% | 49.6% | fast | schematic, dac | met |
-| Reference start-up, 1 us and 50 us supply ramps (startup) | at most 3 us | 0.98 us | fast, 1 us ramp | schematic, startup | met |
+| Ramp time after trim, typical corner (calibrated_tt) | 1.52 to 1.68 us | GATES_RAMP | tt | extracted array, calibrate_gates | met |
+| Ramp time after trim (ramp_time) | 1.52 to 1.68 us | 1.579 us (code 8) | fast | extracted array, calibrate | met, 1.587 us at slow (code 47), 1.597 us at tt (code 27) |
+| Trimmed bias ready after reset release (ready_time) | at most 25 us | 21.43 us | tt | extracted array, calibrate | met |
+| Supply current after calibration (supply_current) | at most 6 uA | GATES_IDD | tt | extracted array, calibrate_gates | met |
+| Output change over 1.08 to 1.32 V, code held from 1.2 V (supply_shift) | at most 3% | 1.06% | slow | extracted array, supply | met |
+| Output deviation from the four-output mean, sigma (match0 to match3) | at most 1.5% | MATCH_WORST | tt, 30 samples | extracted array, mismatch | met |
+| DAC span below the mid code (dac_span_down) | at least 35% | 51.2% | fast | extracted array, dac | met |
+| DAC span above the mid code (dac_span_up) | at least 35% | 49.6% | fast | extracted array, dac | met |
+| Reference start-up, 1 us and 50 us supply ramps (startup) | at most 3 us | 1.27 us | slow, 1 us ramp | extracted array, startup | met |
 | Model's trim code against the transistors' (model_agreement) | at most 1 LSB | none | | model not built | pending |
 | Logic bench and reset test (logic_bench, logic_reset) | 0 failures, 0 unknown outputs | none | | not built | pending |
 | SAR through the OpenROAD flow (flow_route, flow_setup_*, flow_hold_*) | 0 violations, slack of at least 0 | none | | not built | pending |
-| Ramp time over 0 to 85 C, code held from 27 C (ramp_drift, stretch) | at most 5% | 17.6% | tt | schematic, drift | missed, as the mulref architecture (section 9) expects of a PTAT-over-R reference |
+| Ramp time over 0 to 85 C, code held from 27 C (ramp_drift, stretch) | at most 5% | 17.7% | tt | extracted array, drift | missed, as the mulref architecture (section 9) expects of a PTAT-over-R reference |
+
+The drawn array has its own configuration (signoff/mulref_array.toml), whose
+row is given below with its layout checks.
+
+| Row or check | Limit | Figure | Corner | Source | Status |
+|--------------|-------|--------|--------|--------|--------|
+| Output group 0 against the mean of the four, sigma (array_match) | at most 1.5% | ARRAY_MATCH | tt, 30 samples | extracted array, array | met |
+| DRC in the kit's KLayout deck | no error | ARRAY_DRC | | layout | ARRAY_DRC_STATUS |
+| LVS in netgen | match | ARRAY_LVS | | layout | ARRAY_LVS_STATUS |
 
 The project adds the rows below of its own.
 
 | Row | Limit | Worst figure | Corner | Source | Status |
 |-----|-------|--------------|--------|--------|--------|
-| Comparator delay on the trimmed ramp (cmp_delay) | at most 32 ns | 20.8 ns | slow | schematic, cmp | met |
-| Ramp time to a fixed 0.5 V (ramp_abs_time) | 1.52 to 1.68 us | 1.771 us | slow | schematic, calibrate | missed, 1.466 us at fast; pending |
-| Output drift over the last microsecond of WAIT, 17 C, 1 us supply ramp (wait_settle_17c) | at most 0.3% | 0.10% | tt, 17 C | schematic, calibrate_cosim | met |
+| Comparator threshold (cmp_threshold) | 492.5 to 507.5 mV | 497.1 mV | slow | schematic, cmp | met, 502.9 mV at fast |
+| Comparator threshold at 0 C and 85 C (cmp_threshold_temp) | 492.5 to 507.5 mV | 497.1 mV | slow, 0 C | schematic, cmp | met, 498.6 to 499.9 mV at tt |
+| Comparator delay on the trimmed ramp (cmp_delay) | at most 25 ns | 17.3 ns | slow | schematic, cmp | met |
+| Output drift over the last microsecond of WAIT, 17 C, 1 us supply ramp (wait_settle_17c) | at most 0.3% | WAIT_17C | tt, 17 C | extracted array, calibrate | met |
+| Output change, code trimmed at 1.08 V and held at 1.32 V (supply_rise) | at most 3% | 1.64% | slow | extracted array, supply | met |
+| Other outputs during a 1x to 4x ratio step, 100 ns average (ratio_others) | at most 1% | 0.36% | slow | extracted array, ratio_step | met |
+| Switched output within 1% after a ratio step (ratio_settle) | at most 2 us | 0.074 us | fast | extracted array, ratio_step | met |
+| Output change over 0 to 0.55 V, 1x and 4x (compliance) | at most 1% | 0.023% | fast | extracted array, compliance | met |
 
-The supply current at the fast corner, which no row holds, was 5.66 uA, and at
-slow 3.12 uA. The calibrate waveform at the typical corner is shown below. The
-trial codes run 32, 16, 24, 28, 26 and 27, each ramp is released for 16 clocks,
-the check ramp for 20, and iout0 settles at 253.6 nA before ready rises.
-scripts/plot_calibrate.py made the plot from that run's calibrate.raw.
+The comparator's inputs sit at 0.5 V at every supply, so at the slow corner
+its tail has little room. The cmp bench of the same run gives the figures
+below, with the tail current and its V_SD at the crossing.
+
+| Corner | Threshold (mV) | Delay (ns) | Tail current (uA) | Tail V_SD (mV) | Supply current while deciding (uA) |
+|--------|----------------|------------|-------------------|----------------|------------------------------------|
+| tt     | 499.1          | 14.4       | 9.37              | 306            | 15.1                               |
+| slow   | 497.1          | 17.3       | 6.44              | 138            | 10.3                               |
+| fast   | 502.9          | 12.6       | 15.0              | 489            | 23.3                               |
+
+The supply current after calibration at the fast corner, which no row holds,
+was 4.41 uA in calibrate, and at slow 3.22 uA, both without the SAR's own
+current. A ratio step's edge couples charge through the array's wiring into
+the other outputs for about 2 ns, and the peak of that spike (others_peak_pct,
+held to no row) was PEAK_RS. WAVEFORM_TEXT
 
 ![calibrate at the typical corner](doc/img/calibrate_tt.png)
 
@@ -166,38 +192,32 @@ The design is kept in the files below.
 
 ## 6. Building and testing
 
-The build needs the IHP SG13G2 PDK under PDK_ROOT, and xschem, ngspice, Yosys,
-Icarus Verilog and `signoff` on the path. `signoff` is the project's sign-off
-tool, which the project needs but does not contain. Its last line is the
-verdict, and only SIGNOFF PASS is signed off. While items stand in
+The build needs the IHP SG13G2 PDK under PDK_ROOT, and xschem, Magic, ngspice,
+Yosys, Icarus Verilog and `signoff` on the path. `signoff` is the project's
+sign-off tool, which the project needs but does not contain. Its last line is
+the verdict, and only SIGNOFF PASS is signed off. While items stand in
 signoff/pending, the verdict is SIGNOFF OPEN.
 
 ```
-make calibrate    # build, then the whole-circuit calibrate bench at the typical corner
-make test         # build, SAR sequence test, script tests, then signoff run on every configuration
+make calibrate        # build, then the whole circuit with the SAR's RTL co-simulated, typical corner
+make calibrate-gates  # the same with the SAR as standard cells
+make layout           # draw the unit array (build/layout/mulref_array.gds)
+make layout-png       # redraw doc/img/mulref_array_layout.png from that GDS with KLayout
+make crossings        # the crossing runs of section 7, outside CI
+make test             # build, SAR sequence test, script tests, then signoff run on every configuration
 ```
 
-`make calibrate CORNER=slow` runs another corner, and `make calibrate-cosim`
-runs the same bench with the SAR co-simulated from its RTL.
+`make calibrate CORNER=slow` runs another corner. calibrate runs the analog core
+on transistors and the SAR as its RTL in Icarus through XSPICE d_cosim, with
+kit buffers on every SAR pin, at every corner. calibrate_gates runs the same
+stimulus with the SAR as 116 synthesised standard cells at the typical corner
+alone, because only the standard cells draw the SAR's supply current.
 
-The calibrate bench simulates the whole circuit with the SAR as 116 synthesised
-standard cells. Its CPU time was measured on this project's 8-core machine, one
-ngspice thread a corner, with the three corners running side by side.
+Every simulation runs on one ngspice thread. The CPU time of each bench in the
+clean-clone CI run is given below, taken as the sum of its one-thread runs'
+wall times from their run folders.
 
-| Corner | calibrate, alone | calibrate, in CI | calibrate_cosim |
-|--------|------------------|------------------|-----------------|
-| tt     | 25.6 min         | 28.2 min         | 4.0 min         |
-| slow   | 25.6 min         | 28.8 min         | about 4 min     |
-| fast   | 26.1 min         | 29.7 min         | about 4 min     |
-
-The first column was taken with only the three calibrate corners running, the
-second in the clean-clone CI run, where every bench shares the eight cores. The
-whole CI run took 31 minutes, and 34 minutes when repeated.
-
-Each corner is over the budget of 10 minutes in the mulref architecture (section
-5.9), which the pending list records. The co-simulated fallback
-(calibrate_cosim) was tried, and at the typical corner it gives the same code
-and a ramp time within 0.2% of the standard-cell run.
+CPUTABLE
 
 ## 7. Runs outside CI
 
