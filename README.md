@@ -35,8 +35,8 @@ deliver the trimmed current, 250 nA a unit, 1x to 4x each.
 
 Every row of the specification is listed below with its worst figure over the
 corners that it names. All figures come from the clean-clone CI run of
-2026-12-22 (`bash .ci/run`, which ends in `signoff run` on signoff/mulref.toml
-and signoff/mulref_array.toml). The unit array is drawn, and every bench that
+2026-12-22 on commit a4a9c97 (`bash .ci/run`, which ends in `signoff run` on
+signoff/mulref.toml and signoff/mulref_array.toml). The unit array is drawn, and every bench that
 holds it simulates its C-only extraction. Every other block is a schematic on
 transistors with estimated wire loads. In calibrate the SAR runs as its RTL in
 d_cosim, and in calibrate_gates as 116 synthesised sg13g2 standard cells. The
@@ -47,12 +47,12 @@ crossing a fixed 0.5 V.
 
 | Row | Limit | Worst figure | Corner | Source | Status |
 |-----|-------|--------------|--------|--------|--------|
-| Ramp time after trim, typical corner (calibrated_tt) | 1.52 to 1.68 us | GATES_RAMP | tt | extracted array, calibrate_gates | met |
+| Ramp time after trim, typical corner (calibrated_tt) | 1.52 to 1.68 us | 1.597 us (code 27) | tt | extracted array, calibrate_gates | met |
 | Ramp time after trim (ramp_time) | 1.52 to 1.68 us | 1.579 us (code 8) | fast | extracted array, calibrate | met, 1.587 us at slow (code 47), 1.597 us at tt (code 27) |
 | Trimmed bias ready after reset release (ready_time) | at most 25 us | 21.43 us | tt | extracted array, calibrate | met |
-| Supply current after calibration (supply_current) | at most 6 uA | GATES_IDD | tt | extracted array, calibrate_gates | met |
+| Supply current after calibration (supply_current) | at most 6 uA | 3.51 uA | tt | extracted array, calibrate_gates | met |
 | Output change over 1.08 to 1.32 V, code held from 1.2 V (supply_shift) | at most 3% | 1.06% | slow | extracted array, supply | met |
-| Output deviation from the four-output mean, sigma (match0 to match3) | at most 1.5% | MATCH_WORST | tt, 30 samples | extracted array, mismatch | met |
+| Output deviation from the four-output mean, sigma (match0 to match3) | at most 1.5% | 0.72% (output 2) | tt, 30 samples | extracted array, mismatch | met |
 | DAC span below the mid code (dac_span_down) | at least 35% | 51.2% | fast | extracted array, dac | met |
 | DAC span above the mid code (dac_span_up) | at least 35% | 49.6% | fast | extracted array, dac | met |
 | Reference start-up, 1 us and 50 us supply ramps (startup) | at most 3 us | 1.27 us | slow, 1 us ramp | extracted array, startup | met |
@@ -66,20 +66,33 @@ row is given below with its layout checks.
 
 | Row or check | Limit | Figure | Corner | Source | Status |
 |--------------|-------|--------|--------|--------|--------|
-| Output group 0 against the mean of the four, sigma (array_match) | at most 1.5% | ARRAY_MATCH | tt, 30 samples | extracted array, array | met |
-| DRC in the kit's KLayout deck | no error | ARRAY_DRC | | layout | ARRAY_DRC_STATUS |
-| LVS in netgen | match | ARRAY_LVS | | layout | ARRAY_LVS_STATUS |
+| Output group 0 against the mean of the four, unit 0 of each (the 1x case), sigma (array_match) | at most 1.5% | 0.74% | tt, 30 samples | extracted array, array | met |
+| DRC in the kit's KLayout deck | no error | no error | | layout | met |
+| LVS in netgen | match | 117 devices and 31 ports match | | layout | met |
+
+The array is drawn by layout/mulref_array.tcl in Magic, 111.5 × 94.2 um
+(10,503 um²). Eight DAC rows, four above and four below, hold the 93 units with
+every bit point-symmetric about the centre and bit 5 spread over every row.
+Four output rows hold the four unit-0 devices as a cross-quad at the centre,
+the unit-1 devices in the next ring, and the diode and replica groups around
+them. A ring of dummies closes every edge, and tap rows keep every p+ diffusion
+within reach of a well tie. Each output's drain tracks and gate line are
+shielded from the others' by vdd tracks, and the DAC gate lines face vdd, so
+that neither a ratio step nor a rising supply couples through the wiring.
+`make layout-png` drew the picture below with KLayout from the built GDS.
+
+![mulref_array layout](doc/img/mulref_array_layout.png)
 
 The project adds the rows below of its own.
 
 | Row | Limit | Worst figure | Corner | Source | Status |
 |-----|-------|--------------|--------|--------|--------|
-| Comparator threshold (cmp_threshold) | 492.5 to 507.5 mV | 497.1 mV | slow | schematic, cmp | met, 502.9 mV at fast |
-| Comparator threshold at 0 C and 85 C (cmp_threshold_temp) | 492.5 to 507.5 mV | 497.1 mV | slow, 0 C | schematic, cmp | met, 498.6 to 499.9 mV at tt |
+| Comparator threshold (cmp_threshold) | 492.5 to 507.5 mV | 502.9 mV | fast | schematic, cmp | met, 497.1 mV at slow |
+| Comparator threshold at 0 C and 85 C (cmp_threshold_temp) | 492.5 to 507.5 mV | 502.9 mV | fast, 85 C | schematic, cmp | met, 497.1 to 502.9 mV over all six cases, 498.6 and 499.9 mV at tt |
 | Comparator delay on the trimmed ramp (cmp_delay) | at most 25 ns | 17.3 ns | slow | schematic, cmp | met |
-| Output drift over the last microsecond of WAIT, 17 C, 1 us supply ramp (wait_settle_17c) | at most 0.3% | WAIT_17C | tt, 17 C | extracted array, calibrate | met |
+| Output drift over the last microsecond of WAIT, 17 C, 1 us supply ramp (wait_settle_17c) | at most 0.3% | 0.15% | tt, 17 C | extracted array, calibrate | met |
 | Output change, code trimmed at 1.08 V and held at 1.32 V (supply_rise) | at most 3% | 1.64% | slow | extracted array, supply | met |
-| Other outputs during a 1x to 4x ratio step, 100 ns average (ratio_others) | at most 1% | 0.36% | slow | extracted array, ratio_step | met |
+| Other outputs during a 1x to 4x ratio step, at any instant (ratio_others) | at most 1% | 0.50% | slow | extracted array, ratio_step | met |
 | Switched output within 1% after a ratio step (ratio_settle) | at most 2 us | 0.074 us | fast | extracted array, ratio_step | met |
 | Output change over 0 to 0.55 V, 1x and 4x (compliance) | at most 1% | 0.023% | fast | extracted array, compliance | met |
 
@@ -96,8 +109,15 @@ below, with the tail current and its V_SD at the crossing.
 The supply current after calibration at the fast corner, which no row holds,
 was 4.41 uA in calibrate, and at slow 3.22 uA, both without the SAR's own
 current. A ratio step's edge couples charge through the array's wiring into
-the other outputs for about 2 ns, and the peak of that spike (others_peak_pct,
-held to no row) was PEAK_RS. WAVEFORM_TEXT
+the other outputs for about 2 ns, so each output group's nets are shielded
+from the others' in the drawn array. Averaged over 100 ns, the other outputs
+moved by at most 0.36%. The calibrate_gates waveform at the typical
+corner is shown below. The trial codes run 32, 16, 24, 28, 26 and 27, the
+comparator fires on the trials of 32 and 28, each ramp is released for 16
+clocks and the check ramp for 20, and the tap sits at 0.5 V from the end of
+WAIT until cal_en falls. iout0 dips when cal_en falls and settles at 252.3 nA
+after ready rises. `python3 scripts/plot_calibrate.py` made the plot from that
+run's calibrate.raw.
 
 ![calibrate at the typical corner](doc/img/calibrate_tt.png)
 
@@ -193,7 +213,8 @@ The design is kept in the files below.
 ## 6. Building and testing
 
 The build needs the IHP SG13G2 PDK under PDK_ROOT, and xschem, Magic, ngspice,
-Yosys, Icarus Verilog and `signoff` on the path. `signoff` is the project's
+Yosys, Icarus Verilog, KLayout, Netgen and `signoff` on the path. KLayout and
+Netgen serve the array's DRC and LVS. `signoff` is the project's
 sign-off tool, which the project needs but does not contain. Its last line is
 the verdict, and only SIGNOFF PASS is signed off. While items stand in
 signoff/pending, the verdict is SIGNOFF OPEN.
@@ -217,7 +238,25 @@ Every simulation runs on one ngspice thread. The CPU time of each bench in the
 clean-clone CI run is given below, taken as the sum of its one-thread runs'
 wall times from their run folders.
 
-CPUTABLE
+| Configuration | Bench | Runs | Minutes |
+|---------------|-------|------|---------|
+| mulref | calibrate_gates | 1 (tt) | 32.1 |
+| mulref | calibrate | 4 (tt, slow, fast, tt at 17 C) | 26.9 |
+| mulref | mismatch | 30 samples (tt) | 22.5 |
+| mulref | supply | 3 | 6.8 |
+| mulref | cmp | 9 (3 corners, each also at 0 C and 85 C) | 1.6 |
+| mulref | compliance | 3 | 1.4 |
+| mulref | ratio_step | 3 | 0.9 |
+| mulref | drift | 1 (tt) | 0.9 |
+| mulref | dac | 3 | 0.7 |
+| mulref | startup | 6 (3 corners, 1 us and 50 us ramps) | 0.5 |
+| mulref_array | array | 30 samples (tt) | 0.5 |
+| | Total | | 94.9 |
+
+The array's DRC, LVS and extraction took 6, 1 and 1 s, and the two planted
+faults 17 s and 2 s. `time bash .ci/run` reported 95.5 CPU minutes and 32.7
+minutes of wall time on 8 cores, which is under the 120 CPU minutes that a
+two-core machine allows.
 
 ## 7. Runs outside CI
 
@@ -237,40 +276,43 @@ The crossings are given below.
 fast_cold runs at 1.32 V, where the cascode gates, the reset switch and the
 ratio pins swing the most charge with the fastest edges, and slow_hot at
 1.08 V, where the slow process leaves the comparator and the switches the least
-gate drive. The calibrate figures below come from the `make crossings` run of
-2026-12-22, with the drawn array extracted and every other block a schematic.
-The calibrate bench co-simulates the SAR's RTL.
+gate drive. The figures below come from the `make crossings` run of
+2026-12-22 on commit a4a9c97, with the drawn array extracted and every other
+block a schematic. The calibrate bench co-simulates the SAR's RTL.
 
 | Case | Code | ramp_us | vth_mv at the check crossing | ready_us |
 |------|------|---------|------------------------------|----------|
-| cold_high | 46 | 1.595 | 500.4 | 21.45 |
-| hot_low | 8 | 1.589 | 502.8 | 21.35 |
-| fast_cold | 47 | 1.614 | 493.7 | 21.51 |
-| slow_hot | 8 | 1.580 | 506.6 | 21.34 |
-| fast, 20 us supply ramp | 8 | 1.580 | 504.4 | 21.45 |
-| fast, 50 us supply ramp | 7 | 1.625 | 504.4 | 21.43 |
+| cold_high | 46 | 1.595 | 500.4 | 21.46 |
+| hot_low | 8 | 1.589 | 502.8 | 21.36 |
+| fast_cold | 47 | 1.614 | 493.7 | 21.52 |
+| slow_hot | 8 | 1.580 | 506.6 | 21.35 |
+| fast, 20 us supply ramp | 8 | 1.579 | 504.4 | 21.46 |
+| fast, 50 us supply ramp | 7 | 1.625 | 504.4 | 21.44 |
 
 Every crossing trims to within 1.6 us ±5% of a fixed 0.5 V, and no search
-saturates. The hot end keeps 8 codes of margin and the cold end 16. On the
+saturates. The hot end keeps 7 codes of margin and the cold end 16. On the
 50 us supply ramp the reset is released at 1.08 V and the first bits are
 decided while the supply is still rising, and the held ramp is 1.625 us. The
 block figures of the same run are given below.
 
 | Block figure | cold_high | hot_low | fast_cold | slow_hot |
 |--------------|-----------|---------|-----------|----------|
-| Reference start-up, 1 us supply ramp (us) | 1.30 | 0.61 | 1.53 | 1.54 |
-| Reference start-up, 50 us supply ramp (us) | 9.10 | 0 | 9.11 | 0 |
-| DAC span below and above code 32 (%) | 51.7, 50.1 | 51.2, 49.9 | 51.5, 49.9 | 51.5, 49.4 |
+| Reference start-up, 1 us supply ramp (us) | 1.28 | 0.95 | 1.49 | 1.62 |
+| Reference start-up, 50 us supply ramp (us) | 0 | 0 | 0 | 0 |
+| DAC span below and above code 32 (%) | 51.7, 50.1 | 51.2, 49.4 | 51.5, 50.0 | 51.6, 49.4 |
 | Comparator threshold (mV) | 498.6 | 501.4 | 492.3 | 504.8 |
 | Comparator delay on the trimmed ramp (ns) | 15.3 | 13.5 | 14.4 | 16.3 |
 | Reset switch R_on at the replica current (Ohm) | 389 | 564 | 381 | 634 |
-| Output change over 0 to 0.55 V, 1x and 4x (%) | 0.009 | 0.081 | 0.012 | 0.056 |
+| Output change over 0 to 0.55 V, 1x and 4x (%) | 0.008 | 0.081 | 0.012 | 0.051 |
+| Other outputs during a ratio step, peak and 100 ns average (%) | 0.59, 0.46 | 0.34, 0.23 | 0.55, 0.45 | 0.36, 0.24 |
+| Switched output within 1% after a ratio step (us) | 0.035 | 0.114 | 0.029 | 0.120 |
 
-Two block rows are missed there, and both stand in signoff/pending. The
-reference start-up on a 50 us supply ramp to 1.32 V at 0 C is 9.1 us, because
-the fixed units' current runs 2.7% above its final value while the supply still
-rises, and settles about 5 us after the supply stops. The drawn array adds
-about 190 fF of wiring to vbp_ref, and with the schematic array the same case
-stays within 2%. The threshold at fast_cold is 492.3 mV, 1.54% under 0.5 V,
-which is inside the 3% that the mulref architecture (section 5.10) budgets for
-the crossings, and that case still trims to 1.614 us.
+One block row is missed there, and it stands in signoff/pending. The
+threshold at fast_cold is 492.3 mV, 1.54% under 0.5 V, which is inside the 3%
+that the mulref architecture (section 5.10) budgets for the crossings, and that
+case still trims to 1.614 us. The run ended in SIGNOFF FAIL only because the
+pending list then still held a row for the 50 us start-up at 0 C, which the
+first crossing run had missed (9.1 us) and this one meets, so that row was
+removed. The first run's miss came from the drawn DAC rows, whose vbp_ref and
+dfix lines coupled to nets that do not follow the supply (failure note
+array-supply-ramp-coupling).
