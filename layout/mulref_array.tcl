@@ -294,26 +294,25 @@ set tap_outer   [expr {$tap_inner + 0.5}]
 set well_edge   [expr {$tap_outer + 0.4}]
 set trunk_start [expr {$well_edge + 0.7}]
 
-set left_shield_x {}
-foreach net $dac_trunks index [lsearch -all $dac_trunks *] {
-    set x [expr {-($trunk_start + $index * $trunk_pitch)}]
-    if {$net eq "vdd"} {
-        lappend left_shield_x $x
-    } else {
-        set trunk_x($net,left) $x
+# Trunk x positions of one side, outward from the well: signal trunks go
+# into trunk_x, and the vdd shields between them are returned.
+proc place_trunks {nets side sign} {
+    global trunk_x trunk_start trunk_pitch
+    set shields {}
+    foreach net $nets index [lsearch -all $nets *] {
+        set x [expr {$sign * ($trunk_start + $index * $trunk_pitch)}]
+        if {$net eq "vdd"} {
+            lappend shields $x
+        } else {
+            set trunk_x($net,$side) $x
+        }
     }
+    set trunk_x(vdd,$side) [lindex $shields end]
+    return $shields
 }
-set trunk_x(vdd,left) [lindex $left_shield_x end]
-set shield_x {}
-foreach net $out_trunks index [lsearch -all $out_trunks *] {
-    set x [expr {$trunk_start + $index * $trunk_pitch}]
-    if {$net eq "vdd"} {
-        lappend shield_x $x
-    } else {
-        set trunk_x($net,right) $x
-    }
-}
-set trunk_x(vdd,right) [lindex $shield_x end]
+
+set left_shield_x [place_trunks $dac_trunks left -1]
+set shield_x      [place_trunks $out_trunks right 1]
 
 # vdd straps over the array at every output column edge
 set strap_x {}
