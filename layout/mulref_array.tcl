@@ -331,6 +331,19 @@ proc trunk_reach {net side y} {
     }
 }
 
+# A track or gate line in Metal2 from its inner end out to its net's trunk
+proc run_to_trunk {net side y half inner} {
+    global trunk_x
+    set x_trunk $trunk_x($net,$side)
+    if {$side eq "left"} {
+        rect m2 [expr {$x_trunk - 0.15}] [expr {$y - $half}] $inner [expr {$y + $half}]
+    } else {
+        rect m2 $inner [expr {$y - $half}] [expr {$x_trunk + 0.15}] [expr {$y + $half}]
+    }
+    via2 $x_trunk $y
+    trunk_reach $net $side $y
+}
+
 # A vdd line across the full width, tied to every vdd strap and trunk
 proc vdd_line {y half} {
     global trunk_x vdd_columns
@@ -434,15 +447,9 @@ foreach row $rows y $row_y {
         if {$net eq "vdd"} {
             vdd_line $net_y $half
         } elseif {$kind eq "dac"} {
-            set x_trunk $trunk_x($net,left)
-            rect m2 [expr {$x_trunk - 0.15}] [expr {$net_y - $half}] [expr {$span_high($net) + 0.3}] [expr {$net_y + $half}]
-            via2 $x_trunk $net_y
-            trunk_reach $net left $net_y
+            run_to_trunk $net left $net_y $half [expr {$span_high($net) + 0.3}]
         } else {
-            set x_trunk $trunk_x($net,right)
-            rect m2 [expr {$span_low($net) - 0.3}] [expr {$net_y - $half}] [expr {$x_trunk + 0.15}] [expr {$net_y + $half}]
-            via2 $x_trunk $net_y
-            trunk_reach $net right $net_y
+            run_to_trunk $net right $net_y $half [expr {$span_low($net) - 0.3}]
         }
     }
 
@@ -456,16 +463,9 @@ foreach row $rows y $row_y {
         if {$gate eq "vdd"} {
             vdd_line $line_y $half
         } elseif {$kind eq "dac"} {
-            set x_trunk $trunk_x($gate,left)
-            set x_end   [expr {$index == 0 ? $edge - 0.5 : $gate_high($gate) + 0.3}]
-            rect m2 [expr {$x_trunk - 0.15}] [expr {$line_y - $half}] $x_end [expr {$line_y + $half}]
-            via2 $x_trunk $line_y
-            trunk_reach $gate left $line_y
+            run_to_trunk $gate left $line_y $half [expr {$index == 0 ? $edge - 0.5 : $gate_high($gate) + 0.3}]
         } else {
-            set x_trunk $trunk_x($gate,right)
-            rect m2 [expr {$gate_low($gate) - 0.3}] [expr {$line_y - $half}] [expr {$x_trunk + 0.15}] [expr {$line_y + $half}]
-            via2 $x_trunk $line_y
-            trunk_reach $gate right $line_y
+            run_to_trunk $gate right $line_y $half [expr {$gate_low($gate) - 0.3}]
         }
     }
 }
