@@ -36,7 +36,8 @@ deliver the trimmed current, 250 nA a unit, 1x to 4x each.
 Every row of the specification is listed below with its worst figure over the
 corners that it names. All figures come from the clean-clone CI run of
 2026-12-22 on commit a4a9c97 (`bash .ci/run`, which ends in `signoff run` on
-signoff/mulref.toml and signoff/mulref_array.toml). The unit array is drawn, and every bench that
+signoff/mulref.toml and signoff/mulref_array.toml). A repeat on commit f6c9a0c,
+whose layout script writes the same GDS, gave the same figures. The unit array is drawn, and every bench that
 holds it simulates its C-only extraction. Every other block is a schematic on
 transistors with estimated wire loads. In calibrate the SAR runs as its RTL in
 d_cosim, and in calibrate_gates as 116 synthesised sg13g2 standard cells. The
@@ -256,7 +257,8 @@ wall times from their run folders.
 The array's DRC, LVS and extraction took 6, 1 and 1 s, and the two planted
 faults 17 s and 2 s. `time bash .ci/run` reported 95.5 CPU minutes and 32.7
 minutes of wall time on 8 cores, which is under the 120 CPU minutes that a
-two-core machine allows.
+two-core machine allows. The repeat on commit f6c9a0c took 94.1 CPU minutes and
+32.0 minutes of wall time.
 
 ## 7. Runs outside CI
 
