@@ -36,17 +36,14 @@ class SearchError(Exception):
 # Figures
 # ----------------------------------------------------------------------------
 
-def supply_shift(currents):
-    """currents[volts] = [output 0..3]. Worst change of any output from its 1.2 V value, in %, and that output."""
-    if 1.2 not in currents or len(currents) < 2:
-        raise SearchError("the supply sweep needs 1.2 V and at least one other level")
-    reference = currents[1.2]
-    if any(value <= 0 for value in reference):
-        raise SearchError("an output delivers no current at 1.2 V")
+def worst_change(reference, levels, where):
+    """Worst change of any output from its reference current over the other levels, in %, and that output."""
+    if not reference or any(value <= 0 for value in reference):
+        raise SearchError(f"an output delivers no current {where}")
     worst, worst_output = -1.0, -1
-    for volts, values in currents.items():
+    for values in levels:
         if len(values) != len(reference):
-            raise SearchError(f"{len(values)} outputs at {volts} V, {len(reference)} at 1.2 V")
+            raise SearchError(f"{len(values)} outputs against {len(reference)} {where}")
         for output, (value, held) in enumerate(zip(values, reference)):
             change = abs(value / held - 1) * 100
             if change > worst:
@@ -54,18 +51,16 @@ def supply_shift(currents):
     return worst, worst_output
 
 
+def supply_shift(currents):
+    """currents[volts] = [output 0..3]. Worst change of any output from its 1.2 V value, in %, and that output."""
+    if 1.2 not in currents or len(currents) < 2:
+        raise SearchError("the supply sweep needs 1.2 V and at least one other level")
+    return worst_change(currents[1.2], currents.values(), "at 1.2 V")
+
+
 def supply_rise(low, high):
     """Outputs trimmed and held at the low supply, then at the high one. Worst change in %, and that output."""
-    if not low or len(low) != len(high):
-        raise SearchError(f"{len(low)} outputs at the low supply, {len(high)} at the high one")
-    if any(value <= 0 for value in low):
-        raise SearchError("an output delivers no current at the low supply")
-    worst, worst_output = -1.0, -1
-    for output, (before, after) in enumerate(zip(low, high)):
-        change = abs(after / before - 1) * 100
-        if change > worst:
-            worst, worst_output = change, output
-    return worst, worst_output
+    return worst_change(low, [high], "at the low supply")
 
 
 def deviations(values):
