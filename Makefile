@@ -21,7 +21,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 CROSSINGS := signoff/crossings/mulref_crossings.toml
 
-.PHONY: all netlists sar layout layout-png calibrate calibrate-gates crossings test test-sar test-scripts signoff
+.PHONY: all netlists sar layout layout-png plots calibrate calibrate-gates crossings test test-sar test-scripts signoff
 
 all: netlists sar layout
 
@@ -72,6 +72,22 @@ layout-png: build/layout/mulref_array.gds scripts/layout_png.py
 	klayout -zz -rd gds=$< -rd png=doc/img/mulref_array_layout.png -r scripts/layout_png.py
 
 # ----------------------------------------------------------------------------
+# Datasheet plots
+# ----------------------------------------------------------------------------
+
+# Drawn from the run folders of a whole sign-off run of signoff/mulref.toml,
+# and from the crossing table that make crossings writes.
+RUN ?= build/signoff/mulref
+
+plots: layout-png
+	python3 -m pip install --quiet --root-user-action=ignore matplotlib
+	python3 scripts/plot_calibrate.py $(RUN)/spec/calibrate_gates/tt/calibrate.raw doc/img/calibrate_tt.png
+	python3 scripts/plot_curves.py trim $(RUN)/spec doc/img/trim.png --crossings doc/crossings/codes.csv
+	python3 scripts/plot_curves.py supply $(RUN)/spec doc/img/output_supply.png
+	python3 scripts/plot_curves.py compliance $(RUN)/spec doc/img/output_compliance.png
+	python3 scripts/plot_curves.py matching $(RUN)/spec doc/img/matching.png
+
+# ----------------------------------------------------------------------------
 # Benches and tests
 # ----------------------------------------------------------------------------
 
@@ -90,6 +106,7 @@ crossings: all
 	{ echo "<!-- Written by make crossings from build/signoff/mulref_crossings/spec/table.md; do not edit -->"; \
 	  cat build/signoff/mulref_crossings/spec/table.md; } > doc/crossings/table.md && \
 	cp build/signoff/mulref_crossings/spec/values.csv doc/crossings/values.csv && \
+	python3 scripts/crossing_codes.py build/signoff/mulref_crossings/spec/calibrate doc/crossings/codes.csv && \
 	exit $$status
 
 # The sequence test runs on the RTL and again on the gate netlist.

@@ -2,7 +2,7 @@
 # ============================================================================
 # plot_calibrate.py  -  calibrate waveforms to a datasheet plot
 # ============================================================================
-"""Plot the supply, ramp, comparator, trim code, ready and iout0 of a calibrate run."""
+"""Plot the supply, ramp, comparator, trim code, iout0 and supply current of a calibrate run."""
 
 import argparse
 import re
@@ -28,6 +28,32 @@ def read_raw(path):
     return {name.lower(): table[:, index] for index, name in enumerate(names)}
 
 
+def calibrating_current(wave, window=100e-9):
+    """Supply current less the delivered outputs, averaged over a sliding window.
+
+    Returns the time axis, the averaged current in A, and the peak of that
+    average from reset release, or the end of the supply ramp if later, to the
+    fall of cal_en.
+    """
+    time = wave["time"]
+    drawn = -wave["i(vsupply)"] - sum(wave[f"i(vout{output})"] for output in range(4))
+    grid = numpy.arange(time[0], time[-1], 1e-9)
+    current = numpy.interp(grid, time, drawn)
+    kernel = int(round(window / 1e-9))
+    average = numpy.convolve(current, numpy.ones(kernel) / kernel, mode="same")
+    half = wave["v(vdd)"].max() / 2
+    released = time[numpy.argmax(wave["v(rst_n)"] > half)]
+    enabled = wave["v(xdut.cal_en)"] > half
+    after = numpy.nonzero(enabled & (time > released))[0]
+    if after.size == 0:
+        raise ValueError("cal_en never rises after reset release")
+    cal_off = time[after[-1]]
+    # Charging current while the supply still ramps is not the circuit's own.
+    supply_up = time[numpy.argmax(wave["v(vdd)"] > 0.999 * wave["v(vdd)"].max())]
+    inside = (grid > max(released, supply_up) + window) & (grid < cal_off)
+    return grid, average, average[inside].max(), released, cal_off
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("raw")
@@ -45,7 +71,7 @@ def main(argv=None):
     half = supply.max() / 2
     code = sum((wave[f"v(trim{bit})"] > half) * 2 ** bit for bit in range(6))
 
-    figure, axes = plt.subplots(5, 1, figsize=(8, 8.5), sharex=True)
+    figure, axes = plt.subplots(6, 1, figsize=(8, 9.5), sharex=True)
     axes[0].plot(time, supply, label="vdd")
     axes[0].plot(time, wave["v(rst_n)"], label="rst_n")
     axes[0].plot(time, wave["v(ready)"], label="ready")
@@ -67,7 +93,15 @@ def main(argv=None):
     axes[4].plot(time, wave["i(vout0)"] * 1e9, label="iout0")
     axes[4].set_ylabel("nA")
     axes[4].set_ylim(-20, 500)
-    axes[4].set_xlabel("time (us)")
+
+    grid, average, peak, released, cal_off = calibrating_current(wave)
+    axes[5].plot(grid * 1e6, average * 1e6, label="idd less outputs, 100 ns average")
+    axes[5].set_ylabel("uA")
+    axes[5].set_ylim(0, None)
+    axes[5].set_xlabel("time (us)")
+    print(f"idd_calibrating_peak_ua = {peak * 1e6:.3f}")
+    print(f"reset_release_us = {released * 1e6:.3f}")
+    print(f"cal_en_fall_us = {cal_off * 1e6:.3f}")
 
     for axis in axes:
         axis.legend(loc="upper left", fontsize=7, ncol=3)
