@@ -21,7 +21,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 CROSSINGS := signoff/crossings/mulref_crossings.toml
 
-.PHONY: all netlists sar layout layout-png calibrate calibrate-gates crossings test test-sar test-scripts signoff
+.PHONY: all netlists sar layout layout-png flow calibrate calibrate-gates crossings test test-sar test-scripts signoff
 
 all: netlists sar layout
 
@@ -70,6 +70,13 @@ build/layout/mulref_array.gds: layout/mulref_array.tcl
 
 layout-png: build/layout/mulref_array.gds scripts/layout_png.py
 	klayout -zz -rd gds=$< -rd png=doc/img/mulref_array_layout.png -r scripts/layout_png.py
+
+# ----------------------------------------------------------------------------
+# SAR through the OpenROAD flow
+# ----------------------------------------------------------------------------
+
+flow:
+	flow/run_flow.sh build/flow
 
 # ----------------------------------------------------------------------------
 # Benches and tests
