@@ -21,7 +21,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 CROSSINGS := signoff/crossings/mulref_crossings.toml
 
-.PHONY: all netlists sar layout layout-png plots calibrate calibrate-gates crossings test test-sar test-scripts signoff
+.PHONY: all netlists sar layout layout-png plots flow calibrate calibrate-gates crossings test test-sar test-scripts signoff
 
 all: netlists sar layout
 
@@ -86,6 +86,13 @@ plots: layout-png
 	python3 scripts/plot_curves.py supply $(RUN)/spec doc/img/output_supply.png
 	python3 scripts/plot_curves.py compliance $(RUN)/spec doc/img/output_compliance.png
 	python3 scripts/plot_curves.py matching $(RUN)/spec doc/img/matching.png
+
+# ----------------------------------------------------------------------------
+# SAR through the OpenROAD flow
+# ----------------------------------------------------------------------------
+
+flow:
+	flow/run_flow.sh build/flow
 
 # ----------------------------------------------------------------------------
 # Benches and tests
