@@ -113,7 +113,7 @@ crossings: all
 	{ echo "<!-- Written by make crossings from build/signoff/mulref_crossings/spec/table.md; do not edit -->"; \
 	  cat build/signoff/mulref_crossings/spec/table.md; } > doc/crossings/table.md && \
 	cp build/signoff/mulref_crossings/spec/values.csv doc/crossings/values.csv && \
-	python3 scripts/crossing_codes.py build/signoff/mulref_crossings/spec/calibrate doc/crossings/codes.csv && \
+	python3 scripts/crossing_codes.py doc/crossings/codes.csv build/signoff/mulref_crossings/spec/calibrate && \
 	exit $$status
 
 # The sequence test runs on the RTL and again on the gate netlist.

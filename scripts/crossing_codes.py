@@ -27,15 +27,18 @@ def read_figures(log):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("runs", help="the calibrate bench's run folder, holding one folder a case")
     parser.add_argument("csv")
+    parser.add_argument("runs", nargs="+", help="calibrate bench run folders, each holding one folder a case")
     args = parser.parse_args(argv)
 
-    logs = sorted(Path(args.runs).glob("*/run.log"))
-    if not logs:
-        print(f"crossing_codes: no run.log under {args.runs}", file=sys.stderr)
-        return 1
-    lines = [f"# Written by make crossings (scripts/crossing_codes.py) from {args.runs}; do not edit",
+    logs = []
+    for runs in args.runs:
+        found = sorted(Path(runs).glob("*/run.log"))
+        if not found:
+            print(f"crossing_codes: no run.log under {runs}", file=sys.stderr)
+            return 1
+        logs += found
+    lines = [f"# Written by scripts/crossing_codes.py from {' and '.join(args.runs)}; do not edit",
              "case," + ",".join(FIGURES)]
     for log in logs:
         try:
