@@ -69,6 +69,8 @@ def trim_source(bit, schedule, vdd):
 BLOCK_TIMES = {"release": 4.0, "rearm": 6.4, "dac_b": 7.0, "stop": 7.6}
 
 
+# Every run of this bench starts from all nodes at 0 V (uic), as its supply
+# does, because the operating point at zero supply costs more than the run.
 def blocks_deck(header, netlist, vdd):
     times = BLOCK_TIMES
     schedule = [(0.0, RAMP_CODE), (times["rearm"], DAC_CODES[0]), (times["dac_b"], DAC_CODES[1])]
@@ -142,7 +144,7 @@ xcore vdd 0 ramp_rst cal_en cmp trim0 trim1 trim2 trim3 trim4 trim5
 .control
 save v(ramp_rst) v(xcore.ramp) v(xcore.xcmp.tap) i(vout0) i(vout1) i(vout2) i(vout3)
 save {' '.join(probes.values())}
-tran 10n {times['stop']}u 0 10n
+tran 10n {times['stop']}u 0 10n uic
 {chr(10).join(measures)}
 print {' '.join(names)}
 .endc
@@ -178,7 +180,7 @@ rramp ramp_source ramp 1k
 
 .control
 save v(ramp) v(xdut.tap) v(cmp)
-tran 2n {stop}u 0 5n
+tran 2n {stop}u 0 5n uic
 meas tran t_cross when v(ramp)=v(xdut.tap) rise=1 td={start}u
 meas tran t_flip when v(cmp)={vdd / 2:g} rise=1 td={start}u
 let cmp_delay = t_flip - t_cross
@@ -297,7 +299,7 @@ def run_model(folder, params):
 def search_deck(header, netlist, vdd):
     return (circuit(header, netlist, vdd)
             + "\n.control\nsave v(cmp) v(ramp_rst) v(xcore.ramp)\nlet code = 0\nlet weight = 64\n"
-            + search_control(vdd) + ".endc\n.end\n")
+            + search_control(vdd, uic=True) + ".endc\n.end\n")
 
 
 def ngspice(folder, name, deck, names):

@@ -178,8 +178,13 @@ def temperature(temp):
     return f"option temp={temp:g}\n" if temp is not None else ""
 
 
-def search_control(trim_volts, name="code", trim_temp=None):
-    """Six trials, most significant bit first: a bit stays set where cmp is still low 1.6 us after release."""
+def search_control(trim_volts, name="code", trim_temp=None, uic=False):
+    """Six trials, most significant bit first: a bit stays set where cmp is still low 1.6 us after release.
+
+    With uic each trial starts from every node at 0 V, which is the state of a
+    supply that starts at 0 V, and skips the operating point at zero supply,
+    where ngspice spends most of a trial's time at the slow corner.
+    """
     bits = "\n".join(f"alterparam b{bit} = 0" for bit in range(6))
     return f"""
 alterparam trim_volts = {trim_volts}
@@ -191,7 +196,7 @@ foreach bit 5 4 3 2 1 0
   let weight = weight / 2
   alterparam b$bit = 1
   reset
-  {temperature(trim_temp)}  tran 10n 5.7u 0 10n
+  {temperature(trim_temp)}  tran 10n 5.7u 0 10n{" uic" if uic else ""}
   meas tran t_release when v(ramp_rst)={trim_volts / 2:g} fall=1
   let t_sample = t_release + 1.6u
   meas tran v_sample find v(cmp) at=$&t_sample
