@@ -21,7 +21,6 @@ ROOT = Path(__file__).resolve().parent.parent
 # the two DAC codes, and the ramp runs at the search's first trial code.
 RAMP_CODE = 32
 DAC_CODES = (21, 42)
-FIXED_UNITS = 30
 TOTAL_UNITS = 93
 
 # Trimmed slope of the comparator run, 0.5 V in 1.6 us
@@ -340,14 +339,16 @@ def main():
         params = folder / "mulref_params.txt"
         write_parameters(params, found)
         model = run_model(folder, params)
-    except (BenchError, SearchError, OSError, subprocess.TimeoutExpired) as error:
+    except (BenchError, SearchError, KeyError, OSError, subprocess.TimeoutExpired) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
 
+    # A code at either end of the range agrees without showing anything.
     figures = {
         "code_diff_lsb": abs(model["model_code"] - transistor_code),
         "model_code": model["model_code"],
         "transistor_code": transistor_code,
+        "saturated": float(transistor_code in (0, 63) or model["model_code"] in (0, 63)),
         "model_ramp_us": model["model_ramp_us"],
         "model_cmp_delay_ns": model["model_cmp_delay_ns"],
         "model_ready_us": model["model_ready_us"],
