@@ -93,10 +93,13 @@ module tb_mulref_logic;
       $display("ERROR %s: cannot open %s", case_name, path);
       return 1'b0;
     end
-    while (!$feof(file)) begin
-      line = "";
-      void'($fgets(line, file));
-      if (line.len() == 0 || line[0] == "#" || $sscanf(line, "%s %f", name, value) != 2) continue;
+    while ($fgets(line, file) > 0) begin
+      for (int i = 0; i < line.len(); i++)
+        if (line[i] == "#") begin
+          line = line.substr(0, i - 1);
+          break;
+        end
+      if ($sscanf(line, "%s %f", name, value) != 2) continue;
       index = -1;
       for (int k = 0; k < Parameters; k++) if (parameter_names[k] == name) index = k;
       if (index < 0) begin
@@ -179,7 +182,7 @@ module tb_mulref_logic;
   // Unknown outputs
   // --------------------------------------------------------------------------
 
-  // Sampled every 5 ns, midway between the grid of clock and reset edges.
+  // Sampled every 5 ns, off the whole nanoseconds on which clock and reset change.
   bit    watching = 1'b0;
   string reported[$];
 
@@ -443,7 +446,7 @@ module tb_mulref_logic;
   string      path;
   int         gated_edges;
   logic [5:0] held_code;
-  bit         held;
+  string      hold_fault;
 
   always @(posedge model.sar.gclk) gated_edges++;
 
@@ -489,21 +492,18 @@ module tb_mulref_logic;
     logging     = 1'b0;
     held_code   = trim;
     gated_edges = 0;
-    held = 1'b1;
-    for (int n = 1; n <= hold_clocks && held; n++) begin
+    hold_fault  = "";
+    for (int n = 1; n <= hold_clocks && hold_fault == ""; n++) begin
       @(negedge clk);
       if (n % 100 == 0) begin
         #10;
         {ratio0, ratio1, ratio2, ratio3} = {ratio1, ratio2, ratio3, ratio0};
       end
-      if (trim !== held_code || ready !== 1'b1 || cal_en !== 1'b0 || ramp_rst !== 1'b1) begin
-        held = 1'b0;
-        $display("FAIL %s: hold: trim %0d, ready %b, cal_en %b, ramp_rst %b after %0d clocks, code %0d held",
-                 case_name, trim, ready, cal_en, ramp_rst, n, held_code);
-      end
+      if (trim !== held_code || ready !== 1'b1 || cal_en !== 1'b0 || ramp_rst !== 1'b1)
+        hold_fault = $sformatf("hold: trim %0d, ready %b, cal_en %b, ramp_rst %b after %0d clocks, code %0d held",
+                               trim, ready, cal_en, ramp_rst, n, held_code);
     end
-    checks++;
-    if (!held) failures++;
+    check(hold_fault == "", hold_fault);
     check(gated_edges == 0, $sformatf("hold: %0d gated clock edges in %0d clocks", gated_edges, hold_clocks));
 
     // Outputs sampled over the whole run
