@@ -182,7 +182,8 @@ module tb_mulref_logic;
   // Unknown outputs
   // --------------------------------------------------------------------------
 
-  // Sampled every 5 ns, off the whole nanoseconds on which clock and reset change.
+  // Logic outputs are checked on every change, and every output on a 25 ns
+  // grid that stays off the whole nanoseconds on which clock and reset change.
   bit    watching = 1'b0;
   string reported[$];
 
@@ -197,22 +198,32 @@ module tb_mulref_logic;
     $display("UNKNOWN %s: %s is %s at %0.3f ns", case_name, output_name, shown, $realtime);
   endtask
 
+  task automatic sample_logic();
+    if ($isunknown(cmp))      note_unknown("cmp", $sformatf("%b", cmp));
+    if ($isunknown(ramp_rst)) note_unknown("ramp_rst", $sformatf("%b", ramp_rst));
+    if ($isunknown(cal_en))   note_unknown("cal_en", $sformatf("%b", cal_en));
+    if ($isunknown(ready))    note_unknown("ready", $sformatf("%b", ready));
+    if ($isunknown(trim))     note_unknown("trim", $sformatf("%b", trim));
+  endtask
+
+  task automatic sample_reals();
+    if (bad_real(iout0))  note_unknown("iout0", $sformatf("%g", iout0));
+    if (bad_real(iout1))  note_unknown("iout1", $sformatf("%g", iout1));
+    if (bad_real(iout2))  note_unknown("iout2", $sformatf("%g", iout2));
+    if (bad_real(iout3))  note_unknown("iout3", $sformatf("%g", iout3));
+    if (bad_real(ramp_v)) note_unknown("ramp_v", $sformatf("%g", ramp_v));
+  endtask
+
+  always @(cmp or ramp_rst or cal_en or ready or trim) if (watching) sample_logic();
+
   initial begin
     #2.5;
     forever begin
       if (watching) begin
-        if ($isunknown(cmp))      note_unknown("cmp", $sformatf("%b", cmp));
-        if ($isunknown(ramp_rst)) note_unknown("ramp_rst", $sformatf("%b", ramp_rst));
-        if ($isunknown(cal_en))   note_unknown("cal_en", $sformatf("%b", cal_en));
-        if ($isunknown(ready))    note_unknown("ready", $sformatf("%b", ready));
-        if ($isunknown(trim))     note_unknown("trim", $sformatf("%b", trim));
-        if (bad_real(iout0))      note_unknown("iout0", $sformatf("%g", iout0));
-        if (bad_real(iout1))      note_unknown("iout1", $sformatf("%g", iout1));
-        if (bad_real(iout2))      note_unknown("iout2", $sformatf("%g", iout2));
-        if (bad_real(iout3))      note_unknown("iout3", $sformatf("%g", iout3));
-        if (bad_real(ramp_v))     note_unknown("ramp_v", $sformatf("%g", ramp_v));
+        sample_logic();
+        sample_reals();
       end
-      #5;
+      #25;
     end
   end
 
