@@ -220,15 +220,16 @@ C {lab_pin.sym} 2480 250 0 0 {name=l91 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 2520 250 0 1 {name=l92 sig_type=std_logic lab=vdd}
 T {drain switch, 5 mV at tt;
 cuts the current after calibration} 2440 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2750 0 0 0 {name=Mpt l=2u w=28u ng=56 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 2750 0 0 0 {name=Mpt l=2u w=28.28u ng=56 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.93p ad=4.76p ps=48.72u pd=47.04u}
+as=4.98p ad=4.81p ps=49.01u pd=47.33u}
 C {lab_pin.sym} 2770 -30 0 1 {name=l93 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2770 30 0 1 {name=l94 sig_type=std_logic lab=pt}
 C {lab_pin.sym} 2730 0 0 0 {name=l95 sig_type=std_logic lab=vbp_ref}
 C {lab_pin.sym} 2770 0 0 1 {name=l96 sig_type=std_logic lab=vdd}
-T {0.92 uA into the tap at tt;
-sets the PTAT share, 0.16 V} 2690 50 0 0 0.2 0.2 {}
+T {0.93 uA into the tap at tt;
+sets the PTAT share, 0.16 V; 1% above
+0.92 uA to centre the crossings' spread} 2690 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2750 250 0 0 {name=Mst l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
