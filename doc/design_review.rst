@@ -35,7 +35,9 @@ pending item stays open until that item is built.
        the 18th edge.
      - SAR sequence test (``make test-sar``, RTL and gate netlist), with
        crossings between edges 15 and 16 and between 16 and 17 in both orders;
-       rows calibrated_tt and ramp_time.
+       logic bench around the model (row logic_bench), with crossings 1 ns
+       before and after edges 15, 16 and 17, and the planted fault
+       sar_counter_early; rows calibrated_tt and ramp_time.
    * - 2
      - The check ramp was cut at edge 16, before the final code's ramp crossed
        the tap, so the trimmed ramp time could not be measured.
@@ -50,7 +52,8 @@ pending item stays open until that item is built.
      - The tail carries at least 3 uA while calibrating and is cut afterwards.
        The delay is budgeted by the integrating formula.
      - cmp bench, project row cmp_delay (at most 25 ns) at every corner;
-       model_agreement once the model exists (pending).
+       model bench, row model_agreement and project row model_cmp_delay, and
+       the planted fault cmp_tail_weak.
    * - 4
      - The trim range was nearly used up at the cold, high-supply crossing
        (code 61 of 63).
@@ -75,8 +78,8 @@ pending item stays open until that item is built.
        and a short SETTLE left 0.5 to 0.7 LSB.
      - Serious
      - SETTLE is 10, 8, 6, 4 and 4 clocks for bits 4 to 0.
-     - SAR sequence test (SETTLE lengths); calibrate at every corner and its
-       figure wait_drift_pct.
+     - SAR sequence test and logic bench (SETTLE lengths); calibrate at every
+       corner and its figure wait_drift_pct.
    * - 7
      - When cal_en falls, the replica units pull charge onto vbp_t and every
        output dips by about 12%, while ready rose on the same edge. A ratio
@@ -92,8 +95,8 @@ pending item stays open until that item is built.
      - Minor
      - Corrected table. Every flip-flop, the reset synchroniser included, sits
        behind the clock gate.
-     - Row supply_current; SAR sequence test (no gated clock edge after
-       ready).
+     - Row supply_current; SAR sequence test and logic bench (no gated clock
+       edge after ready).
    * - 9
      - A planted DAC fault with a 16-unit MSB missed dac_span_down by a thin
        margin.
@@ -216,6 +219,13 @@ architecture and have not had a review of their own.
      - At L 4u the cal_en edges kicked vbp_ref by 16 mV (failure note
        threshold-mirror-kick).
      - Project row wait_settle_17c; row ready_time.
+   * - The threshold's tap mirror carries 0.93 uA at typical in place of
+       0.92 uA.
+     - The crossing fast_cold put the tap 1.54% under 0.5 V, and the spread
+       over the crossings was centred 1.4 mV low (failure note
+       threshold-crossing-centre).
+     - Project rows cmp_threshold and cmp_threshold_temp; the crossing row
+       cmp_threshold in ``make crossings``.
    * - The outputs now settle about 0.7 us after ready, because cal_en's fall
        kicks vbp_ref through the threshold's mirrors.
      - Not mended; the margin to 25 us is about 3.7 us.
