@@ -61,7 +61,7 @@ pending item stays open until that item is built.
      - 30 fixed units put the typical trim near code 26, with a range of 0.54
        to 1.66 times the typical current. A saturated search is reported.
      - Rows dac_span_down and dac_span_up; calibrate prints code and
-       saturated; ``make crossings`` (mulref README, section 7) holds every
+       saturated; ``make crossings`` (mulref datasheet, section 6) holds every
        crossing to an unsaturated search.
    * - 5
      - Calibration on a supply still rising on a 50 us ramp left the held ramp
@@ -110,7 +110,7 @@ pending item stays open until that item is built.
      - The run stops about 1.3 us after ready and the crossing is
        interpolated. XSPICE co-simulation of the SAR is the fallback.
      - Superseded by row 14. The CPU time of each bench is recorded in the
-       README.
+       README (section 5).
    * - 11
      - The threshold follows VDD while the specification names a 0.5 V
        threshold, so the time to a fixed 0.5 V moves with the supply.
@@ -145,7 +145,7 @@ pending item stays open until that item is built.
      - calibrate co-simulates the SAR's RTL in d_cosim behind kit buffers at
        every corner. calibrate_gates keeps the standard cells at the typical
        corner alone, for calibrated_tt and supply_current.
-     - The CPU time of each bench, recorded in the README.
+     - The CPU time of each bench, recorded in the README (section 5).
    * - 15
      - The block figures at the crossings came from decks that were not kept.
      - Minor

@@ -7,13 +7,14 @@
 import argparse
 import re
 import sys
+from pathlib import Path
 
 import numpy
 
 
 def read_raw(path):
     """{vector name: values} from an ngspice raw file with real binary data."""
-    data = open(path, "rb").read()
+    data = Path(path).read_bytes()
     marker = data.find(b"Binary:\n")
     if marker < 0:
         raise ValueError(f"{path} is not a binary ngspice raw file")
@@ -31,9 +32,9 @@ def read_raw(path):
 def calibrating_current(wave, window=100e-9):
     """Supply current less the delivered outputs, averaged over a sliding window.
 
-    Returns the time axis, the averaged current in A, and the peak of that
-    average from reset release, or the end of the supply ramp if later, to the
-    fall of cal_en.
+    Returns the time axis, the averaged current in A, the peak of that average
+    and the mean current from reset release, or the end of the supply ramp if
+    later, to the fall of cal_en, and those two instants.
     """
     time = wave["time"]
     drawn = -wave["i(vsupply)"] - sum(wave[f"i(vout{output})"] for output in range(4))
@@ -51,7 +52,7 @@ def calibrating_current(wave, window=100e-9):
     # Charging current while the supply still ramps is not the circuit's own.
     supply_up = time[numpy.argmax(wave["v(vdd)"] > 0.999 * wave["v(vdd)"].max())]
     inside = (grid > max(released, supply_up) + window) & (grid < cal_off)
-    return grid, average, average[inside].max(), released, cal_off
+    return grid, average, average[inside].max(), current[inside].mean(), released, cal_off
 
 
 def main(argv=None):
@@ -94,12 +95,13 @@ def main(argv=None):
     axes[4].set_ylabel("nA")
     axes[4].set_ylim(-20, 500)
 
-    grid, average, peak, released, cal_off = calibrating_current(wave)
+    grid, average, peak, mean, released, cal_off = calibrating_current(wave)
     axes[5].plot(grid * 1e6, average * 1e6, label="idd less outputs, 100 ns average")
     axes[5].set_ylabel("uA")
     axes[5].set_ylim(0, None)
     axes[5].set_xlabel("time (us)")
     print(f"idd_calibrating_peak_ua = {peak * 1e6:.3f}")
+    print(f"idd_calibrating_mean_ua = {mean * 1e6:.3f}")
     print(f"reset_release_us = {released * 1e6:.3f}")
     print(f"cal_en_fall_us = {cal_off * 1e6:.3f}")
 

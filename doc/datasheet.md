@@ -1,0 +1,559 @@
+# mulref datasheet
+
+Self-calibrating bias current generator, IHP SG13G2, 1.08 to 1.32 V, 0 to 85 C
+
+## 1. Description
+
+mulref delivers four bias currents whose unit is trimmed against a 10 MHz
+clock, so that a ramp of C·V/I on the kit's cap_cmim lasts 1.6 us whatever the
+process corner of the rppd reference. A replica of the output units charges a
+3.2 pF cap_cmim at 1 uA towards a fixed 0.5 V threshold, and a 6-bit
+successive-approximation search sets the trim code at which the replica ramp
+crosses on the 16th clock edge after its release. The trimmed unit is 250 nA,
+and each output delivers 1x to 4x of it through a low-voltage cascode.
+
+The generator is meant for the delay cells of an energy-harvested temperature
+tag, whose pulse-width and pulse-position delays are set by the same capacitor
+type and the same 0.5 V threshold. Calibration starts when reset is released at
+1.08 V, takes 20.6 us, and then the replica, the comparator and the threshold
+are switched off and the code is held until the next reset.
+
+The main features are listed below.
+
+- Ramp time after trim 1.6 us ±5% at every corner, on transistors
+- Trimmed bias ready within 25 us of reset release
+- 3.51 uA supply current after calibration at the typical corner, outputs excluded
+- Four outputs, 250 nA unit, 1x to 4x each, compliance 0 to 0.55 V
+- Output matching of 0.72% (1 sigma) against the four-output mean, extracted array
+- Threshold from the kit's vertical PNP, independent of VDD, so calibration may run on a rising supply
+- Every device is sg13_lv, and every resistor and capacitor is the kit's rppd and cap_cmim
+
+## 2. Block diagram
+
+The generator holds five analog blocks and the SAR, as drawn below. The unit
+array holds the DAC units and the output units in one common-centroid layout.
+
+```
+ vdd ─┬──────────────┬───────────────────────────┬─────────────────────────┐
+      │              │                           │                         │
+ ┌────┴──────┐ vbp_ref  ┌──────────────────────────┴───────────┐           │
+ │mulref_ref │─────────►│ mulref_array (drawn)                 │           │
+ │beta mult. │          │ 93 DAC units │ 24 output units       │           │
+ └───────────┘          └──┬──────────────┬──────────┬─────────┘           │
+                  bit drains│        vbp_t │ unit drains                   │
+              ┌─────────────▼──┐      ┌────▼─────────▼──┐                  │
+ trim[5:0] ──►│ mulref_dac     │      │ mulref_out ×4   ├──► iout0..iout3  │
+              │ steering, sum, │      │ cascodes, ratio │◄── ratio0..3[1:0]│
+              │ mirror, vbc    │      └─────────────────┘                  │
+              └────────────────┘      ┌─────────────────┐  ramp  ┌────────┴───┐
+ clk ──►┌───────────┐ ramp_rst,cal_en │ mulref_ramp     ├───────►│ mulref_cmp │
+ rst_n─►│mulref_sar │────────────────►│ 3.2 pF, switch  │        │ 5T OTA,    │
+        │SAR,counter│◄────────────────┼─────────────────┼─ cmp ──┤ PNP tap    │
+        └─────┬─────┘                 └─────────────────┘        └────────────┘
+              └──► trim[5:0], ready
+```
+
+The blocks are listed below with their sources.
+
+| Block | Source | Function |
+|-------|--------|----------|
+| mulref_ref | xschem/mulref_ref.sch | Beta multiplier with rppd and start-up branch, about 0.5 uA a branch |
+| mulref_array | layout/mulref_array.tcl, xschem/mulref_array.sch | 93 DAC units on vbp_ref, 24 output units, replica and diode on vbp_t |
+| mulref_dac | xschem/mulref_dac.sch | Bit steering, sum diode, cascoded 1:2 NMOS mirror, cascode bias |
+| mulref_out | xschem/mulref_out.sch | Cascodes and ratio switches of one output |
+| mulref_ramp | xschem/mulref_ramp.sch | 3.2 pF cap_cmim, replica cascode and reset switch |
+| mulref_cmp | xschem/mulref_cmp.sch | 5T OTA comparator and its pnpMPA threshold divider |
+| mulref_sar | rtl/mulref_sar.sv | SAR, cycle counter, reset synchroniser and clock gate |
+| mulref | spice/mulref.spice | Top cell and analog core |
+
+## 3. Ports
+
+The top cell mulref has the ports below.
+
+| Port | Direction | Description |
+|------|-----------|-------------|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| clk | input | 10 MHz clock |
+| rst_n | input | Active-low reset, released once the supply reaches 1.08 V |
+| ratio0_0 .. ratio3_1 | input | Ratio of each output, 00 is 1x and 11 is 4x, bit 0 first |
+| iout0 .. iout3 | output | Sourced bias current, 250 nA unit, compliance 0 to 0.55 V |
+| ready | output | High once the trim is done and checked |
+| trim0 .. trim5 | output | Held trim code, for test |
+
+The digital inputs are driven through 1 kOhm with 2 ns edges in every bench.
+The ratio pins may change at any time after ready, and a step on one output
+leaves the others within 1%.
+
+## 4. Operation
+
+### 4.1 Reference, DAC and outputs
+
+A beta multiplier in weak to moderate inversion (mulref_ref) sets about 0.5 uA
+in each of its two branches, proportional to absolute temperature over the rppd
+resistance. Its PMOS gate line vbp_ref biases 93 DAC units of 8.93 nA in
+mulref_array: 30 fixed units and 1, 2, 4, 8, 16 and 32 units for the six trim
+bits. mulref_dac steers each bit's units either into an NMOS sum diode or into
+a dump node held near the sum voltage, so that vbp_ref does not move during
+the search. A cascoded NMOS mirror sinks twice the DAC current from the vbp_t
+diode of four array units. vbp_t biases unit 0 of each output and a replica of
+four units directly, and units 1 to 3 of each output through that output's own
+gate line (vbp_s0 to vbp_s3). The unit current is therefore
+
+    I_unit = 8.93 nA × (30 + code) × 2 / 4
+
+which is 250 nA at code 26.
+
+Each output's ratio pins cut or enable the cascodes of units 1 to 3. A unit
+that enters saturation gives back channel charge to its gate, so units 1 to 3
+take their gate from vbp_t through 600 kOhm, which is shorted while cal_en is
+high, and three charge dummies on the line take up that charge. Each output's
+cascode gates take vbc through 500 kOhm and 0.1 pF.
+
+### 4.2 Ramp and threshold
+
+The replica charges the 3.2 pF cap_cmim (mulref_ramp) through its own cascodes
+while the comparator (mulref_cmp) watches it against a fixed 0.5 V. The
+threshold is the tap of an rppd divider that hangs from the emitter of the
+kit's vertical PNP (pnpMPA) and takes a second PTAT current at the tap:
+
+    V_th = (V_E / R_a + I_2) · (R_a ∥ R_b)
+
+Both currents are mirrored from vbp_ref, so the tap is a fraction of V_BE,
+which falls with temperature, plus a PTAT drop, which rises. It follows
+neither VDD nor the rppd corner. A 1 pF cap_cmim on the tap absorbs the
+comparator's kick-back. The ramp time is taken from the release of the reset
+switch to the ramp crossing a fixed 0.5 V, which is what the tag's delay cells
+see.
+
+### 4.3 Calibration sequence
+
+The SAR releases the ramp on a clock edge, samples the comparator on the 16th
+edge after it, and clears the bit where the ramp had already crossed. The
+final code is therefore the largest code whose ramp has not crossed by the
+16th edge. After six trials a seventh ramp with the final code is held
+released for 20 clocks, so that its crossing can be measured. cal_en then
+falls, which turns off the replica, the comparator and the threshold, and
+ready rises eight clocks later. The clock is gated inside the SAR, and the
+code is held until the next reset. The sequence is given below in clocks of
+the 10 MHz clock.
+
+| State  | Clocks          | Action |
+|--------|-----------------|--------|
+| SYNC   | 2               | Reset release synchronised to clk |
+| WAIT   | 32              | Reference and gate lines settle, cal_en high, code 100000 |
+| SETTLE | 10, 8, 6, 4, 4  | New trial code for bits 4 to 0, ramp held in reset |
+| RAMP   | 16              | Ramp released, comparator sampled on the 16th edge |
+| DECIDE | 2               | Bit cleared if the ramp had crossed, next bit set |
+| CHECK  | 4 + 20          | Final code settles, then the ramp is held released |
+| HOLD   | 8               | cal_en low, outputs settle |
+| DONE   | held            | ready high, clock gated, code held |
+
+Ready rises 206 clocks (20.6 us) after reset release. The outputs are within
+1% of their final value about 0.7 us later, because the fall of cal_en kicks
+vbp_ref through the threshold's mirrors, and ready_time is taken as the later
+of the two. Since the threshold does not follow VDD, calibration may run while
+the supply is still rising, and the held code serves at any supply in range.
+A reset asserted at any time clears ready, holds the ramp in reset and sets
+code 100000 with cal_en high, and the search starts again from SYNC on
+release.
+
+## 5. Electrical characteristics
+
+### 5.1 Conditions
+
+The corners are given below. Every figure of this section comes from the
+clean-clone CI run of 2026-12-22 on commit 0459d59 (`bash .ci/run`, which ends
+in `signoff run` on signoff/mulref.toml and signoff/mulref_array.toml, both
+SIGNOFF PASS), unless its row names another run. Every bench that holds the
+unit array simulates its C-only extraction, and every other block is a
+schematic on transistors with junction areas and estimated wire loads. In
+calibrate the SAR runs as its RTL in d_cosim behind kit buffers, and in
+calibrate_gates as 116 synthesised sg13g2 standard cells. Every ramp time runs
+from the release of the reset switch to the ramp crossing a fixed 0.5 V.
+
+| Corner | Process | R, C and bipolar | Temperature | Supply |
+|--------|---------|------------------|-------------|--------|
+| tt | tt | typical | 27 C | 1.2 V |
+| slow | ss | wcs | 0 C | 1.08 V |
+| fast | ff | bcs | 85 C | 1.32 V |
+
+The benches drive clk, rst_n and the ratio pins through 1 kOhm with 2 ns
+edges, ramp the supply from 0 V in 2 us unless stated, and hold every output
+at 0.55 V.
+
+### 5.2 Rows of the specification
+
+Each row of the specification is listed below with its worst figure over the
+corners that it names.
+
+| Row | Limit | Worst figure | Corner | Source | Status |
+|-----|-------|--------------|--------|--------|--------|
+| Ramp time after trim, typical corner (calibrated_tt) | 1.52 to 1.68 us | 1.597 us, code 27 | tt | calibrate_gates, extracted array | met |
+| Ramp time after trim (ramp_time) | 1.52 to 1.68 us | 1.579 us, code 8 | fast | calibrate, extracted array | met, 1.587 us at slow (code 47), 1.597 us at tt (code 27) |
+| Trimmed bias ready after reset release (ready_time) | at most 25 us | 21.44 us | tt | calibrate, extracted array | met, 21.38 us at slow, 21.42 us at fast |
+| Supply current after calibration, outputs excluded (supply_current) | at most 6 uA | 3.51 uA | tt | calibrate_gates, extracted array | met |
+| Output change over 1.08 to 1.32 V at 1x, code held from 1.2 V (supply_shift) | at most 3% | 1.06% | slow | supply, extracted array | met, 0.94% at tt, 0.88% at fast |
+| Output deviation from the four-output mean at 1x, sigma (match0 to match3) | at most 1.5% | 0.72% (output 2) | tt, 30 samples | mismatch, extracted array | met, 0.62%, 0.63% and 0.71% for outputs 0, 1 and 3 |
+| DAC span below the mid code (dac_span_down) | at least 35% | 51.2% | fast | dac, extracted array | met |
+| DAC span above the mid code (dac_span_up) | at least 35% | 49.6% | fast | dac, extracted array | met |
+| Reference start-up, 1 us and 50 us supply ramps (startup) | at most 3 us | 1.27 us | slow, 1 us ramp | startup, schematic | met |
+| Model's trim code against the transistors' (model_agreement) | at most 1 LSB | 0 LSB | every corner | model, model and transistors with the extracted array | met, codes 27, 47 and 8 at tt, slow and fast |
+| Logic bench around the model (logic_bench) | 0 failures | 0 failures | | logic, model | met, 30 runs and 1874 checks |
+| Reset test (logic_reset) | 0 unknown outputs | 0 | | logic, model | met |
+| SAR routed by the OpenROAD flow (flow_route) | 0 violations | 0 | | flow, routed layout | met |
+| Setup and hold slack, slow corner (flow_setup_slow, flow_hold_slow) | at least 0 ns | 0.059 ns, 0.367 ns | ss, 1.08 V, 125 C | flow, routed layout | met |
+| Setup and hold slack, fast corner (flow_setup_fast, flow_hold_fast) | at least 0 ns | 0.382 ns, 0.121 ns | ff, 1.32 V, −40 C | flow, routed layout | met |
+| Ramp time over 0 to 85 C, code held from 27 C (ramp_drift, stretch) | at most 5% | 17.7% | tt | drift, extracted array | missed, as section 11 explains |
+
+The unit array has its own configuration (signoff/mulref_array.toml), whose
+row and layout checks are given below.
+
+| Row or check | Limit | Figure | Corner | Source | Status |
+|--------------|-------|--------|--------|--------|--------|
+| Output group 0 against the mean of the four, unit 0 of each, sigma (array_match) | at most 1.5% | 0.74% | tt, 30 samples | array, extracted array | met |
+| DRC in the kit's KLayout deck | no violation | no violation | | layout | met, density and antenna rules not run |
+| LVS in netgen | match | 117 devices and 31 ports match | | layout | met |
+| C-only extraction | | 1732 fF of wiring | | layout | done |
+
+### 5.3 Rows of the project
+
+The project holds the rows below of its own, which guard the ramp budget of
+the mulref architecture (section 5.1) and the disturbances that the
+specification's rows would not show.
+
+| Row | Limit | Worst figure | Corner | Source | Status |
+|-----|-------|--------------|--------|--------|--------|
+| Comparator threshold (cmp_threshold) | 492.5 to 507.5 mV | 504.4 mV | fast | cmp, schematic | met, 498.7 mV at slow, 500.6 mV at tt |
+| Comparator threshold at 0 C and 85 C (cmp_threshold_temp) | 492.5 to 507.5 mV | 504.4 mV | fast, 85 C | cmp, schematic | met, 498.7 to 504.4 mV over the six cases |
+| Comparator delay on the trimmed ramp (cmp_delay) | at most 25 ns | 17.3 ns | slow | cmp, schematic | met |
+| Model's comparator delay (model_cmp_delay) | at most 25 ns | 17.3 ns | slow | model, schematic | met |
+| Output drift over the last microsecond of WAIT, 17 C, 1 us supply ramp (wait_settle_17c) | at most 0.3% | 0.15% | tt, 17 C | calibrate, extracted array | met |
+| Output change, code trimmed at 1.08 V and held at 1.32 V (supply_rise) | at most 3% | 1.61% | slow | supply, extracted array | met |
+| Other outputs during a 1x to 4x ratio step, at any instant (ratio_others) | at most 1% | 0.50% | slow | ratio_step, extracted array | met |
+| Switched output within 1% after a ratio step (ratio_settle) | at most 2 us | 0.074 us | fast | ratio_step, extracted array | met |
+| Output change over 0 to 0.55 V, 1x and 4x, code 63 (compliance) | at most 1% | 0.023% | fast | compliance, extracted array | met |
+
+### 5.4 Other characteristics
+
+The table below gives figures that no row holds, from the same run.
+
+| Characteristic | tt | slow | fast | Source |
+|----------------|----|------|------|--------|
+| Trim code | 27 | 47 | 8 | calibrate |
+| Output unit at 1x, 1.2 V, 0.55 V (nA) | 253 | 277 | 232 | supply |
+| Supply current after calibration, outputs and SAR excluded (uA) | 3.45 | 3.22 | 4.41 | calibrate |
+| Threshold at the check crossing (mV) | 502.2 | 500.4 | 505.9 | calibrate |
+| Comparator tail current while deciding (uA) | 9.36 | 6.43 | 15.0 | cmp |
+| Comparator tail V_SD at the crossing (mV) | 304 | 136 | 487 | cmp |
+| Comparator and threshold supply current while deciding (uA) | 15.1 | 10.3 | 23.3 | cmp |
+| Comparator and threshold supply current after cal_en falls (nA) | 0.27 | 0.04 | 28.6 | cmp |
+| Reference start-up, 1 us supply ramp (us) | 0.16 | 1.27 | 0.45 | startup |
+
+The unit current follows C·V/t of the cap_cmim corner, because the trim sets
+the ramp time and not the current. It is therefore 10% higher at slow, where
+the capacitance is at wcs, and lower at fast.
+
+### 5.5 Supply current while calibrating
+
+While calibrating, the comparator, the threshold and the replica add to the
+supply current after calibration for about 20 us. In calibrate_gates at tt,
+where the SAR's standard cells draw their own current, the supply current
+less the delivered outputs averaged 23.7 uA from reset release to the fall of
+cal_en, and its peak, averaged over 100 ns, was 38.0 uA, at the code step that ends the trial of code 28. The code steps
+of the other trials and reset release give peaks of 34 to 37 uA.
+`python3 scripts/plot_calibrate.py` gave both figures from that run's
+calibrate.raw, and the lowest panel of the plot in section 7 shows the
+current. A harvester must therefore supply about 0.47 nC, or 0.56 nJ at 1.2 V,
+over the 20 us before ready rises.
+
+## 6. Crossings
+
+The locked corners hold process, R, C and bipolar together with temperature
+and supply. `make crossings` runs calibrate and each block's shortest bench
+once more at the crossings that the specification's ranges allow, from
+signoff/crossings/mulref_crossings.toml, which CI does not run. The crossings
+are given below.
+
+| Case | Process | R, C and bipolar | Temperature | Supply |
+|------|---------|------------------|-------------|--------|
+| cold_high | ss | wcs | 0 C | 1.32 V |
+| hot_low | ff | bcs | 85 C | 1.08 V |
+| fast_cold | ff | wcs | 0 C | 1.32 V |
+| slow_hot | ss | bcs | 85 C | 1.08 V |
+| fast, slow supply | ff | bcs | 85 C | 1.32 V, ramped in 20 us and 50 us |
+
+fast_cold runs at 1.32 V, where the cascode gates, the reset switch and the
+ratio pins swing the most charge with the fastest edges, and slow_hot at
+1.08 V, where the slow process leaves the comparator and the switches the
+least gate drive. The figures below come from the `make crossings` run of
+2026-12-22 on commit b6f4782, with the drawn array extracted and every other
+block a schematic. calibrate co-simulates the SAR's RTL there. The threshold
+column is the tap voltage at the check ramp's crossing, which holds the
+comparator's kick-back, so the cmp_threshold row is judged on the cmp bench's
+figure in the block table further below.
+
+| Case | Code | Ramp time (us) | Threshold (mV) | Ready (us) |
+|------|------|----------------|----------------|------------|
+| cold_high | 46 | 1.595 | 502.0 | 21.47 |
+| hot_low | 8 | 1.589 | 504.2 | 21.36 |
+| fast_cold | 47 | 1.614 | 494.6 | 21.52 |
+| slow_hot | 8 | 1.580 | 508.7 | 21.35 |
+| fast, 20 us supply ramp | 8 | 1.579 | 505.9 | 21.46 |
+| fast, 50 us supply ramp | 7 | 1.625 | 505.9 | 21.44 |
+
+Every crossing trims to within 1.6 us ±5%, and no search saturates. The hot
+end keeps 7 codes of margin and the cold end 16. On the 50 us supply ramp the
+reset is released at 1.08 V and the first bits are decided while the supply
+is still rising, and the held ramp is 1.625 us. The block figures of the same
+run are given below.
+
+| Block figure | cold_high | hot_low | fast_cold | slow_hot |
+|--------------|-----------|---------|-----------|----------|
+| Reference start-up, 1 us supply ramp (us) | 1.28 | 0.95 | 1.49 | 1.62 |
+| Reference start-up, 50 us supply ramp (us) | 0 | 0 | 0 | 0 |
+| DAC span below and above code 32 (%) | 51.7, 50.1 | 51.2, 49.4 | 51.5, 50.0 | 51.5, 49.4 |
+| Comparator threshold (mV) | 500.2 | 502.8 | 493.2 | 507.0 |
+| Comparator delay on the trimmed ramp (ns) | 15.3 | 13.5 | 14.4 | 16.3 |
+| Reset switch R_on at the replica current (Ohm) | 389 | 564 | 381 | 634 |
+| Output change over 0 to 0.55 V, 1x and 4x (%) | 0.008 | 0.081 | 0.012 | 0.051 |
+| Other outputs during a ratio step, peak (%) | 0.59 | 0.34 | 0.55 | 0.36 |
+| Switched output within 1% after a ratio step (us) | 0.035 | 0.114 | 0.029 | 0.120 |
+
+Every row of the crossing configuration was met. The run ended in SIGNOFF
+FAIL only because the pending list still held the threshold row at fast_cold,
+which an earlier crossing run had missed at 492.3 mV and which this run meets,
+so that row was removed. doc/crossings/ holds the run's table and values, as
+`make crossings` wrote them.
+
+## 7. Typical curves
+
+The plots below are drawn by `make plots` from the run folders of the CI run
+named in section 5 and from the crossing run of section 6
+(scripts/plot_calibrate.py and scripts/plot_curves.py).
+
+The calibrate_gates run at tt is shown first. The trial codes run 32, 16, 24,
+28, 26 and 27, the comparator fires on the trials of 32 and 28, each ramp is
+released for 16 clocks and the check ramp for 20, and the tap sits at 0.5 V
+from the end of WAIT until cal_en falls. iout0 dips when cal_en falls and
+settles after ready rises. The trim code shows a few nanoseconds of 48 where
+bit 4 is set before bit 5 is cleared.
+
+![calibrate at the typical corner](img/calibrate_tt.png)
+
+The trim code and the ramp time after trim at the three corners and at the
+crossings are shown below.
+
+![trim code and ramp time](img/trim.png)
+
+The output at 1x against the supply, with the code trimmed at 1.2 V and held,
+is shown below for the four outputs at each corner (supply bench).
+
+![output against supply](img/output_supply.png)
+
+The output against its voltage at code 63, at 1x and 4x, is shown below
+(compliance bench).
+
+![output against output voltage](img/output_compliance.png)
+
+The deviation of each output from the four-output mean over the 30 mismatch
+samples at tt is shown below (mismatch bench).
+
+![matching](img/matching.png)
+
+## 8. Layout
+
+The unit array is drawn by layout/mulref_array.tcl in Magic from the kit's
+device generators, 111.5 × 94.2 um (10,503 um²). Eight DAC rows, four above
+and four below, hold the 93 units with every bit point-symmetric about the
+centre and bit 5 spread over every row. Four output rows hold the four unit-0
+devices as a cross-quad at the centre, the unit-1 devices in the next ring,
+and the diode and replica groups around them, so that a gradient cancels at
+every ratio setting. A ring of dummies closes every edge, and tap rows keep
+every p+ diffusion within reach of a well tie. Each output's drain tracks and
+gate line are shielded from the others' by vdd tracks, and the DAC gate lines
+face vdd, so that neither a ratio step nor a rising supply couples through the
+wiring. The picture below was drawn by `make layout-png` with KLayout from the
+GDS that `make layout` builds.
+
+![mulref_array layout](img/mulref_array_layout.png)
+
+The array passes the kit's KLayout DRC deck and matches its schematic in
+netgen, and its C-only extraction replaces the schematic in every bench that
+holds it. The other blocks are schematics with junction areas and estimated
+wire loads, and the SAR is placed and routed as a separate macro (section 10).
+
+## 9. Model
+
+### 9.1 Equations
+
+The real-number model (model/mulref_model.sv) runs the SAR's RTL unchanged
+against the equations below, and it is what chip simulation uses. With trim
+bits b_k, DAC bit weights N_k and N_fixed fixed units,
+
+    I_dac     = I_ref · g_unit · (N_fixed + Σ b_k · N_k)
+    I_line    = G_mirror · I_dac
+    I_replica = G_replica · I_line
+    I_unit    = G_out · I_line
+    iout_n    = I_unit · (1 + ratio_n)
+    S         = I_replica / C_ramp
+    t_flip    = t_release + V_th / S + t_d0 · √(S_0 / S)
+
+where t_release is the fall of ramp_rst, V_th the threshold and t_d0 the
+comparator delay measured at the slope S_0. The delay goes as the inverse
+square root of the slope because a 5T OTA driven by a slow ramp integrates its
+own output. The comparator output is high from t_flip while the ramp is
+released and cal_en is high. A change of the code while the ramp runs
+reschedules the flip.
+
+### 9.2 Parameters
+
+The model reads every parameter from a file given as +mulref_params=PATH, and
+stops on a missing, repeated, unknown, non-numeric or non-positive entry,
+because a silent default would hide a failed block run. The model bench
+(scripts/model_bench.py) writes that file at each corner from two short
+transistor runs through the sign-off header and netlist. The first run holds
+the reference, the DAC, the mirror, the replica and the outputs at code 32
+with the ramp released as in the search, then at codes 21 and 42, so that each
+bit is steered to the sum at one of the two. The second run drives the
+comparator and its threshold with a ramp of the trimmed slope (0.5 V in
+1.6 us) and loads it as in the cmp bench. The parameters of the CI run are
+given below.
+
+| Parameter | tt | slow | fast |
+|-----------|----|------|------|
+| I_ref, reference branch current (nA) | 495.5 | 408.4 | 669.1 |
+| g_unit, one DAC unit over I_ref | 0.01799 | 0.01793 | 0.01807 |
+| N_fixed, fixed units | 30.013 | 30.007 | 30.022 |
+| N_0, bit 0 units | 0.995 | 0.998 | 0.999 |
+| N_1, bit 1 units | 1.980 | 1.987 | 1.978 |
+| N_2, bit 2 units | 4.002 | 4.003 | 4.002 |
+| N_3, bit 3 units | 7.989 | 7.993 | 7.968 |
+| N_4, bit 4 units | 16.011 | 16.009 | 16.020 |
+| N_5, bit 5 units | 32.011 | 32.003 | 32.011 |
+| G_mirror, line current over DAC current | 2.0049 | 2.0017 | 2.0108 |
+| G_replica, replica over line current | 0.9949 | 0.9892 | 0.9974 |
+| G_out, output unit over line current | 0.2487 | 0.2472 | 0.2504 |
+| C_ramp, effective ramp capacitance (pF) | 3.246 | 3.554 | 2.930 |
+| V_th, threshold (mV) | 500.7 | 498.4 | 504.3 |
+| t_d0, comparator delay at S_0 (ns) | 14.40 | 17.30 | 12.60 |
+| S_0, slope of the delay run (V/us) | 0.3125 | 0.3125 | 0.3125 |
+
+### 9.3 Agreement with the transistors
+
+The model bench runs the model in Icarus on the parameter file of its corner,
+and the transistor trim search on the same netlist, which searches the codes
+as the SAR does with the analog blocks alone. Its figures in the same CI run
+are given below.
+
+| Figure | tt | slow | fast |
+|--------|----|------|------|
+| Model code | 27 | 47 | 8 |
+| Transistor code | 27 | 47 | 8 |
+| Difference (model_agreement, at most 1 LSB) | 0 | 0 | 0 |
+| Model ramp after trim (us) | 1.604 | 1.587 | 1.605 |
+| Model comparator delay on its trimmed ramp (ns) | 14.4 | 17.3 | 12.6 |
+| Model ready after reset release (us) | 20.55 | 20.55 | 20.55 |
+
+The model's ready is the rise of the ready pin on the 206th clock edge after
+release, while the transistors' ready_time also waits for the outputs to
+settle within 1%. The model holds no supply
+dependence, no settling of vbp_t and no temperature drift, so it must not be
+used for the supply, matching or start-up figures of section 5. The bench
+took about 1.2 minutes a corner on one ngspice thread in that run.
+
+## 10. Logic
+
+### 10.1 Logic bench
+
+The SAR (rtl/mulref_sar.sv) is checked in Icarus by a self-checking bench
+around the model (tests/logic/tb_mulref_logic.sv), run by
+scripts/logic_bench.py on the parameter files of tests/cases/logic/. Each case
+takes one model corner and sets the ramp capacitance so that the search ends
+at a chosen code, or so that one trial code crosses just before or just after
+a clock edge. The bench checks the state lengths (SYNC, WAIT, each SETTLE,
+RAMP, DECIDE, CHECK and HOLD), the decision on the 16th edge after each
+release, cal_en and ready, the final code against the ideal code from the
+ramp slope, and the code held for 300 clocks after ready. Every output is
+checked for unknown values on each change and on a 25 ns grid. The reset test
+asserts reset at power-up, and in seven runs again at clock 1, 40, 95, 105,
+140, 190 or 202 after release (from SYNC to HOLD). The outputs must take
+their reset values within 1 ns and hold them, and the search must then end at
+the same code. The cases are listed below with their codes in the CI run named
+in section 5.
+
+| Cases | Codes |
+|-------|-------|
+| typical corner, codes 0, 7, 27, 47 and 63, and slopes below and above the trim range | 0, 7, 27, 47, 63, 0 and 63 |
+| slow corner, codes 0, 27 and 47 | 0, 27, 47 |
+| fast corner, codes 7, 27 and 63 | 7, 27, 63 |
+| trial 32 crossing 1 ns before and after edges 15, 16 and 17 | 27, 28, 31, 32, 35, 35 |
+| trials 27 and 28 crossing 1 ns before and after edge 16 | 26, 27, 27, 28 |
+| second reset from SYNC to HOLD, seven runs | 27, 27, 27, 27, 47, 63, 7 |
+
+The bench made 1874 checks in 30 runs with 0 failures and 0 unknown outputs,
+and ready rose 206 clocks after release in every run.
+
+### 10.2 Digital implementation
+
+The SAR is synthesised by Yosys and placed and routed by the kit's stock
+OpenROAD flow (flow/run_flow.sh, flow/config.mk and flow/mulref_sar.sdc) on
+the sg13g2 standard cells, at the 10 MHz clock with a 5% derate on cell and
+net delays and 0.2 ns of setup uncertainty, at a slow corner (1.08 V, 125 C)
+and a fast corner (1.32 V, −40 C). The port budgets are taken from the mean
+clock arrival. ramp_rst has 0.8 ns and cmp 1.0 ns, since the two together may
+skew the ramp by 1.6 ns (0.1%). The code, cal_en and ready have half a period,
+rst_n 10 ns, and cmp and rst_n have no hold check, because each meets a
+two-flop synchroniser. The results of the flow bench in the CI run are given
+below.
+
+| Figure | Value |
+|--------|-------|
+| Route violations | 0 |
+| Worst setup slack, slow corner | 0.059 ns |
+| Worst hold slack, slow corner | 0.367 ns |
+| Worst setup slack, fast corner | 0.382 ns |
+| Worst hold slack, fast corner | 0.121 ns |
+| Cells after the flow, without fill | 141 |
+| Cell area | 2489 um² |
+| Die | 115.9 × 115.9 um |
+
+The setup slack at the slow corner is small because the cmp budget is a
+fraction of the period by design, not because the logic is slow. The routed
+SAR is a macro of its own and is not yet joined to the analog core in one
+layout.
+
+## 11. Known limits
+
+The limits below are known and are not covered by any row that CI judges.
+
+- **Ramp drift over temperature.** The reference is PTAT over rppd and the
+  threshold is flat, so the ramp with the code held from 27 C drifts with the
+  current. The drift bench gave 17.7% over 0 to 85 C at tt, against the 5% of
+  the specification's stretch row, which is missed as the mulref architecture
+  (section 9) expects. The code must therefore be trimmed again after a large
+  change of temperature. A CTAT share in the reference current, from the same
+  PNP, would flatten the ramp to about the temperature coefficient of rppd
+  and cap_cmim, for about 1 uA more after calibration.
+- **Threshold mismatch.** A 30-sample mismatch run of the threshold at tt,
+  made by hand while its mirrors were resized and not kept as a bench, gave
+  3.5 mV (0.7%) at 1 sigma, against 0.3% in the threshold budget of the
+  mulref architecture (section 5.10). The tap current spread by 1.8%, of which
+  1.4% was the reference's own current and 1.1% the ratio of the L 2u
+  threshold mirror to the reference diode. The rows of the ramp time are
+  simulated without mismatch, so none holds it. With 0.7% in place of 0.3%
+  the worst totals of the ramp budget (mulref architecture, section 5.1)
+  become −3.5% to +5.0% at the fast corner and −4.2% to +2.9% at the slow
+  corner, so a part at more than 1 sigma can leave ±5% where every other term
+  is at its worst.
+- **Calibration charge.** The generator draws about 24 uA for 20 us while
+  calibrating (section 5.5), about seven times its current after calibration.
+- **Layout.** Only the unit array is drawn. The reference, DAC periphery,
+  outputs, ramp and comparator are schematics with estimated wire loads, the
+  SAR is a separate routed macro, and there is no top-level layout. The
+  array's DRC did not run density or antenna rules.
+- **Noise.** The output noise is not characterised.
+- **Model.** The model holds no supply, settling or temperature dependence
+  (section 9.3).
+- **Sleep mode.** The duty-cycled sleep mode of the specification comes
+  later, and the generator draws its current after calibration until the
+  supply is removed.
