@@ -13,7 +13,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from trim_search import NUMBER, SearchError, check_log, circuit, read_values, search_control
+from trim_search import CORE, NUMBER, SearchError, check_log, circuit, read_values, search_control
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -119,27 +119,7 @@ vreset reset_source 0 pwl(0 0 1u {vdd} {times['release']}u {vdd} {times['release
 rreset reset_source ramp_rst 1k
 creset ramp_rst 0 100f
 
-rratio00 ratio0_0 0 1k
-rratio01 ratio0_1 0 1k
-rratio10 ratio1_0 0 1k
-rratio11 ratio1_1 0 1k
-rratio20 ratio2_0 0 1k
-rratio21 ratio2_1 0 1k
-rratio30 ratio3_0 0 1k
-rratio31 ratio3_1 0 1k
-
-vout0 iout0 0 0.55
-vout1 iout1 0 0.55
-vout2 iout2 0 0.55
-vout3 iout3 0 0.55
-
-xload cmp_seen cmp vdd 0 sg13g2_buf_1
-cload cmp_seen 0 5f
-
-xcore vdd 0 ramp_rst cal_en cmp trim0 trim1 trim2 trim3 trim4 trim5
-+ ratio0_0 ratio0_1 ratio1_0 ratio1_1 ratio2_0 ratio2_1 ratio3_0 ratio3_1
-+ iout0 iout1 iout2 iout3 mulref_core
-
+{CORE}
 .control
 save v(ramp_rst) v(xcore.ramp) v(xcore.xcmp.tap) i(vout0) i(vout1) i(vout2) i(vout3)
 save {' '.join(probes.values())}

@@ -119,6 +119,35 @@ def tie(node, high):
             f"c{node} {node} 0 100f\n")
 
 
+# ----------------------------------------------------------------------------
+# Analog core with its loads
+# ----------------------------------------------------------------------------
+
+# Ratio pins at 1x, outputs held at 0.55 V
+CORE = """rratio00 ratio0_0 0 1k
+rratio01 ratio0_1 0 1k
+rratio10 ratio1_0 0 1k
+rratio11 ratio1_1 0 1k
+rratio20 ratio2_0 0 1k
+rratio21 ratio2_1 0 1k
+rratio30 ratio3_0 0 1k
+rratio31 ratio3_1 0 1k
+
+vout0 iout0 0 0.55
+vout1 iout1 0 0.55
+vout2 iout2 0 0.55
+vout3 iout3 0 0.55
+
+* The SAR's comparator input, one gate input as its synchroniser has
+xload cmp_seen cmp vdd 0 sg13g2_buf_1
+cload cmp_seen 0 5f
+
+xcore vdd 0 ramp_rst cal_en cmp trim0 trim1 trim2 trim3 trim4 trim5
++ ratio0_0 ratio0_1 ratio1_0 ratio1_1 ratio2_0 ratio2_1 ratio3_0 ratio3_1
++ iout0 iout1 iout2 iout3 mulref_core
+"""
+
+
 def circuit(header, netlist, trim_volts):
     ties = "".join(tie(f"trim{bit}", f"b{bit} > 0.5") for bit in range(6))
     return f"""mulref trim search
@@ -149,28 +178,7 @@ vreset reset_source 0 pwl(0 0 1u {{trim_volts}} 4u {{trim_volts}} 4.002u {{phase
 rreset reset_source ramp_rst 1k
 creset ramp_rst 0 100f
 
-rratio00 ratio0_0 0 1k
-rratio01 ratio0_1 0 1k
-rratio10 ratio1_0 0 1k
-rratio11 ratio1_1 0 1k
-rratio20 ratio2_0 0 1k
-rratio21 ratio2_1 0 1k
-rratio30 ratio3_0 0 1k
-rratio31 ratio3_1 0 1k
-
-vout0 iout0 0 0.55
-vout1 iout1 0 0.55
-vout2 iout2 0 0.55
-vout3 iout3 0 0.55
-
-* The SAR's comparator input, one gate input as its synchroniser has
-xload cmp_seen cmp vdd 0 sg13g2_buf_1
-cload cmp_seen 0 5f
-
-xcore vdd 0 ramp_rst cal_en cmp trim0 trim1 trim2 trim3 trim4 trim5
-+ ratio0_0 ratio0_1 ratio1_0 ratio1_1 ratio2_0 ratio2_1 ratio3_0 ratio3_1
-+ iout0 iout1 iout2 iout3 mulref_core
-"""
+{CORE}"""
 
 
 def temperature(temp):
