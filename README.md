@@ -135,7 +135,9 @@ once: the same calibrate, mismatch and cmp runs took 1.7 to 1.8 times as long
 as in the CI run on commit a4a9c97, whose circuits differ only in the
 threshold's tap mirror, and calibrate_gates, which ran mostly alone, took
 43.8 minutes against 32.1. The longest bench, calibrate_gates, is allowed 60
-minutes.
+minutes. A repeat on a clean clone of commit 403e292, whose circuits are
+the same, gave the same figures in 50.2 minutes of wall time and
+180 CPU minutes.
 
 ## 6. Runs outside CI
 
