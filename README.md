@@ -22,22 +22,22 @@ not aim to meet. The figures below come from the clean-clone CI run of
 configurations. The datasheet (section 5) gives the corners, the sources and
 the project's own rows.
 
-| Row | Limit | Worst figure | Status |
-|-----|-------|--------------|--------|
-| calibrated_tt | 1.52 to 1.68 us | 1.597 us at tt | met |
-| ramp_time | 1.52 to 1.68 us | 1.579 us at fast | met |
-| ready_time | at most 25 us | 21.44 us at tt | met |
-| supply_current | at most 6 uA | 3.51 uA at tt | met |
-| supply_shift | at most 3% | 1.06% at slow | met |
-| match0 to match3 | at most 1.5% | 0.72% (output 2) | met |
-| dac_span_down, dac_span_up | at least 35% | 51.2%, 49.6% at fast | met |
-| startup | at most 3 us | 1.27 us at slow | met |
-| model_agreement | at most 1 LSB | 0 LSB at every corner | met |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | met |
-| flow_route | 0 violations | 0 | met |
-| flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | at least 0 ns | 0.059, 0.367, 0.382, 0.121 ns | met |
-| array_match | at most 1.5% | 0.74% | met |
-| ramp_drift (stretch) | at most 5% | 17.7% at tt | missed |
+| Row | Limit | Worst figure | Source | Status |
+|-----|-------|--------------|--------|--------|
+| calibrated_tt | 1.52 to 1.68 us | 1.597 us at tt | calibrate_gates, extracted array | met |
+| ramp_time | 1.52 to 1.68 us | 1.579 us at fast | calibrate, extracted array | met |
+| ready_time | at most 25 us | 21.44 us at tt | calibrate, extracted array | met |
+| supply_current | at most 6 uA | 3.51 uA at tt | calibrate_gates, extracted array | met |
+| supply_shift | at most 3% | 1.06% at slow | supply, extracted array | met |
+| match0 to match3 | at most 1.5% | 0.72% (output 2) | mismatch, extracted array | met |
+| dac_span_down, dac_span_up | at least 35% | 51.2%, 49.6% at fast | dac, extracted array | met |
+| startup | at most 3 us | 1.27 us at slow | startup, schematic | met |
+| model_agreement | at most 1 LSB | 0 LSB at every corner | model against transistors with the extracted array | met |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | logic, model | met |
+| flow_route | 0 violations | 0 | flow, routed SAR | met |
+| flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | at least 0 ns | 0.059, 0.367, 0.382, 0.121 ns | flow, routed SAR | met |
+| array_match | at most 1.5% | 0.74% | array, extracted array | met |
+| ramp_drift (stretch) | at most 5% | 17.7% at tt | drift, extracted array | missed |
 
 signoff/pending lists what is not met, which is the stretch row alone. The
 unit array is drawn and extracted, and every other analog block is a

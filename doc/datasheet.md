@@ -239,15 +239,15 @@ The table below gives figures that no row holds, from the same run.
 
 | Characteristic | tt | slow | fast | Source |
 |----------------|----|------|------|--------|
-| Trim code | 27 | 47 | 8 | calibrate |
-| Output unit at 1x, 1.2 V, 0.55 V (nA) | 253 | 277 | 232 | supply |
-| Supply current after calibration, outputs and SAR excluded (uA) | 3.45 | 3.22 | 4.41 | calibrate |
-| Threshold at the check crossing (mV) | 502.2 | 500.4 | 505.9 | calibrate |
-| Comparator tail current while deciding (uA) | 9.36 | 6.43 | 15.0 | cmp |
-| Comparator tail V_SD at the crossing (mV) | 304 | 136 | 487 | cmp |
-| Comparator and threshold supply current while deciding (uA) | 15.1 | 10.3 | 23.3 | cmp |
-| Comparator and threshold supply current after cal_en falls (nA) | 0.27 | 0.04 | 28.6 | cmp |
-| Reference start-up, 1 us supply ramp (us) | 0.16 | 1.27 | 0.45 | startup |
+| Trim code | 27 | 47 | 8 | calibrate, extracted array |
+| Output unit at 1x, 1.2 V, 0.55 V (nA) | 253 | 277 | 232 | supply, extracted array |
+| Supply current after calibration, outputs and SAR excluded (uA) | 3.45 | 3.22 | 4.41 | calibrate, extracted array |
+| Threshold at the check crossing (mV) | 502.2 | 500.4 | 505.9 | calibrate, extracted array |
+| Comparator tail current while deciding (uA) | 9.36 | 6.43 | 15.0 | cmp, schematic |
+| Comparator tail V_SD at the crossing (mV) | 304 | 136 | 487 | cmp, schematic |
+| Comparator and threshold supply current while deciding (uA) | 15.1 | 10.3 | 23.3 | cmp, schematic |
+| Comparator and threshold supply current after cal_en falls (nA) | 0.27 | 0.04 | 28.6 | cmp, schematic |
+| Reference start-up, 1 us supply ramp (us) | 0.16 | 1.27 | 0.45 | startup, schematic |
 
 The unit current follows C·V/t of the cap_cmim corner, because the trim sets
 the ramp time and not the current. It is therefore 10% higher at slow, where
@@ -257,7 +257,8 @@ the capacitance is at wcs, and lower at fast.
 
 While calibrating, the comparator, the threshold and the replica add to the
 supply current after calibration for about 20 us. In calibrate_gates at tt,
-where the SAR's standard cells draw their own current, the supply current
+with the extracted array and the SAR's standard cells drawing their own
+current, the supply current
 less the delivered outputs averaged 23.7 uA from reset release to the fall of
 cal_en, and its peak, averaged over 100 ns, was 38.0 uA, at the code step that ends the trial of code 28. The code steps
 of the other trials and reset release give peaks of 34 to 37 uA.
@@ -336,7 +337,8 @@ The calibrate_gates run at tt is shown first. The trial codes run 32, 16, 24,
 released for 16 clocks and the check ramp for 20, and the tap sits at 0.5 V
 from the end of WAIT until cal_en falls. iout0 dips when cal_en falls and
 settles after ready rises. The trim code shows a few nanoseconds of 48 where
-bit 4 is set before bit 5 is cleared.
+bit 4 is set before bit 5 is cleared. While the supply passes 0.4 V with reset
+asserted, ready shows 98 mV, far below any logic threshold.
 
 ![calibrate at the typical corner](img/calibrate_tt.png)
 
