@@ -13,7 +13,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from trim_search import CORE, NUMBER, SearchError, check_log, circuit, read_values, search_control
+from trim_search import CORE, NUMBER, SearchError, check_log, circuit, ramp_alive, read_values, search_control
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -277,8 +277,8 @@ def run_model(folder, params):
 
 def search_deck(header, netlist, vdd):
     return (circuit(header, netlist, vdd)
-            + "\n.control\nsave v(cmp) v(ramp_rst) v(xcore.ramp)\nlet code = 0\nlet weight = 64\n"
-            + search_control(vdd, uic=True) + ".endc\n.end\n")
+            + "\n.control\nsave v(vdd) v(cmp) v(ramp_rst) v(xcore.ramp)\nlet code = 0\nlet code_ramp_v = 1e3\nlet weight = 64\n"
+            + search_control(vdd) + ".endc\n.end\n")
 
 
 def ngspice(folder, name, deck, names):
@@ -311,10 +311,12 @@ def main():
     # The search is the longest run, so it goes alongside the block runs.
     try:
         with ThreadPoolExecutor(max_workers=2) as pool:
-            search = pool.submit(ngspice, folder, "search", search_deck(header, netlist, vdd), ["code"])
+            search = pool.submit(ngspice, folder, "search", search_deck(header, netlist, vdd), ["code", "code_ramp_v"])
             blocks = ngspice(folder, "blocks", blocks_deck(header, netlist, vdd), block_names())
             comparator = ngspice(folder, "comparator", comparator_deck(header, netlist, vdd), ["cmp_delay"])
-            transistor_code = search.result()["code"]
+            searched = search.result()
+            ramp_alive(searched["code_ramp_v"])
+            transistor_code = searched["code"]
         found = parameters(blocks, comparator)
         params = folder / "mulref_params.txt"
         write_parameters(params, found)

@@ -4,8 +4,12 @@
 # ============================================================================
 """Trim the analog core as the SAR would, then measure with the code held.
 
-The search runs inside one ngspice process (alterparam and reset), so that a
-mismatch sample keeps its draw from the first trial to the last measurement.
+The search runs inside one ngspice process, so that a mismatch sample keeps its
+draw from the first trial to the last measurement. Each trial and check ramp
+starts from the operating point with the supply up and its code applied, since
+a supply ramp from 0 V and the operating point at zero supply cost more than the
+trial itself. The held-code runs keep their supply ramp from 0 V, because the
+outputs still settle for a few us after it and their figures follow the timing.
 """
 
 import argparse
@@ -26,6 +30,14 @@ THRESHOLD = 0.5
 DRIFT_TEMPS = (0.0, 85.0)
 TRIM_TEMP = 27.0
 RAMP_US = 1.6
+
+# Search and check ramp timing from the operating point, in us
+RELEASE_US = 0.1
+TRIAL_US = RELEASE_US + 1.7
+CHECK_US = RELEASE_US + 2.0
+
+# A live replica ramp is above this at the sample of any trial code.
+RAMP_ALIVE_V = 0.1
 
 
 class SearchError(Exception):
@@ -73,6 +85,12 @@ def deviations(values):
     return [(value / mean - 1) * 100 for value in values]
 
 
+def ramp_alive(least_volts):
+    """The lowest ramp level at the sample over a search's trials must show a running reference."""
+    if not math.isfinite(least_volts) or least_volts < RAMP_ALIVE_V:
+        raise SearchError(f"the replica ramp reached only {least_volts:g} V at a sample; the reference did not start")
+
+
 def ramp_drift(times_us):
     """Worst ramp time error against 1.6 us over the temperatures given, in %."""
     if not times_us:
@@ -99,7 +117,8 @@ def read_values(text, names):
 
 
 def check_log(text, code):
-    bad = re.findall(r"(?im)^.*(?:\berror\b|timestep too small|aborted|failed!).*$", text)
+    """A failed operating point turns silently into a transient one, so its note fails the run."""
+    bad = re.findall(r"(?im)^.*(?:\berror\b|timestep too small|aborted|failed!|transient op).*$", text)
     if code != 0 or bad:
         raise SearchError(f"ngspice failed (exit {code}): {bad[0].strip() if bad else 'no message'}")
 
@@ -114,8 +133,8 @@ def tie(node, high):
     The 100 fF of the driving side keeps the PSP models from stopping with a too-small
     time step on a pin that holds little capacitance of its own.
     """
-    return (f"r{node}h vdd {node} {{{high} ? 1k : 1T}}\n"
-            f"r{node}l {node} 0 {{{high} ? 1T : 1k}}\n"
+    return (f"rhigh_{node} vdd {node} {{{high} ? 1k : 1T}}\n"
+            f"rlow_{node} {node} 0 {{{high} ? 1T : 1k}}\n"
             f"c{node} {node} 0 100f\n")
 
 
@@ -167,14 +186,23 @@ def circuit(header, netlist, trim_volts):
 .param step3 = {{phase > 1.5 ? 1.32 : (phase > 0.5 ? 1.26 : trim_volts)}}
 .param step4 = {{phase > 0.5 ? 1.32 : trim_volts}}
 
-vsupply vdd 0 pwl(0 0 1u {{trim_volts}} 4u {{trim_volts}}
+* The search starts from the operating point with the supply up and releases
+* the ramp at {RELEASE_US:g} us. The held runs keep a 1 us supply ramp from 0 V,
+* because the outputs are still settling a few us after it.
+.param supply_start = {{phase > 0.5 ? 0 : trim_volts}}
+.param supply_up = {{phase > 0.5 ? 1e-6 : {RELEASE_US / 2:g}e-6}}
+.param release = {{phase > 0.5 ? 4e-6 : {RELEASE_US:g}e-6}}
+.param reset_end = {{phase > 0.5 ? trim_volts : 0}}
+
+vsupply vdd 0 pwl(0 {{supply_start}} {{supply_up}} {{trim_volts}} 4u {{trim_volts}}
 + 4.5u {{step1}} 6.5u {{step1}} 7u {{step2}} 9u {{step2}}
 + 9.5u {{step3}} 11.5u {{step3}} 12u {{step4}} 14u {{step4}})
 
 * Logic inputs tied through 1 kOhm to either rail
 {ties}{tie("cal_en", "phase < 0.5")}
-* Ramp released at 4 us in the search, held in reset in the sweep
-vreset reset_source 0 pwl(0 0 1u {{trim_volts}} 4u {{trim_volts}} 4.002u {{phase > 0.5 ? trim_volts : 0}})
+* Ramp released in the search, held in reset in the sweep
+vreset reset_source 0 pwl(0 {{supply_start}} {{supply_up}} {{trim_volts}} {{release}} {{trim_volts}}
++ {{release + 2e-9}} {{reset_end}})
 rreset reset_source ramp_rst 1k
 creset ramp_rst 0 100f
 
@@ -186,46 +214,60 @@ def temperature(temp):
     return f"option temp={temp:g}\n" if temp is not None else ""
 
 
-def search_control(trim_volts, name="code", trim_temp=None, uic=False):
+def search_control(trim_volts, name="code", trim_temp=None):
     """Six trials, most significant bit first: a bit stays set where cmp is still low 1.6 us after release.
 
-    With uic each trial starts from every node at 0 V, which is the state of a
-    supply that starts at 0 V, and skips the operating point at zero supply,
-    where ngspice spends most of a trial's time at the slow corner.
+    Each trial starts from the operating point at its own code, where vbp_t has
+    settled, as it has after the SAR's SETTLE clocks. The trial code is altered
+    on the tie resistors, which needs no reset and so no new parse of the
+    netlist. The b parameters follow, for the runs after the next reset.
     """
     bits = "\n".join(f"alterparam b{bit} = 0" for bit in range(6))
     return f"""
 alterparam trim_volts = {trim_volts}
 alterparam phase = 0
 {bits}
-let {name} = 0
+reset
+{temperature(trim_temp)}let {name} = 0
+let {name}_ramp_v = 1e3
 let weight = 64
 foreach bit 5 4 3 2 1 0
   let weight = weight / 2
   alterparam b$bit = 1
-  reset
-  {temperature(trim_temp)}  tran 10n 5.7u 0 10n{" uic" if uic else ""}
+  alter rhigh_trim$bit = 1e3
+  alter rlow_trim$bit = 1e12
+  tran 10n {TRIAL_US:g}u 0 10n
   meas tran t_release when v(ramp_rst)={trim_volts / 2:g} fall=1
   let t_sample = t_release + 1.6u
   meas tran v_sample find v(cmp) at=$&t_sample
   meas tran v_supply find v(vdd) at=$&t_sample
+  meas tran v_ramp find v(xcore.ramp) at=$&t_sample
+  if v_ramp < {name}_ramp_v
+    let {name}_ramp_v = v_ramp
+  end
   if v_sample > 0.5 * v_supply
     alterparam b$bit = 0
+    alter rhigh_trim$bit = 1e12
+    alter rlow_trim$bit = 1e3
   else
     let {name} = {name} + weight
   end
 end
 print {name}
+print {name}_ramp_v
 """
 
 
 def ramp_control(label, trim_volts, temp=None):
-    """The check ramp with the code held, from its release to the cells' fixed threshold."""
+    """The check ramp with the code held, from its release to the cells' fixed threshold.
+
+    Without a temperature it runs on the circuit as the search left it.
+    """
+    restart = f"reset\n{temperature(temp)}" if temp is not None else ""
     return f"""
-reset
-{temperature(temp)}tran 10n 6u 0 10n
+{restart}tran 10n {CHECK_US:g}u 0 10n
 meas tran t_release when v(ramp_rst)={trim_volts / 2:g} fall=1
-meas tran t_fixed when v(xcore.ramp)={THRESHOLD:g} rise=1 td=4u
+meas tran t_fixed when v(xcore.ramp)={THRESHOLD:g} rise=1 td={RELEASE_US:g}u
 let ramp_{label}_us = (t_fixed - t_release) * 1e6
 print ramp_{label}_us
 """
@@ -263,8 +305,9 @@ def outputs_control():
 
 def build_deck(kind, header, netlist, corner_vdd):
     # Vectors made before the first tran live in the constant plot and outlast every later run.
-    start = ("\n.control\nsave v(cmp) v(ramp_rst) v(xcore.ramp) i(vout0) i(vout1) i(vout2) i(vout3)\n"
-             "let code = 0\nlet code_rise = 0\nlet weight = 64\n")
+    probes = "v(vdd) v(cmp) v(ramp_rst) v(xcore.ramp)" + ("" if kind == "drift" else " i(vout0) i(vout1) i(vout2) i(vout3)")
+    start = (f"\n.control\nsave {probes}\n"
+             "let code = 0\nlet code_rise = 0\nlet code_ramp_v = 1e3\nlet code_rise_ramp_v = 1e3\nlet weight = 64\n")
     if kind == "supply":
         low = RISE_VOLTS[0]
         return (circuit(header, netlist, 1.2) + start
@@ -277,7 +320,7 @@ def build_deck(kind, header, netlist, corner_vdd):
                 + ".endc\n.end\n")
     if kind == "drift":
         text = (circuit(header, netlist, corner_vdd) + start
-                + search_control(corner_vdd, trim_temp=TRIM_TEMP) + ramp_control("trim", corner_vdd, TRIM_TEMP))
+                + search_control(corner_vdd, trim_temp=TRIM_TEMP) + ramp_control("trim", corner_vdd))
         for temp in DRIFT_TEMPS:
             text += ramp_control(f"t{temp:g}", corner_vdd, temp)
         return text + ".endc\n.end\n"
@@ -290,7 +333,9 @@ def build_deck(kind, header, netlist, corner_vdd):
 
 def figures(kind, text):
     """The figures that a bench prints, from the values in the ngspice log."""
-    code = read_values(text, ["code"])["code"]
+    searched = read_values(text, ["code", "code_ramp_v"])
+    ramp_alive(searched["code_ramp_v"])
+    code = searched["code"]
     found = {"code": code, "saturated": float(code in (0, 63))}
     found["ramp_us"] = read_values(text, ["ramp_trim_us"])["ramp_trim_us"]
     if kind == "supply":
@@ -299,9 +344,10 @@ def figures(kind, text):
         currents = {volts: [values[f"i{output}_v{round(volts * 100):d}"] for output in range(4)] for volts in SWEEP_VOLTS}
         found["shift_pct"], found["worst_output"] = supply_shift(currents)
         found["iout_na"] = currents[1.2][0] * 1e9
-        rise = read_values(text, ["code_rise", "ramp_rise_us"]
+        rise = read_values(text, ["code_rise", "code_rise_ramp_v", "ramp_rise_us"]
                            + [f"i{output}_rise{round(volts * 100):d}" for volts in RISE_VOLTS for output in range(4)])
         low, high = ([rise[f"i{output}_rise{round(volts * 100):d}"] for output in range(4)] for volts in RISE_VOLTS)
+        ramp_alive(rise["code_rise_ramp_v"])
         found["code_rise"] = rise["code_rise"]
         found["ramp_rise_us"] = rise["ramp_rise_us"]
         found["rise_pct"], found["rise_output"] = supply_rise(low, high)

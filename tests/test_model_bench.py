@@ -179,6 +179,12 @@ class Decks(unittest.TestCase):
         self.assertIn("pwl(0 0 1u 1.2 6.4u 1.2 6.402u 0 7u 0 7.002u 1.2)", bit5)
         self.assertIn("pwl(0 0 1u 0 6.4u 0 6.402u 1.2 7u 1.2 7.002u 0)", bit0)
 
+    def test_search_is_the_benches_search(self):
+        deck = model_bench.search_deck("header.spice", "cells.spice", 1.08)
+        self.assertNotIn("uic", deck)
+        self.assertIn("let code_ramp_v = 1e3", deck.split("foreach")[0])
+        self.assertIn("meas tran t_release when v(ramp_rst)=0.54 fall=1", deck)
+
 
 if __name__ == "__main__":
     unittest.main()

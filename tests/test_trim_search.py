@@ -2,6 +2,7 @@
 # test_trim_search.py  -  held-code figure checks
 # ============================================================================
 
+import re
 import sys
 import unittest
 from pathlib import Path
@@ -96,9 +97,43 @@ class Drift(unittest.TestCase):
             trim_search.ramp_drift([])
 
 
+class RampAlive(unittest.TestCase):
+
+    def test_running_ramp_passes(self):
+        trim_search.ramp_alive(0.4)
+        trim_search.ramp_alive(trim_search.RAMP_ALIVE_V)
+
+    def test_dead_or_garbled_ramp_fails(self):
+        for level in (0.0, 0.002, -0.3, float("nan")):
+            with self.assertRaises(SearchError):
+                trim_search.ramp_alive(level)
+
+
+class Deck(unittest.TestCase):
+
+    def test_search_starts_with_the_supply_up(self):
+        deck = trim_search.build_deck("mismatch", "header.spice", "cells.spice", 1.2)
+        search = deck[deck.index("foreach"):deck.index("print code")]
+        self.assertNotIn("uic", deck)
+        self.assertNotIn("reset", search)
+        self.assertIn(f"tran 10n {trim_search.TRIAL_US:g}u", search)
+        self.assertIn(".param supply_start = {phase > 0.5 ? 0 : trim_volts}", deck)
+
+    def test_trial_code_reaches_the_tie_resistors(self):
+        deck = trim_search.build_deck("supply", "header.spice", "cells.spice", 1.2)
+        for name in re.findall(r"(?m)^\s*alter (\w+)\$bit = ", deck):
+            for bit in range(6):
+                self.assertRegex(deck, rf"(?m)^{name}{bit} ")
+
+    def test_held_runs_keep_their_supply_ramp(self):
+        deck = trim_search.build_deck("supply", "header.spice", "cells.spice", 1.2)
+        self.assertIn("meas tran i0_v120 avg i(vout0) from=3.5u to=4.0u", deck)
+        self.assertIn("meas tran i3_rise132 avg i(vout3) from=8.5u to=9.0u", deck)
+
+
 class Log(unittest.TestCase):
 
-    LOG = "code = 2.600000e+01\nramp_trim_us = 1.612\n" + "".join(
+    LOG = "code = 2.600000e+01\ncode_ramp_v = 0.41\nramp_trim_us = 1.612\n" + "".join(
         f"i{output}_held = {value}\n" for output, value in enumerate(["2.5e-07", "2.52e-07", "2.48e-07", "2.5e-07"]))
 
     def test_mismatch_figures(self):
@@ -116,7 +151,13 @@ class Log(unittest.TestCase):
         with self.assertRaises(SearchError):
             trim_search.figures("mismatch", self.LOG.replace("i3_held", "i3_lost"))
         with self.assertRaises(SearchError):
+            trim_search.figures("mismatch", self.LOG.replace("code_ramp_v", "code_ramp"))
+        with self.assertRaises(SearchError):
             trim_search.figures("supply", self.LOG)
+
+    def test_dead_reference_fails(self):
+        with self.assertRaises(SearchError):
+            trim_search.figures("mismatch", self.LOG.replace("code_ramp_v = 0.41", "code_ramp_v = 0.0007"))
 
     def test_garbled_value_fails(self):
         with self.assertRaises(SearchError):
@@ -129,7 +170,8 @@ class Log(unittest.TestCase):
                         for index, tag in enumerate(("120", "108", "114", "126", "132")) for output in range(4))
         rise = "".join(f"i{output}_rise108 = 2.5e-07\ni{output}_rise132 = {2.5e-07 * (1 + 0.01 * output)}\n"
                        for output in range(4))
-        log = "code = 27\nramp_trim_us = 1.6\n" + sweep + "code_rise = 28\nramp_rise_us = 1.61\n" + rise
+        log = ("code = 27\ncode_ramp_v = 0.3\nramp_trim_us = 1.6\n" + sweep
+               + "code_rise = 28\ncode_rise_ramp_v = 0.35\nramp_rise_us = 1.61\n" + rise)
         found = trim_search.figures("supply", log)
         self.assertAlmostEqual(found["shift_pct"], 0.4)
         self.assertAlmostEqual(found["rise_pct"], 3.0)
@@ -137,12 +179,16 @@ class Log(unittest.TestCase):
         self.assertEqual(found["code_rise"], 28)
         with self.assertRaises(SearchError):
             trim_search.figures("supply", log.replace("i2_rise132", "i2_rise"))
+        with self.assertRaises(SearchError):
+            trim_search.figures("supply", log.replace("code_rise_ramp_v = 0.35", "code_rise_ramp_v = 0.01"))
 
     def test_failed_run_is_reported(self):
         with self.assertRaises(SearchError):
             trim_search.check_log("doAnalyses: TRAN:  Timestep too small; time = 1e-6\n", 0)
         with self.assertRaises(SearchError):
             trim_search.check_log("all fine\n", 1)
+        with self.assertRaises(SearchError):
+            trim_search.check_log("Note: Transient op started\n", 0)
         trim_search.check_log("all fine\n", 0)
 
 
