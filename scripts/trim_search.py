@@ -8,8 +8,9 @@ The search runs inside one ngspice process, so that a mismatch sample keeps its
 draw from the first trial to the last measurement. Each trial and check ramp
 starts from the operating point with the supply up and its code applied, since
 a supply ramp from 0 V and the operating point at zero supply cost more than the
-trial itself. The held-code runs keep their supply ramp from 0 V, because the
-outputs still settle for a few us after it and their figures follow the timing.
+trial itself. The held-code runs keep their supply ramp, from every node at
+0 V, because the outputs still settle for a few us after it and their figures
+follow the timing.
 """
 
 import argparse
@@ -187,8 +188,9 @@ def circuit(header, netlist, trim_volts):
 .param step4 = {{phase > 0.5 ? 1.32 : trim_volts}}
 
 * The search starts from the operating point with the supply up and releases
-* the ramp at {RELEASE_US:g} us. The held runs keep a 1 us supply ramp from 0 V,
-* because the outputs are still settling a few us after it.
+* the ramp at {RELEASE_US:g} us. The held runs keep a 1 us supply ramp from every
+* node at 0 V, because the outputs are still settling a few us after it and the
+* operating point at zero supply fails at the slow corner.
 .param supply_start = {{phase > 0.5 ? 0 : trim_volts}}
 .param supply_up = {{phase > 0.5 ? 1e-6 : {RELEASE_US / 2:g}e-6}}
 .param release = {{phase > 0.5 ? 4e-6 : {RELEASE_US:g}e-6}}
@@ -274,7 +276,7 @@ print ramp_{label}_us
 
 
 def sweep_control():
-    lines = ["alterparam phase = 1", "reset", "tran 10n 14u 0 10n"]
+    lines = ["alterparam phase = 1", "reset", "tran 10n 14u 0 10n uic"]
     windows = ((1.20, 3.5, 4.0), (1.08, 6.0, 6.5), (1.14, 8.5, 9.0), (1.26, 11.0, 11.5), (1.32, 13.5, 14.0))
     for volts, start, stop in windows:
         tag = f"{round(volts * 100):d}"
@@ -286,7 +288,7 @@ def sweep_control():
 
 def rise_control():
     """Code trimmed at 1.08 V and held while the supply steps to 1.32 V."""
-    lines = ["alterparam phase = 2", "reset", "tran 10n 9u 0 10n"]
+    lines = ["alterparam phase = 2", "reset", "tran 10n 9u 0 10n uic"]
     for volts, start, stop in ((1.08, 3.5, 4.0), (1.32, 8.5, 9.0)):
         tag = f"{round(volts * 100):d}"
         for output in range(4):
@@ -296,7 +298,7 @@ def rise_control():
 
 
 def outputs_control():
-    lines = ["alterparam phase = 1", "reset", "tran 10n 4u 0 10n"]
+    lines = ["alterparam phase = 1", "reset", "tran 10n 4u 0 10n uic"]
     for output in range(4):
         lines.append(f"meas tran i{output}_held avg i(vout{output}) from=3.5u to=4u")
         lines.append(f"print i{output}_held")

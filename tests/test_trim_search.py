@@ -114,8 +114,9 @@ class Deck(unittest.TestCase):
     def test_search_starts_with_the_supply_up(self):
         deck = trim_search.build_deck("mismatch", "header.spice", "cells.spice", 1.2)
         search = deck[deck.index("foreach"):deck.index("print code")]
-        self.assertNotIn("uic", deck)
+        self.assertNotIn("uic", search)
         self.assertNotIn("reset", search)
+        self.assertIn(f"tran 10n {trim_search.CHECK_US:g}u 0 10n\n", deck)
         self.assertIn(f"tran 10n {trim_search.TRIAL_US:g}u", search)
         self.assertIn(".param supply_start = {phase > 0.5 ? 0 : trim_volts}", deck)
 
@@ -129,6 +130,8 @@ class Deck(unittest.TestCase):
         deck = trim_search.build_deck("supply", "header.spice", "cells.spice", 1.2)
         self.assertIn("meas tran i0_v120 avg i(vout0) from=3.5u to=4.0u", deck)
         self.assertIn("meas tran i3_rise132 avg i(vout3) from=8.5u to=9.0u", deck)
+        self.assertIn("tran 10n 14u 0 10n uic", deck)
+        self.assertIn("tran 10n 9u 0 10n uic", deck)
 
 
 class Log(unittest.TestCase):
