@@ -68,8 +68,8 @@ def trim_source(bit, schedule, vdd):
 BLOCK_TIMES = {"release": 4.0, "rearm": 6.4, "dac_b": 7.0, "stop": 7.6}
 
 
-# Every run of this bench starts from all nodes at 0 V (uic), as its supply
-# does, because the operating point at zero supply costs more than the run.
+# The block runs start from all nodes at 0 V (uic), as their supply does, and
+# so skip the operating point at zero supply.
 def blocks_deck(header, netlist, vdd):
     times = BLOCK_TIMES
     schedule = [(0.0, RAMP_CODE), (times["rearm"], DAC_CODES[0]), (times["dac_b"], DAC_CODES[1])]
