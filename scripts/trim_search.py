@@ -8,9 +8,9 @@ The search runs inside one ngspice process, so that a mismatch sample keeps its
 draw from the first trial to the last measurement. Each trial and check ramp
 starts from the operating point with the supply up and its code applied, since
 a supply ramp from 0 V and the operating point at zero supply cost more than the
-trial itself. The held-code runs keep their supply ramp, from every node at
-0 V, because the outputs still settle for a few us after it and their figures
-follow the timing.
+trial itself. The held-code runs keep their supply ramp from the operating
+point at zero supply, because the outputs still settle for a few us after it
+and their figures follow the state that the ramp starts from.
 """
 
 import argparse
@@ -39,6 +39,10 @@ CHECK_US = RELEASE_US + 2.0
 
 # A live replica ramp is above this at the sample of any trial code.
 RAMP_ALIVE_V = 0.1
+
+# Printed before each held-code run, whose start may need a transient operating point
+HELD_MARK = "held run from zero supply"
+SEARCH_MARK = "search run"
 
 
 class SearchError(Exception):
@@ -118,8 +122,20 @@ def read_values(text, names):
 
 
 def check_log(text, code):
-    """A failed operating point turns silently into a transient one, so its note fails the run."""
-    bad = re.findall(r"(?im)^.*(?:\berror\b|timestep too small|aborted|failed!|transient op).*$", text)
+    """An error, or a transient operating point anywhere but at the zero supply of a held run, fails.
+
+    ngspice turns a failed operating point silently into a transient one, which
+    can leave the comparator or the reference half switched in a search. At zero
+    supply every device is off, and at the slow corner only the transient one
+    converges.
+    """
+    bad = re.findall(r"(?im)^.*(?:\berror\b|timestep too small|aborted|failed!).*$", text)
+    held = False
+    for line in text.splitlines():
+        if line.strip() in (HELD_MARK, SEARCH_MARK):
+            held = line.strip() == HELD_MARK
+        elif re.search(r"(?i)transient op", line) and not held:
+            bad.append(line)
     if code != 0 or bad:
         raise SearchError(f"ngspice failed (exit {code}): {bad[0].strip() if bad else 'no message'}")
 
@@ -188,9 +204,8 @@ def circuit(header, netlist, trim_volts):
 .param step4 = {{phase > 0.5 ? 1.32 : trim_volts}}
 
 * The search starts from the operating point with the supply up and releases
-* the ramp at {RELEASE_US:g} us. The held runs keep a 1 us supply ramp from every
-* node at 0 V, because the outputs are still settling a few us after it and the
-* operating point at zero supply fails at the slow corner.
+* the ramp at {RELEASE_US:g} us. The held runs keep a 1 us supply ramp from zero
+* supply, because the outputs are still settling a few us after it.
 .param supply_start = {{phase > 0.5 ? 0 : trim_volts}}
 .param supply_up = {{phase > 0.5 ? 1e-6 : {RELEASE_US / 2:g}e-6}}
 .param release = {{phase > 0.5 ? 4e-6 : {RELEASE_US:g}e-6}}
@@ -226,6 +241,7 @@ def search_control(trim_volts, name="code", trim_temp=None):
     """
     bits = "\n".join(f"alterparam b{bit} = 0" for bit in range(6))
     return f"""
+echo {SEARCH_MARK}
 alterparam trim_volts = {trim_volts}
 alterparam phase = 0
 {bits}
@@ -267,6 +283,7 @@ def ramp_control(label, trim_volts, temp=None):
     """
     restart = f"reset\n{temperature(temp)}" if temp is not None else ""
     return f"""
+echo {SEARCH_MARK}
 {restart}tran 10n {CHECK_US:g}u 0 10n
 meas tran t_release when v(ramp_rst)={trim_volts / 2:g} fall=1
 meas tran t_fixed when v(xcore.ramp)={THRESHOLD:g} rise=1 td={RELEASE_US:g}u
@@ -276,7 +293,7 @@ print ramp_{label}_us
 
 
 def sweep_control():
-    lines = ["alterparam phase = 1", "reset", "tran 10n 14u 0 10n uic"]
+    lines = [f"echo {HELD_MARK}", "alterparam phase = 1", "reset", "tran 10n 14u 0 10n"]
     windows = ((1.20, 3.5, 4.0), (1.08, 6.0, 6.5), (1.14, 8.5, 9.0), (1.26, 11.0, 11.5), (1.32, 13.5, 14.0))
     for volts, start, stop in windows:
         tag = f"{round(volts * 100):d}"
@@ -288,7 +305,7 @@ def sweep_control():
 
 def rise_control():
     """Code trimmed at 1.08 V and held while the supply steps to 1.32 V."""
-    lines = ["alterparam phase = 2", "reset", "tran 10n 9u 0 10n uic"]
+    lines = [f"echo {HELD_MARK}", "alterparam phase = 2", "reset", "tran 10n 9u 0 10n"]
     for volts, start, stop in ((1.08, 3.5, 4.0), (1.32, 8.5, 9.0)):
         tag = f"{round(volts * 100):d}"
         for output in range(4):
@@ -298,7 +315,7 @@ def rise_control():
 
 
 def outputs_control():
-    lines = ["alterparam phase = 1", "reset", "tran 10n 4u 0 10n uic"]
+    lines = [f"echo {HELD_MARK}", "alterparam phase = 1", "reset", "tran 10n 4u 0 10n"]
     for output in range(4):
         lines.append(f"meas tran i{output}_held avg i(vout{output}) from=3.5u to=4u")
         lines.append(f"print i{output}_held")
@@ -380,9 +397,11 @@ def main(argv=None):
     try:
         deck = folder / f"{args.kind}.sp"
         deck.write_text(build_deck(args.kind, header, netlist, corner_vdd))
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=1800)
-        (folder / f"{args.kind}.log").write_text(done.stdout + done.stderr)
-        check_log(done.stdout + done.stderr, done.returncode)
+        # One stream, line-buffered, keeps each note beside the run that printed it.
+        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", str(deck)], cwd=folder, stdout=subprocess.PIPE,
+                              stderr=subprocess.STDOUT, text=True, timeout=1800)
+        (folder / f"{args.kind}.log").write_text(done.stdout)
+        check_log(done.stdout, done.returncode)
         found = figures(args.kind, done.stdout)
     except (SearchError, OSError, subprocess.TimeoutExpired) as error:
         print(f"trim_search: {error}", file=sys.stderr)

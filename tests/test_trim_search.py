@@ -130,8 +130,9 @@ class Deck(unittest.TestCase):
         deck = trim_search.build_deck("supply", "header.spice", "cells.spice", 1.2)
         self.assertIn("meas tran i0_v120 avg i(vout0) from=3.5u to=4.0u", deck)
         self.assertIn("meas tran i3_rise132 avg i(vout3) from=8.5u to=9.0u", deck)
-        self.assertIn("tran 10n 14u 0 10n uic", deck)
-        self.assertIn("tran 10n 9u 0 10n uic", deck)
+        self.assertIn(f"echo {trim_search.HELD_MARK}\nalterparam phase = 1\nreset\ntran 10n 14u 0 10n\n", deck)
+        self.assertIn(f"echo {trim_search.HELD_MARK}\nalterparam phase = 2\nreset\ntran 10n 9u 0 10n\n", deck)
+        self.assertEqual(deck.count(f"echo {trim_search.SEARCH_MARK}"), 4)
 
 
 class Log(unittest.TestCase):
@@ -192,6 +193,15 @@ class Log(unittest.TestCase):
             trim_search.check_log("all fine\n", 1)
         with self.assertRaises(SearchError):
             trim_search.check_log("Note: Transient op started\n", 0)
+
+    def test_transient_operating_point_only_at_zero_supply(self):
+        held, search = trim_search.HELD_MARK, trim_search.SEARCH_MARK
+        note = "Note: Transient op started\nNote: Transient op finished successfully\n"
+        trim_search.check_log(f"{search}\ncode = 27\n{held}\n{note}i0_held = 2.5e-07\n", 0)
+        with self.assertRaises(SearchError):
+            trim_search.check_log(f"{search}\n{note}code = 27\n{held}\ni0_held = 2.5e-07\n", 0)
+        with self.assertRaises(SearchError):
+            trim_search.check_log(f"{held}\ni0_held = 2.5e-07\n{search}\n{note}", 0)
         trim_search.check_log("all fine\n", 0)
 
 
