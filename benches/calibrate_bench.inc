@@ -1,64 +1,20 @@
 * ============================================================================
-* calibrate_bench.inc  -  supply, clock, loads and measurements of calibrate
+* calibrate_bench.inc  -  run length, simulator settings and measurements of calibrate
 * ============================================================================
+
+* The supply, reset, clock, pins and loads, shared with the WAIT-drift bench
+.include calibrate_stimulus.inc
 
 * ----------------------------------------------------------------------------
 * Timing
 * ----------------------------------------------------------------------------
 
-* Reset is released when the supply crosses 1.08 V. Ready is due 206 clocks
-* later, and the run stops about 1.3 us after that.
-.param tsupply  = 2u
-.param trelease = {tsupply * 1.08 / vdd}
+* Ready is due 206 clocks after reset release, and the run stops about 1.3 us
+* after that.
 .param tstop    = {trelease + 22.2u}
 
 .csparam half      = {vdd / 2}
 .csparam tstop_run = {tstop}
-
-* ----------------------------------------------------------------------------
-* Supply, reset and clock
-* ----------------------------------------------------------------------------
-
-vsupply vdd 0 pwl(0 0 {tsupply} {vdd})
-
-* rst_n follows the supply once released, through 1 kOhm with a 2 ns edge.
-vreset  reset_source 0 pwl(0 0 {trelease} 0 {trelease + 2n} {vdd * (trelease + 2n) / tsupply} {tsupply} {vdd})
-rreset  reset_source rst_n 1k
-
-vclock  clock_source 0 pulse(0 {vdd} 50n 2n 2n 48n 100n)
-rclock  clock_source clk 1k
-
-* Pin and routing capacitance of the driving side. Without it the PSP models of
-* the standard cells stopped with a too-small time step on these pins.
-cclock  clk   0 100f
-creset  rst_n 0 100f
-
-* ----------------------------------------------------------------------------
-* Ratio pins at 1x, outputs into 0.55 V
-* ----------------------------------------------------------------------------
-
-rratio00 ratio0_0 0 1k
-rratio01 ratio0_1 0 1k
-rratio10 ratio1_0 0 1k
-rratio11 ratio1_1 0 1k
-rratio20 ratio2_0 0 1k
-rratio21 ratio2_1 0 1k
-rratio30 ratio3_0 0 1k
-rratio31 ratio3_1 0 1k
-
-vout0 iout0 0 0.55
-vout1 iout1 0 0.55
-vout2 iout2 0 0.55
-vout3 iout3 0 0.55
-
-* Tag inputs on ready and the trim bus
-cready ready 0 10f
-ctrim0 trim0 0 10f
-ctrim1 trim1 0 10f
-ctrim2 trim2 0 10f
-ctrim3 trim3 0 10f
-ctrim4 trim4 0 10f
-ctrim5 trim5 0 10f
 
 
 * 1 fF on every node, as no drawn net has less
@@ -137,7 +93,10 @@ meas tran bit5 find v(trim5) at=$&t_code
 let code = (bit0 gt half) + 2 * (bit1 gt half) + 4 * (bit2 gt half) + 8 * (bit3 gt half) + 16 * (bit4 gt half) + 32 * (bit5 gt half)
 let saturated = (code eq 0) or (code eq 63)
 
-* output drift over the last microsecond of WAIT, at code 32
+* output drift over the last microsecond of WAIT, at code 32, printed at each
+* corner that the bench runs, on its 2 us supply ramp. The row wait_settle_17c
+* reads the same figure from wait_drift.sp, measured in the same way in a run
+* that stops shortly after the first release.
 let t_wait_late = t_first - 1u
 meas tran i_wait_late find i(vout0) at=$&t_first
 meas tran i_wait_early find i(vout0) at=$&t_wait_late
