@@ -30,6 +30,10 @@ save v(vdd) v(rst_n) v(clk) v(ready) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4
 + v(xdut.xcore.ramp) v(xdut.xcore.xcmp.tap) v(xdut.ramp_rst) v(xdut.cal_en) v(xdut.cmp)
 + v(xdut.xcore.vbp_ref) v(xdut.xcore.vbp_t) v(xdut.xcore.vbc)
 + i(vsupply) i(vout0) i(vout1) i(vout2) i(vout3)
+* ngspice cuts trtol from 7 to 1 in a deck with XSPICE 'A' devices (the
+* bridges and d_cosim) unless xtrtol is set, which cost calibrate 1.5 times the
+* Newton iterations of trtol 7 (failure note calibrate-gates-time-step).
+set xtrtol=7
 run
 * Waveforms for the datasheet plots, left in the run folder
 write calibrate.raw

@@ -7,5 +7,9 @@ mulref calibrate_gates: whole circuit with the SAR as standard cells
 
 .include calibrate_bench.inc
 
+* KLU factors the 7075 equations in a third of SPARSE's time, with the same
+* time steps (failure note calibrate-gates-time-step).
+.option klu
+
 xdut vdd 0 clk rst_n ratio0_0 ratio0_1 ratio1_0 ratio1_1 ratio2_0 ratio2_1 ratio3_0 ratio3_1
 +    iout0 iout1 iout2 iout3 ready trim0 trim1 trim2 trim3 trim4 trim5 mulref

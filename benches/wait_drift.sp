@@ -40,8 +40,9 @@ xdut vdd 0 clk rst_n ratio0_0 ratio0_1 ratio1_0 ratio1_1 ratio2_0 ratio2_1 ratio
 * Simulator settings, as in calibrate_bench.inc
 * ----------------------------------------------------------------------------
 
-* The .option and the step and largest step of .tran mirror calibrate_bench.inc;
-* change both together, or the figure is no longer calibrate's.
+* The .option, the step and largest step of .tran and xtrtol mirror
+* calibrate_bench.inc. Change both together, or the figure is no longer
+* calibrate's.
 * 1 fF on every node, as no drawn net has less
 .option cshunt=1e-15
 .tran 2n {tstop} 0 10n
@@ -53,6 +54,8 @@ xdut vdd 0 clk rst_n ratio0_0 ratio0_1 ratio1_0 ratio1_1 ratio2_0 ratio2_1 ratio
 * Only the nodes that the figures read are saved; that changes no time point.
 .control
 save v(rst_n) v(xdut.ramp_rst) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) i(vout0)
+* trtol as in calibrate, which ngspice would cut to 1 for the XSPICE devices
+set xtrtol=7
 run
 
 * reset release and first ramp release, as in calibrate
