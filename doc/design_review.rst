@@ -13,7 +13,9 @@ The mulref architecture was read against the specification by reviewers who
 had no part in it. They worked concrete cases through it by hand, and nothing
 was simulated at that stage (rows 1 to 11). A second round read the first
 landing's netlists, benches, waveform and results and the changed plan (rows 12
-to 21). Each row below names the failing case, its severity, the fix or the
+to 21). A third round read the landing of the whole specification and the
+plan's next steps (row 22, and further rows with the parts that they concern).
+Each row below names the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. A row whose cover is a
 pending item stays open until that item is built.
 
@@ -136,8 +138,9 @@ pending item stays open until that item is built.
      - Wrong for this design
      - No change. The outputs drift by about 0.1% (0.06 LSB) over the last
        microsecond of WAIT in that case.
-     - Project row wait_settle_17c (calibrate at typical process, 17 C, 1 us
-       supply ramp); every calibrate run prints wait_drift_pct.
+     - Project row wait_settle_17c (wait_drift, which stops just after WAIT,
+       at typical process, 17 C and a 1 us supply ramp); every calibrate run
+       prints the same figure, wait_drift_pct.
    * - 14
      - The whole-circuit run with the SAR as standard cells took 26 to 30 CPU
        minutes a corner, so CI would take over 60 minutes on two cores.
@@ -193,6 +196,21 @@ pending item stays open until that item is built.
      - Minor
      - The mulref architecture (section 1) now names the run that gave it.
      - None needed, since the MOS threshold was not chosen.
+   * - 22
+     - A clean-clone CI run took 46 to 57 minutes of wall time and 164 to 190
+       CPU minutes on eight cores, and calibrate_gates 52 to 54 of its 60
+       minutes.
+     - Serious for CI
+     - wait_settle_17c reads a short bench of its own (wait_drift) in place of
+       a fourth calibrate run. The trim-search trials start from the operating
+       point with the supply up (failure note trim-search-trial-time).
+       calibrate keeps the trtol of 7 that ngspice had cut to 1 for its XSPICE
+       devices, and calibrate_gates solves with KLU (failure note
+       calibrate-gates-time-step). calibrate_gates still takes about 27
+       minutes on one thread, which sets the wall time of CI.
+     - ``time bash .ci/run`` on a clean clone of commit 0982a1e, 27.7 minutes
+       of wall time and 65.7 CPU minutes, recorded with each bench's CPU
+       minutes in the README (section 5).
 
 2. Changes not yet reviewed
 ===========================

@@ -18,7 +18,7 @@ calibration sequence, and gives every figure with the run that made it.
 Every row of the specification is met at every corner that it names, except
 the stretch row on the ramp's temperature drift, which the architecture does
 not aim to meet. The figures below come from the clean-clone CI run of
-2026-12-22 on commit 0459d59, which ended in SIGNOFF PASS on both
+2026-12-22 on commit 0982a1e, which ended in SIGNOFF PASS on both
 configurations. The datasheet (section 5) gives the corners, the sources and
 the project's own rows.
 
@@ -103,41 +103,61 @@ given below.
 
 ## 5. CI time
 
-Every simulation runs on one ngspice thread. The time of each bench in the CI
-run named in section 1 is given below, taken as the sum of the wall times of
-its one-thread runs from their run folders.
+Every simulation runs on one ngspice thread. The CPU minutes of each bench in
+the clean-clone CI run on commit 0982a1e are given below, beside the minutes
+of the same bench in a clean-clone run of commit 7c6c793 made the same day
+before the changes of this section. The new figures are the user and system
+time of every process of the run, read from /proc every 2 s while it ran, so
+runs shorter than 2 s are partly missed. The old ones are the sums of each run
+folder's first to last write, which is the wall time of its one-thread runs.
 
-| Configuration | Bench | Runs | Minutes |
-|---------------|-------|------|---------|
-| mulref | calibrate | 4 (tt, slow, fast, tt at 17 C) | 46.9 |
-| mulref | calibrate_gates | 1 (tt) | 43.8 |
-| mulref | mismatch | 30 samples (tt) | 40.4 |
-| mulref | supply | 3 | 10.8 |
-| mulref | model | 3 | 3.5 |
-| mulref | cmp | 9 (3 corners, each also at 0 C and 85 C) | 2.9 |
-| mulref | compliance | 3 | 2.0 |
-| mulref | drift | 1 (tt) | 1.9 |
-| mulref | flow | 1 | 1.9 |
-| mulref | ratio_step | 3 | 1.4 |
-| mulref | dac | 3 | 1.2 |
-| mulref | startup | 6 (3 corners, 1 us and 50 us ramps) | 0.8 |
-| mulref | logic | 30 Icarus runs | 0.1 |
-| mulref | faults | dac_msb_8_units, cmp_tail_weak, sar_counter_early | 15.0 |
-| mulref_array | array | 30 samples (tt) | 1.0 |
-| mulref_array | fault | array_out2_drain_on_out3 | 0.2 |
-| | Total | | 173.8 |
+| Configuration | Bench | Runs | CPU minutes, 0982a1e | Minutes, 7c6c793 |
+|---------------|-------|------|---------------------:|-----------------:|
+| mulref | calibrate_gates | 1 (tt) | 26.8 | 36.0 |
+| mulref | calibrate | 3 (tt, slow, fast) | 13.1 | 24.0 |
+| mulref | calibrate at 17 C, 1 us supply ramp | now wait_drift | | 15.5 |
+| mulref | wait_drift | 1 (tt at 17 C, 1 us supply ramp) | 0.9 | |
+| mulref | mismatch | 30 samples (tt) | 11.1 | 25.7 |
+| mulref | supply | 3 | 2.5 | 6.8 |
+| mulref | cmp | 9 (3 corners, each also at 0 C and 85 C) | 1.6 | 1.8 |
+| mulref | compliance | 3 | 1.2 | 1.2 |
+| mulref | model | 3 | 1.1 | 2.1 |
+| mulref | ratio_step | 3 | 0.8 | 0.8 |
+| mulref | dac | 3 | 0.7 | 1.0 |
+| mulref | flow | 1 | 0.5 | 1.2 |
+| mulref | drift | 1 (tt) | 0.4 | 1.1 |
+| mulref | startup | 6 (3 corners, 1 us and 50 us ramps) | 0.4 | 0.7 |
+| mulref | logic | 30 Icarus runs | under 0.1 | 0.1 |
+| mulref | faults | cmp_tail_weak, dac_msb_8_units, sar_counter_early | 1.7 | 2.8 |
+| mulref_array | array and fault | 30 samples (tt), array_out2_drain_on_out3 | under 0.1 | |
+| | Sign-off tool, builds, DRC, extraction and the rest | | 2.4 | |
+| | Total | | 65.1 | |
 
-`time bash .ci/run` reported 46.5 minutes of wall time and 164 CPU minutes on
-8 cores. That is over both the 30 minutes that the specification aims at and
-the 120 CPU minutes that the mulref architecture (section 5.9) allows for a
-machine of two cores. Most of the excess came from running eight benches at
-once: the same calibrate, mismatch and cmp runs took 1.7 to 1.8 times as long
-as in the CI run on commit a4a9c97, whose circuits differ only in the
-threshold's tap mirror, and calibrate_gates, which ran mostly alone, took
-43.8 minutes against 32.1. The longest bench, calibrate_gates, is allowed 60
-minutes. A repeat on a clean clone of commit 403e292, whose circuits are
-the same, gave the same figures in 50.2 minutes of wall time and
-180 CPU minutes.
+`time bash .ci/run` on the clean clone of commit 0982a1e, with an empty HOME,
+reported 27.7 minutes of wall time and 65.7 CPU minutes (user and system) on
+this 8-core machine, within the 30 minutes and 100 CPU minutes that the mulref
+architecture (section 5.9) allows. The run of commit 7c6c793 took 37.5 minutes
+and 112.8 CPU minutes. Every trim code, every mismatch sample's code and
+deviations, and every figure of the model, cmp, dac, startup, compliance and
+ratio_step benches were the same in both runs, and no other figure moved by
+more than a hundredth of its margin.
+
+Three changes made the difference. The row wait_settle_17c reads a bench of
+its own, wait_drift, which stops just after WAIT, in place of a fourth
+calibrate run. The trim-search trials start from the operating point with the
+supply up and change their code without a reset (failure note
+trim-search-trial-time). calibrate keeps the trtol of 7 that ngspice cut to 1
+for its XSPICE devices, and calibrate_gates solves with KLU (failure note
+calibrate-gates-time-step).
+
+calibrate_gates now sets the wall time of CI. Its 157 thousand Newton
+iterations over 1890 PSP instances are spent at the clock edges, and every
+looser tolerance tried made a Newton solve diverge, so about 27 minutes on one
+thread is its floor with this simulator. Its limit is 70 minutes. The other
+benches were done within 16 minutes of the start, so calibrate_gates ran alone
+for most of its time. On a two-core machine, calibrate_gates on one core and
+the other 38 CPU minutes on the other would take about 40 minutes. That is an
+estimate, not a run.
 
 ## 6. Runs outside CI
 

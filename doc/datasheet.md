@@ -162,7 +162,7 @@ release.
 ### 5.1 Conditions
 
 The corners are given below. Every figure of this section comes from the
-clean-clone CI run of 2026-12-22 on commit 0459d59 (`bash .ci/run`, which ends
+clean-clone CI run of 2026-12-22 on commit 0982a1e (`bash .ci/run`, which ends
 in `signoff run` on signoff/mulref.toml and signoff/mulref_array.toml, both
 SIGNOFF PASS), unless its row names another run. Every bench that holds the
 unit array simulates its C-only extraction, and every other block is a
@@ -180,6 +180,10 @@ from the release of the reset switch to the ramp crossing a fixed 0.5 V.
 The benches drive clk, rst_n and the ratio pins through 1 kOhm with 2 ns
 edges, ramp the supply from 0 V in 2 us unless stated, and hold every output
 at 0.55 V.
+The trim-search benches (supply, mismatch, drift and the model bench's
+transistor search) are the exception. They start each trial and check ramp
+from the operating point with the supply up and the trial code applied, and
+ramp the supply from 0 V in 1 us for the figures taken with the code held.
 
 ### 5.2 Rows of the specification
 
@@ -227,7 +231,7 @@ specification's rows would not show.
 | Comparator threshold at 0 C and 85 C (cmp_threshold_temp) | 492.5 to 507.5 mV | 504.4 mV | fast, 85 C | cmp, schematic | met, 498.7 to 504.4 mV over the six cases |
 | Comparator delay on the trimmed ramp (cmp_delay) | at most 25 ns | 17.3 ns | slow | cmp, schematic | met |
 | Model's comparator delay (model_cmp_delay) | at most 25 ns | 17.3 ns | slow | model, schematic | met |
-| Output drift over the last microsecond of WAIT, 17 C, 1 us supply ramp (wait_settle_17c) | at most 0.3% | 0.15% | tt, 17 C | calibrate, extracted array | met |
+| Output drift over the last microsecond of WAIT, 17 C, 1 us supply ramp (wait_settle_17c) | at most 0.3% | 0.15% | tt, 17 C | wait_drift, extracted array | met |
 | Output change, code trimmed at 1.08 V and held at 1.32 V (supply_rise) | at most 3% | 1.61% | slow | supply, extracted array | met |
 | Other outputs during a 1x to 4x ratio step, at any instant (ratio_others) | at most 1% | 0.50% | slow | ratio_step, extracted array | met |
 | Switched output within 1% after a ratio step (ratio_settle) | at most 2 us | 0.074 us | fast | ratio_step, extracted array | met |
@@ -241,7 +245,7 @@ The table below gives figures that no row holds, from the same run.
 |----------------|----|------|------|--------|
 | Trim code | 27 | 47 | 8 | calibrate, extracted array |
 | Output unit at 1x, 1.2 V, 0.55 V (nA) | 253 | 277 | 232 | supply, extracted array |
-| Supply current after calibration, outputs and SAR excluded (uA) | 3.45 | 3.22 | 4.41 | calibrate, extracted array |
+| Supply current after calibration, outputs and SAR excluded (uA) | 3.46 | 3.22 | 4.42 | calibrate, extracted array |
 | Threshold at the check crossing (mV) | 502.2 | 500.4 | 505.9 | calibrate, extracted array |
 | Comparator tail current while deciding (uA) | 9.36 | 6.43 | 15.0 | cmp, schematic |
 | Comparator tail V_SD at the crossing (mV) | 304 | 136 | 487 | cmp, schematic |
@@ -461,7 +465,7 @@ release, while the transistors' ready_time also waits for the outputs to
 settle within 1%. The model holds no supply
 dependence, no settling of vbp_t and no temperature drift, so it must not be
 used for the supply, matching or start-up figures of section 5. The bench
-took about 1.2 minutes a corner on one ngspice thread in that run.
+took about 0.4 CPU minutes a corner in that run.
 
 ## 10. Logic
 
@@ -547,6 +551,13 @@ The limits below are known and are not covered by any row that CI judges.
   become −3.5% to +5.0% at the fast corner and −4.2% to +2.9% at the slow
   corner, so a part at more than 1 sigma can leave ±5% where every other term
   is at its worst.
+- **WAIT drift at the slow corner.** calibrate prints the output drift over
+  the last microsecond of WAIT at every corner. In the CI run of section 5.1
+  it was 0.53% at slow (0 C, 1.08 V, 2 us supply ramp), 0.008% at tt and
+  0.033% at fast, while the project row wait_settle_17c holds 0.3% only at
+  typical process and 17 C, where the right code lies near 32. The search at
+  slow ends at code 47, far from 32, so bit 5 is decided correctly there, but
+  the reference and vbp_t are not yet settled to 0.3% at the end of WAIT.
 - **Calibration charge.** The generator draws about 24 uA for 20 us while
   calibrating (section 5.5), about seven times its current after calibration.
 - **Layout.** Only the unit array is drawn. The reference, DAC periphery,

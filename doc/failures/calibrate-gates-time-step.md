@@ -38,35 +38,39 @@ between points while the steps are short. On the ramp they are the gate nodes of
 the clock gate's inputs (xclock_gate xn0, xn8, xp0, xp7). Then come clkb,
 clkbb and net3 in the clock gate, clkneg and clkpos in the 28 flip-flops, their
 master and slave nodes and Q, and then the next-state logic and the flip-flops'
-db nodes. About 30 switching events follow each other over 2 to 3 ns, and each
-takes 5 to 10 points. ngspice bounds the step by each charge's truncation
-error, with a tolerance of reltol · max(|q|, chgtol) / h or more. These cells'
+db nodes. Some tens of switching events follow each other over 2 to 3 ns,
+each taking several points. ngspice bounds the step by each charge's truncation
+error, with a tolerance of the larger of abstol + reltol · |i| and
+reltol · max(|q|, chgtol) / h. These cells'
 node charges are below chgtol (1e-14 C), so reltol = 1e-4 gives an absolute
 floor of 1e-18 C, a tenth of the one at ngspice's default reltol.
 
 A 4 us slice of each deck is representative. calibrate_gates' slice took 20931
 iterations and 4297 accepted points, 13% and 14% of the whole run for 17% of its
-time, since the first microsecond has no SAR activity. From 2 us on, each
+time, since the SAR is held in reset until 1.8 us. From 2 us on, each
 microsecond took 1290 to 1460 points. calibrate's slice took 20833 iterations,
 14% of its run.
 
 ## What was tried on the 4 us slice of calibrate_gates
 
-| setting | accepted | rejected | Newton iterations | result |
-|---|---|---|---|---|
-| as is | 4297 | 1222 | 20931 | ran, 313 s |
-| no cshunt | 4246 | 1205 | 21259 | ran |
-| KLU | 4289 | 1235 | 20904 | ran, 0.92 of the time |
-| method=trap | 3119 | 764 | 15291 | ran, rst_n rings by 1 uV from step to step |
-| trtol=12 | 3464 | 955 | 17631 | ran |
-| trtol=25 | 2627 | 676 | 14659 | ran, one failed Newton solve |
-| chgtol=2e-14 | 3384 | 934 | 16865 | ran |
-| chgtol=1e-13 | 2118 | 400 | 13052 | ran; the whole run stopped at 8.40 us |
-| reltol=1e-3 | | | | stopped at 2.40 us |
-| trtol=70 | | | | stopped at 2.45 us |
-| chgtol=1e-12 | | | | stopped at 1.85 us |
-| chgtol=1e-13 and KLU | | | | stopped at 3.35 us |
-| trap and trtol=25 | | | | stopped at 2.10 us |
+| setting | accepted | rejected | Newton iterations | largest Newton iterate | result |
+|---|---|---|---|---|---|
+| as is | 4297 | 1222 | 20931 | 5.3 V | ran, 313 s |
+| no cshunt | 4246 | 1205 | 21259 | | ran |
+| KLU | 4289 | 1235 | 20904 | 5.4 V | ran, 0.92 of the time |
+| method=trap | 3119 | 764 | 15291 | 48 V | ran; rst_n turns at half its steps (gear: a fifth), trapezoidal ringing |
+| trtol=12 | 3464 | 955 | 17631 | 495 V | ran |
+| trtol=25 | 2627 | 676 | 14659 | 64 V | ran, one failed Newton solve |
+| chgtol=2e-14 | 3384 | 934 | 16865 | 3.3 V | ran |
+| chgtol=1e-13 | 2118 | 400 | 13052 | | ran; the whole run stopped at 8.40 us |
+| reltol=1e-3 | | | | | stopped at 2.40 us |
+| trtol=70 | | | | | stopped at 2.45 us |
+| chgtol=1e-12 | | | | 2e10 V | stopped at 1.85 us |
+| chgtol=1e-13 and KLU | | | | | stopped at 3.35 us |
+| trap and trtol=25 | | | | | stopped at 2.10 us |
+
+The largest Newton iterate is the largest terminal voltage that a PSP instance
+was evaluated at, from the wrapper described below.
 
 So cshunt does not set the step. Every looser tolerance gave fewer points, and
 sooner or later a stop with "Timestep too small ... trouble with node rst_n".
@@ -87,19 +91,22 @@ tries again. The PSP instances take their voltages from the last Newton
 iterate, not from the accepted point, so every retry starts from NaN. The step
 then falls to 1.25e-20 s. Each retry takes 101 iterations, since ngspice's
 Newton loop raises any limit under 100 to 100. This is why itl4=40 gave the same
-counts as itl4=10 at trtol=70, and an itl4 of 100 or less cannot help. It is also why KLU, a
-smaller maximum step, a looser reltol, first-order Gear, trap, vntol and abstol
-only moved the stop: each change moves the solve that diverges. Larger
-capacitance (cshunt, the 100 fF pin capacitors) makes such a solve less likely.
+counts as itl4=10 at trtol=70, and an itl4 of 100 or less cannot help. It is
+also why KLU, a smaller maximum step, a looser reltol, first-order Gear, trap,
+vntol and abstol only moved the stop: each change moves the solve that diverges. More
+capacitance on a node (cshunt, the 100 fF pin capacitors) weighs its Newton
+step down, which is how they made such a solve rarer.
 
 The as-is run is itself not far from this. Over its full 24 us, the wrapper
 counted 771 evaluations outside 1.5 V, and five solves went to 10 to 55 V
-without failing. Those happened between clock edges, in the cmp synchroniser
-flip-flops xn207_ and xn208_, at 6.64, 14.55 and 21.17 us. Those are
-comparator flips, which the master latch takes within a long step. With KLU the
-run had four such solves, up to 69 V, and no failure. With chgtol=2e-14 and KLU
-two solves failed, one at 483 V, and the run recovered by chance. calibrate
-at trtol=1 had none on its slice.
+without failing. They came between clock edges, at 6.64 and 14.55 us, in the
+cmp synchroniser xn207_ (D = cmp) and xn208_: the comparator flips while clk is
+low, and the transparent master latch follows it within one long step. With KLU
+the run had four such solves, up to 69 V, at 14.55 and 21.17 us, and none
+failed. With chgtol=2e-14 and KLU one solve reached 483 V and two failed (at
+14.55 and 21.17 us), and the run went on only because their last iterates
+stayed finite. calibrate, at trtol=1, had 4 evaluations outside 1.5 V in its
+whole tt run, up to 3.3 V.
 
 ## The changes
 
@@ -107,15 +114,19 @@ calibrate_gates: `.option klu` in benches/calibrate_gates.sp. The time steps
 stay as they were (30681 accepted, 9882 rejected, 157629 iterations) and
 factoring falls from 201 to 68 s. Run beside the as-is deck, it took 1801 s
 against 1996 s. Its figures: code 27, ramp_us 1.59744 (as before), idd_ua 3.51024
-(3.51041), ready_us 21.4363 (21.4364).
+(3.51041), ready_us 21.4363 (21.4364). `signoff sim -j 1 signoff/mulref.toml
+calibrate_gates --corner tt` then took 28 CPU minutes, beside other runs, with
+the same figures. Its limit is 70 minutes, twice the time that it may take
+beside the other benches of CI.
 
 calibrate: `set xtrtol=7` before `run` in benches/calibrate_bench.inc. ngspice
 cuts trtol from 7 to 1 in any deck with XSPICE 'A' devices, unless xtrtol is
 set. Its log says "Reducing trtol to 1 for xspice 'A' devices". That made
 calibrate's truncation-error bound 7 times tighter than calibrate_gates', which
-runs at 7. The bridges' 100 ps edges are breakpoints and d_cosim is event-driven,
-so none of them needs it, and the figures below did not move. In
-calibrate_gates the line does nothing.
+runs at 7. The bridges and d_cosim only pass logic levels between the kit's
+buffers and the RTL, so none of them needs a tighter bound than the cells have,
+and the figures below did not move. In calibrate_gates the line does nothing.
+wait_drift, which mirrors calibrate's first microseconds, sets it too.
 
 | run | accepted | rejected | Newton iterations | CPU | code | ramp_us |
 |---|---|---|---|---|---|---|
