@@ -165,4 +165,6 @@ estimate, not a run.
 crossings that the specification's ranges allow, from
 signoff/crossings/mulref_crossings.toml, and copies its table to
 doc/crossings/. Every crossing row was met in the run on commit b6f4782, and
-the datasheet (section 6) gives its figures.
+the datasheet (section 6) gives its figures. The run on commit 53d1459, made
+after the changes of section 5, ended in SIGNOFF PASS with every code the same
+and every ramp time within 0.01 ns, and doc/crossings/ now holds its table.

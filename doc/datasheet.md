@@ -327,8 +327,9 @@ run are given below.
 Every row of the crossing configuration was met. The run ended in SIGNOFF
 FAIL only because the pending list still held the threshold row at fast_cold,
 which an earlier crossing run had missed at 492.3 mV and which this run meets,
-so that row was removed. doc/crossings/ holds the run's table and values, as
-`make crossings` wrote them.
+so that row was removed. A later run on commit 53d1459 gave every code the
+same and every ramp time within 0.01 ns, and doc/crossings/ holds its table
+and values, as `make crossings` wrote them.
 
 ## 7. Typical curves
 

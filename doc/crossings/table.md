@@ -7,8 +7,8 @@
 | Ramp time after trim to a fixed 0.5 V, ss, R and C low, 85 C, 1.08 V | at least 1.52, at most 1.68 | 1.5796 | us | slow_hot | 1.5796 | 1.5796 | met on the schematic |
 | Ramp time after trim to a fixed 0.5 V, fast corner, supply ramped in 20 us | at least 1.52, at most 1.68 | 1.5791 | us | fast tsupply=20u | 1.5791 | 1.5791 | met on the schematic |
 | Ramp time after trim to a fixed 0.5 V, fast corner, supply ramped in 50 us | at least 1.52, at most 1.68 | 1.6254 | us | fast tsupply=50u | 1.6254 | 1.6254 | met on the schematic |
-| Trimmed bias ready after reset release, 2 us supply ramp | at most 25 | 21.524 | us | fast_cold | 21.355 | 21.524 | met on the schematic |
-| Trimmed bias ready after reset release, 20 us and 50 us supply ramps | at most 25 | 21.464 | us | fast tsupply=20u | 21.443 | 21.464 | met on the schematic |
+| Trimmed bias ready after reset release, 2 us supply ramp | at most 25 | 21.523 | us | fast_cold | 21.355 | 21.523 | met on the schematic |
+| Trimmed bias ready after reset release, 20 us and 50 us supply ramps | at most 25 | 21.462 | us | fast tsupply=20u | 21.443 | 21.462 | met on the schematic |
 | Search ended at code 0 or 63, 2 us supply ramp | at most 0 | 0 |  | cold_high | 0 | 0 | met on the schematic |
 | Search ended at code 0 or 63, 20 us and 50 us supply ramps | at most 0 | 0 |  | fast tsupply=20u | 0 | 0 | met on the schematic |
 | Reference within 2% of its final current after the supply reaches 1.08 V, 1 us and 50 us supply ramps | at most 3 | 1.623 | us | slow_hot ramp=1u | 0 | 1.623 | met on the schematic |
