@@ -106,7 +106,8 @@ given below.
 Every simulation runs on one ngspice thread. The CPU minutes of each bench in
 the clean-clone CI run on commit 0982a1e are given below, beside the minutes
 of the same bench in a clean-clone run of commit 7c6c793 made the same day
-before the changes of this section. The new figures are the user and system
+before the changes of this section, while up to four other simulations shared
+the machine. The new figures are the user and system
 time of every process of the run, read from /proc every 2 s while it ran, so
 runs shorter than 2 s are partly missed. The old ones are the sums of each run
 folder's first to last write, which is the wall time of its one-thread runs.
