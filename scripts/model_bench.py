@@ -13,7 +13,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from trim_search import CORE, NUMBER, SearchError, check_log, circuit, ramp_alive, read_values, search_control
+from trim_search import CORE, NUMBER, SearchError, circuit, ramp_alive, read_values, run_ngspice, search_control
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -284,10 +284,7 @@ def search_deck(header, netlist, vdd):
 def ngspice(folder, name, deck, names):
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, timeout=1800)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    check_log(done.stdout + done.stderr, done.returncode)
-    return read_values(done.stdout, names)
+    return read_values(run_ngspice(path, folder, folder / f"{name}.log"), names)
 
 
 def block_names():

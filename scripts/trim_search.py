@@ -140,6 +140,18 @@ def check_log(text, code):
         raise SearchError(f"ngspice failed (exit {code}): {bad[0].strip() if bad else 'no message'}")
 
 
+def run_ngspice(deck, folder, log):
+    """ngspice in batch on one deck, its log written and checked. Returns the output.
+
+    One stream, line-buffered, keeps each note beside the run that printed it.
+    """
+    done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", str(deck)], cwd=folder, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True, timeout=1800)
+    log.write_text(done.stdout)
+    check_log(done.stdout, done.returncode)
+    return done.stdout
+
+
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
@@ -397,12 +409,8 @@ def main(argv=None):
     try:
         deck = folder / f"{args.kind}.sp"
         deck.write_text(build_deck(args.kind, header, netlist, corner_vdd))
-        # One stream, line-buffered, keeps each note beside the run that printed it.
-        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", str(deck)], cwd=folder, stdout=subprocess.PIPE,
-                              stderr=subprocess.STDOUT, text=True, timeout=1800)
-        (folder / f"{args.kind}.log").write_text(done.stdout)
-        check_log(done.stdout, done.returncode)
-        found = figures(args.kind, done.stdout)
+        output = run_ngspice(deck, folder, folder / f"{args.kind}.log")
+        found = figures(args.kind, output)
     except (SearchError, OSError, subprocess.TimeoutExpired) as error:
         print(f"trim_search: {error}", file=sys.stderr)
         return 1
