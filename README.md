@@ -141,7 +141,11 @@ architecture (section 5.9) allows. The run of commit 7c6c793 took 37.5 minutes
 and 112.8 CPU minutes. Every trim code, every mismatch sample's code and
 deviations, and every figure of the model, cmp, dac, startup, compliance and
 ratio_step benches were the same in both runs, and no other figure moved by
-more than a hundredth of its margin.
+more than a hundredth of its margin. A repeat on a clean clone of commit 3a0ee67,
+whose only change runs ngspice through one checked function in the
+trim-search and model scripts, ended in SIGNOFF PASS on both configurations
+with every printed figure the same, in 28.7 minutes of wall time and 68.1 CPU
+minutes.
 
 Three changes made the difference. The row wait_settle_17c reads a bench of
 its own, wait_drift, which stops just after WAIT, in place of a fourth
