@@ -15,7 +15,7 @@ STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY  := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELL_V   := $(STDCELL)/verilog/sg13g2_udp.v $(STDCELL)/verilog/sg13g2_stdcell.v
 
-CELLS    := mulref_ref mulref_array mulref_dac mulref_out mulref_ramp mulref_cmp
+CELLS    := mulref_ref mulref_ctat mulref_array mulref_dac mulref_out mulref_ramp mulref_cmp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt

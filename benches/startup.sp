@@ -17,7 +17,7 @@ vmeter vdd vdd_ref 0
 * Reference and its loads
 * -----------------------------------------------------------------------------
 
-xref   vdd_ref 0 vbp_ref mulref_ref
+xref   vdd_ref 0 vbp_ref started mulref_ref
 
 * Every DAC unit conducts into the sum diode's voltage. The output and replica
 * units are held off with their gates (vbp_t and vbp_s0 to vbp_s3) at vdd.

@@ -49,10 +49,11 @@ xw_trim5    trim5    vss cparasitic c=15f
 * Reference and unit array
 * ----------------------------------------------------------------------------
 
-xref   vdd vss vbp_ref mulref_ref
+xref   vdd vss vbp_ref started mulref_ref
+xctat  vdd vss vbp_ref started vbp_dac mulref_ctat
 
 * Gate lines of units 1 to 3 tied to vbp_t
-xarray vdd vbp_ref vbp_t dfix d0 d1 d2 d3 d4 d5 rep
+xarray vdd vbp_dac vbp_t dfix d0 d1 d2 d3 d4 d5 rep
 +      u0_0 u0_1 u0_2 u0_3 u1_0 u1_1 u1_2 u1_3
 +      u2_0 u2_1 u2_2 u2_3 u3_0 u3_1 u3_2 u3_3
 +      vbp_s0 vbp_s1 vbp_s2 vbp_s3 mulref_array
@@ -80,7 +81,7 @@ xcmp   vdd vss vbp_ref ramp cal_en cmp mulref_cmp
 * ----------------------------------------------------------------------------
 
 * Removed net by net as the blocks are drawn and extracted. The nets of the
-* drawn array (vbp_ref, vbp_t, vbp_s0 to vbp_s3, rep, dfix, d0 to d5) take
+* drawn array (vbp_dac, vbp_t, vbp_s0 to vbp_s3, rep, dfix, d0 to d5) take
 * their load from its extraction, and their routes between the blocks are not
 * drawn yet.
 xw_vbc      vbc      vss cparasitic c=40f

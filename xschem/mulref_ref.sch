@@ -22,6 +22,7 @@ Degeneration
 C {iopin.sym} -1600 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -1600 -360 0 0 {name=p2 lab=vss}
 C {opin.sym} -1600 -320 0 1 {name=p3 lab=vbp_ref}
+C {opin.sym} -1600 -280 0 1 {name=p4 lab=started}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=Mdiode l=4u w=28u ng=56 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=5.47p ad=5.32p ps=50.88u pd=49.28u}
@@ -143,25 +144,25 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 920 -30 0 1 {name=l57 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 30 0 1 {name=l58 sig_type=std_logic lab=na}
-C {lab_pin.sym} 880 0 0 0 {name=l59 sig_type=std_logic lab=sx}
+C {lab_pin.sym} 880 0 0 0 {name=l59 sig_type=std_logic lab=started}
 C {lab_pin.sym} 920 0 0 1 {name=l60 sig_type=std_logic lab=vdd}
-T {feeds na while sx is low} 940 40 0 0 0.2 0.2 {}
+T {feeds na while started is low} 940 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1250 0 0 0 {name=Mpull l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 1270 -30 0 1 {name=l61 sig_type=std_logic lab=vbp_ref}
 C {lab_pin.sym} 1270 30 0 1 {name=l62 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1230 0 0 0 {name=l63 sig_type=std_logic lab=sx}
+C {lab_pin.sym} 1230 0 0 0 {name=l63 sig_type=std_logic lab=started}
 C {lab_pin.sym} 1270 0 0 1 {name=l64 sig_type=std_logic lab=vdd}
-T {pulls vbp_ref down while sx is low} 1290 40 0 0 0.2 0.2 {}
+T {pulls vbp_ref down while started is low} 1290 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=Msense l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 1620 -30 0 1 {name=l65 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1620 30 0 1 {name=l66 sig_type=std_logic lab=sx}
+C {lab_pin.sym} 1620 30 0 1 {name=l66 sig_type=std_logic lab=started}
 C {lab_pin.sym} 1580 0 0 0 {name=l67 sig_type=std_logic lab=vbp_ref}
 C {lab_pin.sym} 1620 0 0 1 {name=l68 sig_type=std_logic lab=vdd}
-T {charges sx to vdd once the loop runs,
+T {charges started to vdd once the loop runs,
 then carries no current} 1640 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 700 0 0 {name=Rdeg0 w=0.5e-6 l=41.4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 670 0 1 {name=l69 sig_type=std_logic lab=ns}
@@ -184,7 +185,7 @@ C {lab_pin.sym} 2050 730 0 1 {name=l80 sig_type=std_logic lab=vss}
 T {128 kOhm in six segments,
 0.5 uA per branch at tt} 800 800 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 250 0 0 {name=Chold model=cap_cmim w=4.0e-6 l=4.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1600 220 0 1 {name=l81 sig_type=std_logic lab=sx}
+C {lab_pin.sym} 1600 220 0 1 {name=l81 sig_type=std_logic lab=started}
 C {lab_pin.sym} 1600 280 0 1 {name=l82 sig_type=std_logic lab=vss}
-T {24 fF holds sx low while vdd ramps,
-small so that Msense lifts sx as soon as the loop runs} 1640 290 0 0 0.2 0.2 {}
+T {24 fF holds started low while vdd ramps,
+small so that Msense lifts started as soon as the loop runs} 1640 290 0 0 0.2 0.2 {}

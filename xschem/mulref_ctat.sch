@@ -1,0 +1,238 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {========================================================================
+mulref_ctat.sch  -  CTAT current and the DAC line
+========================================================================} -1700 -520 0 0 0.3 0.3 {}
+C {iopin.sym} -1600 -400 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -1600 -360 0 0 {name=p2 lab=vss}
+C {ipin.sym} -1600 -320 0 0 {name=p3 lab=vbp_ref}
+C {ipin.sym} -1600 -280 0 0 {name=p4 lab=started}
+C {opin.sym} -1600 -240 0 1 {name=p5 lab=vbp_dac}
+T {----------------------------------------
+PNP and its PTAT bias
+----------------------------------------} -1660 -200 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1400 0 0 0 {name=Mpe l=4u w=10u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.87p ad=1.7p ps=18.48u pd=16.8u}
+C {lab_pin.sym} -1380 -30 0 1 {name=l1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1380 30 0 1 {name=l2 sig_type=std_logic lab=emitter}
+C {lab_pin.sym} -1420 0 0 0 {name=l3 sig_type=std_logic lab=vbp_ref}
+C {lab_pin.sym} -1380 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
+T {20 reference fingers, 0.18 uA PTAT} -1360 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/pnpMPA.sym} -1400 200 0 0 {name=Q1 model=pnpMPA spiceprefix=X w=1.0e-6 l=2.0e-6 m=1}
+C {lab_pin.sym} -1380 170 0 1 {name=l5 sig_type=std_logic lab=emitter}
+C {lab_pin.sym} -1420 200 0 0 {name=l6 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1380 230 0 1 {name=l7 sig_type=std_logic lab=vss}
+T {as the threshold's PNP} -1360 250 0 0 0.2 0.2 {}
+T {----------------------------------------
+OTA
+----------------------------------------} -1060 -200 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1000 0 0 0 {name=Mtb l=4u w=3u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.51p ps=6.72u pd=5.04u}
+C {lab_pin.sym} -980 -30 0 1 {name=l8 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -980 30 0 1 {name=l9 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} -1020 0 0 0 {name=l10 sig_type=std_logic lab=vbp_ref}
+C {lab_pin.sym} -980 0 0 1 {name=l11 sig_type=std_logic lab=vdd}
+T {6 reference fingers, 53 nA} -960 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1000 200 0 0 {name=Mtd l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} -980 170 0 1 {name=l12 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} -980 230 0 1 {name=l13 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1020 200 0 0 {name=l14 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} -980 200 0 1 {name=l15 sig_type=std_logic lab=vss}
+T {tail diode} -960 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 200 0 0 {name=Mtail l=4u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=5.36u pd=5.36u}
+C {lab_pin.sym} -780 170 0 1 {name=l16 sig_type=std_logic lab=tail}
+C {lab_pin.sym} -780 230 0 1 {name=l17 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -820 200 0 0 {name=l18 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} -780 200 0 1 {name=l19 sig_type=std_logic lab=vss}
+T {0.24 uA, slews Cm by 0.5 V/us} -760 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 0 0 0 {name=Minx l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} -780 -30 0 1 {name=l20 sig_type=std_logic lab=diode}
+C {lab_pin.sym} -780 30 0 1 {name=l21 sig_type=std_logic lab=tail}
+C {lab_pin.sym} -820 0 0 0 {name=l22 sig_type=std_logic lab=x}
+C {lab_pin.sym} -780 0 0 1 {name=l23 sig_type=std_logic lab=vss}
+T {weak inversion, x on the mirror side} -760 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 0 0 0 {name=Mine l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} -580 -30 0 1 {name=l24 sig_type=std_logic lab=vbp_c}
+C {lab_pin.sym} -580 30 0 1 {name=l25 sig_type=std_logic lab=tail}
+C {lab_pin.sym} -620 0 0 0 {name=l26 sig_type=std_logic lab=emitter}
+C {lab_pin.sym} -580 0 0 1 {name=l27 sig_type=std_logic lab=vss}
+T {as Minx} -560 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 -160 0 0 {name=Mla l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} -780 -190 0 1 {name=l28 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -780 -130 0 1 {name=l29 sig_type=std_logic lab=diode}
+C {lab_pin.sym} -820 -160 0 0 {name=l30 sig_type=std_logic lab=diode}
+C {lab_pin.sym} -780 -160 0 1 {name=l31 sig_type=std_logic lab=vdd}
+T {W/L a seventh of Mc, so vbp_c sits at Mc's V_SG} -760 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -600 -160 0 0 {name=Mlb l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} -580 -190 0 1 {name=l32 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -580 -130 0 1 {name=l33 sig_type=std_logic lab=vbp_c}
+C {lab_pin.sym} -620 -160 0 0 {name=l34 sig_type=std_logic lab=diode}
+C {lab_pin.sym} -580 -160 0 1 {name=l35 sig_type=std_logic lab=vdd}
+T {as Mla} -560 -120 0 0 0.2 0.2 {}
+T {----------------------------------------
+CTAT current and compensation
+----------------------------------------} -360 -200 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 0 0 0 {name=Mc l=2u w=7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.38p ad=2.38p ps=14.68u pd=14.68u}
+C {lab_pin.sym} -280 -30 0 1 {name=l36 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -280 30 0 1 {name=l37 sig_type=std_logic lab=x}
+C {lab_pin.sym} -320 0 0 0 {name=l38 sig_type=std_logic lab=vbp_c}
+C {lab_pin.sym} -280 0 0 1 {name=l39 sig_type=std_logic lab=vdd}
+T {0.28 uA into R_2, 0.3 V of headroom at slow} -260 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -100 0 0 0 {name=Cm model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -100 -30 0 0 {name=l40 sig_type=std_logic lab=vbp_c}
+C {lab_pin.sym} -100 30 0 0 {name=l41 sig_type=std_logic lab=zc}
+T {0.38 pF Miller cap, the least that keeps 70 deg;
+the tail slews it at 0.6 V/us} -160 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -100 200 0 0 {name=Rz w=0.5e-6 l=700e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -100 170 0 0 {name=l42 sig_type=std_logic lab=zc}
+C {lab_pin.sym} -100 230 0 0 {name=l43 sig_type=std_logic lab=x}
+T {360 kOhm, moves the right-half-plane zero of Cm into the left half} -160 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 0 0 0 {name=R1 w=0.5e-6 l=235e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 -30 0 0 {name=l44 sig_type=std_logic lab=x}
+C {lab_pin.sym} 100 30 0 0 {name=l45 sig_type=std_logic lab=r1}
+T {R_2, 20 units of 122 kOhm; length sets the CTAT share} 40 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 120 0 0 {name=R2 w=0.5e-6 l=235e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 90 0 0 {name=l46 sig_type=std_logic lab=r1}
+C {lab_pin.sym} 100 150 0 0 {name=l47 sig_type=std_logic lab=r2}
+C {sg13g2_pr/rppd.sym} 100 240 0 0 {name=R3 w=0.5e-6 l=235e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 210 0 0 {name=l48 sig_type=std_logic lab=r2}
+C {lab_pin.sym} 100 270 0 0 {name=l49 sig_type=std_logic lab=r3}
+C {sg13g2_pr/rppd.sym} 100 360 0 0 {name=R4 w=0.5e-6 l=235e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 330 0 0 {name=l50 sig_type=std_logic lab=r3}
+C {lab_pin.sym} 100 390 0 0 {name=l51 sig_type=std_logic lab=r4}
+C {sg13g2_pr/rppd.sym} 100 480 0 0 {name=R5 w=0.5e-6 l=235e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 450 0 0 {name=l52 sig_type=std_logic lab=r4}
+C {lab_pin.sym} 100 510 0 0 {name=l53 sig_type=std_logic lab=r5}
+C {sg13g2_pr/rppd.sym} 220 0 0 0 {name=R6 w=0.5e-6 l=235e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 220 -30 0 0 {name=l54 sig_type=std_logic lab=r5}
+C {lab_pin.sym} 220 30 0 0 {name=l55 sig_type=std_logic lab=r6}
+C {sg13g2_pr/rppd.sym} 220 120 0 0 {name=R7 w=0.5e-6 l=235e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 220 90 0 0 {name=l56 sig_type=std_logic lab=r6}
+C {lab_pin.sym} 220 150 0 0 {name=l57 sig_type=std_logic lab=r7}
+C {sg13g2_pr/rppd.sym} 220 240 0 0 {name=R8 w=0.5e-6 l=235e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 220 210 0 0 {name=l58 sig_type=std_logic lab=r7}
+C {lab_pin.sym} 220 270 0 0 {name=l59 sig_type=std_logic lab=r8}
+C {sg13g2_pr/rppd.sym} 220 360 0 0 {name=R9 w=0.5e-6 l=235e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 220 330 0 0 {name=l60 sig_type=std_logic lab=r8}
+C {lab_pin.sym} 220 390 0 0 {name=l61 sig_type=std_logic lab=r9}
+C {sg13g2_pr/rppd.sym} 220 480 0 0 {name=R10 w=0.5e-6 l=235e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 220 450 0 0 {name=l62 sig_type=std_logic lab=r9}
+C {lab_pin.sym} 220 510 0 0 {name=l63 sig_type=std_logic lab=r10}
+C {sg13g2_pr/rppd.sym} 340 0 0 0 {name=R11 w=0.5e-6 l=235e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 340 -30 0 0 {name=l64 sig_type=std_logic lab=r10}
+C {lab_pin.sym} 340 30 0 0 {name=l65 sig_type=std_logic lab=r11}
+C {sg13g2_pr/rppd.sym} 340 120 0 0 {name=R12 w=0.5e-6 l=235e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 340 90 0 0 {name=l66 sig_type=std_logic lab=r11}
+C {lab_pin.sym} 340 150 0 0 {name=l67 sig_type=std_logic lab=r12}
+C {sg13g2_pr/rppd.sym} 340 240 0 0 {name=R13 w=0.5e-6 l=235e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 340 210 0 0 {name=l68 sig_type=std_logic lab=r12}
+C {lab_pin.sym} 340 270 0 0 {name=l69 sig_type=std_logic lab=r13}
+C {sg13g2_pr/rppd.sym} 340 360 0 0 {name=R14 w=0.5e-6 l=235e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 340 330 0 0 {name=l70 sig_type=std_logic lab=r13}
+C {lab_pin.sym} 340 390 0 0 {name=l71 sig_type=std_logic lab=r14}
+C {sg13g2_pr/rppd.sym} 340 480 0 0 {name=R15 w=0.5e-6 l=235e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 340 450 0 0 {name=l72 sig_type=std_logic lab=r14}
+C {lab_pin.sym} 340 510 0 0 {name=l73 sig_type=std_logic lab=r15}
+C {sg13g2_pr/rppd.sym} 460 0 0 0 {name=R16 w=0.5e-6 l=235e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 460 -30 0 0 {name=l74 sig_type=std_logic lab=r15}
+C {lab_pin.sym} 460 30 0 0 {name=l75 sig_type=std_logic lab=r16}
+C {sg13g2_pr/rppd.sym} 460 120 0 0 {name=R17 w=0.5e-6 l=235e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 460 90 0 0 {name=l76 sig_type=std_logic lab=r16}
+C {lab_pin.sym} 460 150 0 0 {name=l77 sig_type=std_logic lab=r17}
+C {sg13g2_pr/rppd.sym} 460 240 0 0 {name=R18 w=0.5e-6 l=235e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 460 210 0 0 {name=l78 sig_type=std_logic lab=r17}
+C {lab_pin.sym} 460 270 0 0 {name=l79 sig_type=std_logic lab=r18}
+C {sg13g2_pr/rppd.sym} 460 360 0 0 {name=R19 w=0.5e-6 l=235e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 460 330 0 0 {name=l80 sig_type=std_logic lab=r18}
+C {lab_pin.sym} 460 390 0 0 {name=l81 sig_type=std_logic lab=r19}
+C {sg13g2_pr/rppd.sym} 460 480 0 0 {name=R20 w=0.5e-6 l=235e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 460 450 0 0 {name=l82 sig_type=std_logic lab=r19}
+C {lab_pin.sym} 460 510 0 0 {name=l83 sig_type=std_logic lab=vss}
+T {----------------------------------------
+Sum and DAC line
+----------------------------------------} 740 -200 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=Mc2 l=2u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+C {lab_pin.sym} 820 -30 0 1 {name=l84 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 820 30 0 1 {name=l85 sig_type=std_logic lab=sumc}
+C {lab_pin.sym} 780 0 0 0 {name=l86 sig_type=std_logic lab=vbp_c}
+C {lab_pin.sym} 820 0 0 1 {name=l87 sig_type=std_logic lab=vdd}
+T {3/7 of Mc, CTAT share 0.16 uA} 840 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=Mp l=4u w=5.5u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.02p ad=1.02p ps=10.08u pd=10.08u}
+C {lab_pin.sym} 1020 -30 0 1 {name=l88 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1020 30 0 1 {name=l89 sig_type=std_logic lab=sumc}
+C {lab_pin.sym} 980 0 0 0 {name=l90 sig_type=std_logic lab=vbp_ref}
+C {lab_pin.sym} 1020 0 0 1 {name=l91 sig_type=std_logic lab=vdd}
+T {11 reference fingers, PTAT share 0.1 uA} 1040 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=Mks l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 820 170 0 1 {name=l92 sig_type=std_logic lab=sumc}
+C {lab_pin.sym} 820 230 0 1 {name=l93 sig_type=std_logic lab=sum}
+C {lab_pin.sym} 780 200 0 0 {name=l94 sig_type=std_logic lab=sumc}
+C {lab_pin.sym} 820 200 0 1 {name=l95 sig_type=std_logic lab=vss}
+T {cascode diode, holds Mnd's drain at Msum's} 840 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=Msum l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 820 370 0 1 {name=l96 sig_type=std_logic lab=sum}
+C {lab_pin.sym} 820 430 0 1 {name=l97 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 780 400 0 0 {name=l98 sig_type=std_logic lab=sum}
+C {lab_pin.sym} 820 400 0 1 {name=l99 sig_type=std_logic lab=vss}
+T {sum diode, moderate inversion} 840 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 400 0 0 {name=Mnd l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 1020 370 0 1 {name=l100 sig_type=std_logic lab=nd}
+C {lab_pin.sym} 1020 430 0 1 {name=l101 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 980 400 0 0 {name=l102 sig_type=std_logic lab=sum}
+C {lab_pin.sym} 1020 400 0 1 {name=l103 sig_type=std_logic lab=vss}
+T {as Msum} 1040 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=Mkd l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 1020 170 0 1 {name=l104 sig_type=std_logic lab=vbp_dac}
+C {lab_pin.sym} 1020 230 0 1 {name=l105 sig_type=std_logic lab=nd}
+C {lab_pin.sym} 980 200 0 0 {name=l106 sig_type=std_logic lab=sumc}
+C {lab_pin.sym} 1020 200 0 1 {name=l107 sig_type=std_logic lab=vss}
+T {as Mks} 1040 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=Mdac l=4u w=13u ng=26 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.38p ad=2.21p ps=23.52u pd=21.84u}
+C {lab_pin.sym} 1220 -30 0 1 {name=l108 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 30 0 1 {name=l109 sig_type=std_logic lab=vbp_dac}
+C {lab_pin.sym} 1180 0 0 0 {name=l110 sig_type=std_logic lab=vbp_dac}
+C {lab_pin.sym} 1220 0 0 1 {name=l111 sig_type=std_logic lab=vdd}
+T {26 fingers of the DAC unit, 10 nA each} 1240 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=Mpull l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 1420 -30 0 1 {name=l112 sig_type=std_logic lab=vbp_dac}
+C {lab_pin.sym} 1420 30 0 1 {name=l113 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1380 0 0 0 {name=l114 sig_type=std_logic lab=started}
+C {lab_pin.sym} 1420 0 0 1 {name=l115 sig_type=std_logic lab=vdd}
+T {pulls vbp_dac down while the reference starts,
+so the line settles from below, where Mdac is strong} 1440 40 0 0 0.2 0.2 {}
