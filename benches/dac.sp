@@ -11,6 +11,7 @@ vdd vdd 0 {vdd}
 
 xref   vdd 0 vbp_ref mulref_ref
 
+* The DAC units' gate pin vbp_dac on vbp_ref, as in the top cell
 xarray vdd vbp_ref vbp_t dfix d0 d1 d2 d3 d4 d5 rep
 +      u0_0 u0_1 u0_2 u0_3 u1_0 u1_1 u1_2 u1_3 u2_0 u2_1 u2_2 u2_3 u3_0 u3_1 u3_2 u3_3
 +      vbp_s0 vbp_s1 vbp_s2 vbp_s3 mulref_array

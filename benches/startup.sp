@@ -19,8 +19,9 @@ vmeter vdd vdd_ref 0
 
 xref   vdd_ref 0 vbp_ref mulref_ref
 
-* Every DAC unit conducts into the sum diode's voltage. The output and replica
-* units are held off with their gates (vbp_t and vbp_s0 to vbp_s3) at vdd.
+* Every DAC unit conducts into the sum diode's voltage, with its gate pin
+* vbp_dac on vbp_ref as in the top cell. The output and replica units are held
+* off with their gates (vbp_t and vbp_s0 to vbp_s3) at vdd.
 xarray vdd vbp_ref vdd dfix sum sum sum sum sum sum sum
 +      sum sum sum sum sum sum sum sum sum sum sum sum sum sum sum sum
 +      vdd vdd vdd vdd mulref_array

@@ -53,9 +53,9 @@ set channel_tracks(out)  9
 set gate_lines(dac)      2
 set gate_lines(out)      9
 
-# Trunks from the array outwards. On the left vbp_ref runs between two vdd
+# Trunks from the array outwards. On the left vbp_dac runs between two vdd
 # trunks and dfix sits in the middle of the DAC drains. On a slow supply
-# ramp any capacitance from vbp_ref to a drain, or from dfix to vdd, carries
+# ramp any capacitance from vbp_dac to a drain, or from dfix to vdd, carries
 # displacement current into the fixed units.
 #
 # On the right vbp_t and rep come first, then the drains and the gate line
@@ -63,7 +63,7 @@ set gate_lines(out)      9
 # on both sides even against its own drains, because charge that a switched
 # drain puts on vbp_sK drains off through 600 kOhm and slows the switched
 # output.
-set dac_trunks   {vdd vbp_ref vdd d0 d1 d2 dfix d3 d4 d5 vdd}
+set dac_trunks   {vdd vbp_dac vdd d0 d1 d2 dfix d3 d4 d5 vdd}
 set out_trunks   {vbp_t rep vdd
                   u0_0 u0_1 u0_2 u0_3 vdd vbp_s0 vdd
                   u1_0 u1_1 u1_2 u1_3 vdd vbp_s1 vdd
@@ -154,7 +154,7 @@ proc dac_row {codes} {
     set gates  {vdd vdd}
     foreach code $codes {
         lappend drains [dac_drain $code]
-        lappend gates  [expr {$code in {s x} ? "vdd" : "vbp_ref"}]
+        lappend gates  [expr {$code in {s x} ? "vdd" : "vbp_dac"}]
     }
     lappend drains vdd vdd
     lappend gates  vdd vdd
@@ -366,7 +366,7 @@ foreach row $rows y $row_y {
     }
 
     # DAC rows: vdd, then the drains in order of appearance with dfix moved
-    # to the middle, away from both vdd lines. vbp_ref runs on the gate
+    # to the middle, away from both vdd lines. vbp_dac runs on the gate
     # contacts with a vdd line above it, which keeps it off the drain tracks
     # of the row above. Output rows: shielded groups, and vdd on the gate
     # contacts.
@@ -379,7 +379,7 @@ foreach row $rows y $row_y {
         set tracks [list vdd {*}[lrange $others 0 [expr {$middle - 1}]]]
         if {"dfix" in $drains} {lappend tracks dfix}
         lappend tracks {*}[lrange $others $middle end]
-        set stack [expr {"vbp_ref" in $gates ? {vbp_ref vdd} : {}}]
+        set stack [expr {"vbp_dac" in $gates ? {vbp_dac vdd} : {}}]
     } else {
         set tracks [shielded_order $drains $positions]
         set stack  [list {*}[shielded_order $gates $positions] vdd]
@@ -454,7 +454,7 @@ foreach row $rows y $row_y {
     }
 
     # Gate lines along the row, out to their trunks. Line 0 is wider and
-    # spans the full width over every gate contact (vbp_ref in a DAC row,
+    # spans the full width over every gate contact (vbp_dac in a DAC row,
     # vdd in an output row), the others start at their first stub.
     set edge [expr {$count / 2.0 * $pitch}]
     foreach gate $stack index [lsearch -all $stack *] {
@@ -538,7 +538,7 @@ foreach key [array names trunk_low] {
     rect m3 [expr {$x - $trunk_width / 2}] $trunk_low($key) [expr {$x + $trunk_width / 2}] $trunk_high($key)
 }
 
-set ports {vdd vbp_ref vbp_t dfix d0 d1 d2 d3 d4 d5 rep
+set ports {vdd vbp_dac vbp_t dfix d0 d1 d2 d3 d4 d5 rep
            u0_0 u0_1 u0_2 u0_3 u1_0 u1_1 u1_2 u1_3
            u2_0 u2_1 u2_2 u2_3 u3_0 u3_1 u3_2 u3_3
            vbp_s0 vbp_s1 vbp_s2 vbp_s3}

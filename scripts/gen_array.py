@@ -15,7 +15,7 @@ OUT_UNIT = {"w": 1.0, "l": 8.0}
 # Junction areas of one finger: as = ad = W x 0.34u, ps = pd = 2 (W + 0.34u)
 DIFFUSION = 0.34
 
-PORTS = (["vdd", "vbp_ref", "vbp_t", "dfix"]
+PORTS = (["vdd", "vbp_dac", "vbp_t", "dfix"]
          + [f"d{bit}" for bit in range(6)]
          + ["rep"]
          + [f"u{output}_{unit}" for output in range(4) for unit in range(4)]
@@ -78,20 +78,20 @@ def main():
 
     # Ports
     for index, port in enumerate(PORTS):
-        symbol = "ipin.sym" if port == "vbp_ref" else "iopin.sym"
+        symbol = "ipin.sym" if port == "vbp_dac" else "iopin.sym"
         body.append(f"C {{{symbol}}} -600 {-600 + index * 30} 0 0 {{name=p{index} lab={port}}}")
 
     # DAC units
     y = -400
     body.append(text(-400, y - 90, "DAC units: 8.93 nA each (0.5 uA / 56), WL 2 um2 for matching, same W and L as the reference mirror"))
-    body += row("Mfix", 30, lambda i: "dfix", "vbp_ref", DAC_UNIT, y)
+    body += row("Mfix", 30, lambda i: "dfix", "vbp_dac", DAC_UNIT, y)
     x0 = 0
     y += PITCH_Y
     for bit in range(5):
-        body += row(f"Mbit{bit}_", 2 ** bit, lambda i, b=bit: f"d{b}", "vbp_ref", DAC_UNIT, y, x0)
+        body += row(f"Mbit{bit}_", 2 ** bit, lambda i, b=bit: f"d{b}", "vbp_dac", DAC_UNIT, y, x0)
         x0 += 2 ** bit * PITCH_X
     y += PITCH_Y
-    body += row("Mbit5_", 32, lambda i: "d5", "vbp_ref", DAC_UNIT, y)
+    body += row("Mbit5_", 32, lambda i: "d5", "vbp_dac", DAC_UNIT, y)
 
     # Output units
     y += PITCH_Y

@@ -51,7 +51,8 @@ xw_trim5    trim5    vss cparasitic c=15f
 
 xref   vdd vss vbp_ref mulref_ref
 
-* Gate lines of units 1 to 3 tied to vbp_t
+* The DAC units' gate pin vbp_dac takes vbp_ref, so the DAC follows the
+* reference's PTAT current. Gate lines of units 1 to 3 tied to vbp_t.
 xarray vdd vbp_ref vbp_t dfix d0 d1 d2 d3 d4 d5 rep
 +      u0_0 u0_1 u0_2 u0_3 u1_0 u1_1 u1_2 u1_3
 +      u2_0 u2_1 u2_2 u2_3 u3_0 u3_1 u3_2 u3_3

@@ -9,9 +9,9 @@ P 4 5 130 -260 -130 -260 -130 340 130 340 130 -260 {}
 B 5 147.5 -252.5 152.5 -247.5 {name=vdd dir=inout}
 L 7 130 -250 150 -250 {}
 T {vdd} 125 -254 0 1 0.2 0.2 {}
-B 5 -152.5 -252.5 -147.5 -247.5 {name=vbp_ref dir=in}
+B 5 -152.5 -252.5 -147.5 -247.5 {name=vbp_dac dir=in}
 L 4 -150 -250 -130 -250 {}
-T {vbp_ref} -125 -254 0 0 0.2 0.2 {}
+T {vbp_dac} -125 -254 0 0 0.2 0.2 {}
 B 5 147.5 -232.5 152.5 -227.5 {name=vbp_t dir=inout}
 L 7 130 -230 150 -230 {}
 T {vbp_t} 125 -234 0 1 0.2 0.2 {}

@@ -58,7 +58,7 @@ The blocks are listed below with their sources.
 | Block | Source | Function |
 |-------|--------|----------|
 | mulref_ref | xschem/mulref_ref.sch | Beta multiplier with rppd and start-up branch, about 0.5 uA a branch |
-| mulref_array | layout/mulref_array.tcl, xschem/mulref_array.sch | 93 DAC units on vbp_ref, 24 output units, replica and diode on vbp_t |
+| mulref_array | layout/mulref_array.tcl, xschem/mulref_array.sch | 93 DAC units on vbp_dac, 24 output units, replica and diode on vbp_t |
 | mulref_dac | xschem/mulref_dac.sch | Bit steering, sum diode, cascoded 1:2 NMOS mirror, cascode bias |
 | mulref_out | xschem/mulref_out.sch | Cascodes and ratio switches of one output |
 | mulref_ramp | xschem/mulref_ramp.sch | 3.2 pF cap_cmim, replica cascode and reset switch |
@@ -90,9 +90,9 @@ leaves the others within 1%.
 
 A beta multiplier in weak to moderate inversion (mulref_ref) sets about 0.5 uA
 in each of its two branches, proportional to absolute temperature over the rppd
-resistance. Its PMOS gate line vbp_ref biases 93 DAC units of 8.93 nA in
-mulref_array: 30 fixed units and 1, 2, 4, 8, 16 and 32 units for the six trim
-bits. mulref_dac steers each bit's units either into an NMOS sum diode or into
+resistance. Its PMOS gate line vbp_ref drives the DAC gate pin vbp_dac of
+mulref_array, which biases 93 DAC units of 8.93 nA: 30 fixed units and 1, 2,
+4, 8, 16 and 32 units for the six trim bits. mulref_dac steers each bit's units either into an NMOS sum diode or into
 a dump node held near the sum voltage, so that vbp_ref does not move during
 the search. A cascoded NMOS mirror sinks twice the DAC current from the vbp_t
 diode of four array units. vbp_t biases unit 0 of each output and a replica of
@@ -383,6 +383,19 @@ wiring. The picture below was drawn by `make layout-png` with KLayout from the
 GDS that `make layout` builds.
 
 ![mulref_array layout](img/mulref_array_layout.png)
+
+The array's ports are listed below with the nets that the top cell joins to
+them.
+
+| Port | Net in the top cell | Description |
+|------|---------------------|-------------|
+| vdd | vdd | Sources, bodies and the n-well |
+| vbp_dac | vbp_ref | Gate line of the 93 DAC units |
+| vbp_t | vbp_t | Gate and drain of the diode group, gate of the replica and of unit 0 of each output |
+| dfix, d0 .. d5 | dfix, d0 .. d5 | Drains of the 30 fixed units and of the six bit groups |
+| rep | rep | Drain of the replica group |
+| u0_0 .. u3_3 | u0_0 .. u3_3 | Drain of unit k of output n (un_k) |
+| vbp_s0 .. vbp_s3 | vbp_s0 .. vbp_s3 | Gate line of units 1 to 3 of each output |
 
 The array passes the kit's KLayout DRC deck and matches its schematic in
 netgen, and its C-only extraction replaces the schematic in every bench that

@@ -10,6 +10,8 @@ In the first drawing each DAC row ran its drain tracks in order of appearance be
 
 Every DAC row now has a vdd line just above its vbp_ref gate line, so vbp_ref faces vdd on both sides and no drain track of the row above. The drain tracks stay grouped between the vdd source track and that vdd line, with dfix moved to the middle of the group so that it has a DAC drain on each side. On the left, the vbp_ref trunk runs between two vdd trunks and the dfix trunk sits between d2 and d3. The drain diffusion is already at the generator's minimum (0.17 um² a unit). The placement, dummy ring, tap rows, vdd grid and output-row shielding are unchanged.
 
+The DAC gate line, its trunk and the array's pin were later renamed vbp_dac with the geometry unchanged, and the top cell still ties that pin to vbp_ref.
+
 The coupling pairs of the extracted array changed as listed below.
 
 | Pair                          | Before   | After    |
