@@ -21,7 +21,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 CROSSINGS := signoff/crossings/mulref_crossings.toml
 
-.PHONY: all netlists sar layout layout-png plots flow calibrate calibrate-gates crossings test test-sar test-scripts signoff
+.PHONY: all netlists sar layout layout-png plots flow calibrate calibrate-gates crossings pin-cap test test-sar test-scripts signoff
 
 all: netlists sar layout
 
@@ -115,6 +115,15 @@ crossings: all
 	cp build/signoff/mulref_crossings/spec/values.csv doc/crossings/values.csv && \
 	python3 scripts/crossing_codes.py doc/crossings/codes.csv build/signoff/mulref_crossings/spec/calibrate && \
 	exit $$status
+
+# No row names the pin_cap bench, so CI leaves it out. Its table goes to
+# doc/pin_cap.md with the command and commit of the run.
+PIN_CAP_RUN := build/runs/pin_cap
+PIN_CAP_SIM := signoff sim signoff/mulref.toml pin_cap --corner tt --out $(PIN_CAP_RUN) -j 1
+
+pin-cap: all
+	$(PIN_CAP_SIM)
+	python3 scripts/pin_cap.py $(PIN_CAP_RUN)/spec/pin_cap/tt/run.log doc/pin_cap.md --command "$(PIN_CAP_SIM)"
 
 # The sequence test runs on the RTL and again on the gate netlist.
 test-sar: build/sar/mulref_sar.v
