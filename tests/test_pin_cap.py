@@ -52,7 +52,8 @@ class KnownAnswer(unittest.TestCase):
     def test_table_names_run_and_shares(self):
         rows = pin_cap.cases(pin_cap.read_figures(log({"1x_550mv": 28.0, "4x_0mv": 32.0})))
         text = pin_cap.table(rows, "abc1234", "signoff sim x")
-        self.assertIn("`signoff sim x` on commit abc1234", text)
+        self.assertIn("made on commit abc1234 by the command below", text)
+        self.assertIn("\n    signoff sim x\n", text)
         self.assertIn("| 1x | 28.00 | 0.55 | 8.00 | 0.8 | 3.50% |", text)
         self.assertIn("| 4x | 32.00 | 0.00 | 12.00 | 3.2 | 1.00% |", text)
 
