@@ -62,7 +62,7 @@ The design is kept in the files below.
 | signoff/crossings/ | Configuration of the crossing runs, which CI does not run |
 | tests/ | SAR sequence test, logic bench, script tests and planted faults |
 | tests/cases/ | Model parameter files of the logic bench, and flow reports for the flow bench's tests |
-| doc/ | Datasheet, design review table, failure notes, plots and the crossing table |
+| doc/ | Datasheet, design review table, failure notes, plots, the crossing table and the pin capacitance table |
 
 ## 3. Building and testing
 
@@ -78,6 +78,7 @@ make calibrate-gates  # the same with the SAR as standard cells
 make layout           # draw the unit array (build/layout/mulref_array.gds)
 make flow             # the SAR through the OpenROAD flow, in build/flow
 make crossings        # the crossing runs (datasheet, section 6), outside CI
+make pin-cap          # output pin capacitance at tt (doc/pin_cap.md), outside CI
 make plots            # the datasheet's plots, from RUN (default build/signoff/mulref)
 make test             # build, SAR sequence test, script tests, then signoff run on every configuration
 ```
@@ -173,3 +174,10 @@ doc/crossings/. Every crossing row was met in the run on commit b6f4782, and
 the datasheet (section 6) gives its figures. The run on commit 53d1459, made
 after the changes of section 5, ended in SIGNOFF PASS with every code the same
 and every ramp time within 0.01 ns, and doc/crossings/ now holds its table.
+
+`make pin-cap` runs the pin_cap bench at tt, which no row names, and writes
+doc/pin_cap.md with the command and commit of its run. Its run on commit
+54c4528 gave 25.4 to 26.1 fF on iout0 at 1x and 26.2 to 27.1 fF at 4x over
+0 to 0.55 V, of which 20 fF is the estimated wire load of the top cell, and
+the datasheet (section 5.4) gives them as shares of the delay cells'
+capacitors.

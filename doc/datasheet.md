@@ -239,7 +239,8 @@ specification's rows would not show.
 
 ### 5.4 Other characteristics
 
-The table below gives figures that no row holds, from the same run.
+The table below gives figures that no row holds, from the same run unless
+the source names another.
 
 | Characteristic | tt | slow | fast | Source |
 |----------------|----|------|------|--------|
@@ -252,10 +253,22 @@ The table below gives figures that no row holds, from the same run.
 | Comparator and threshold supply current while deciding (uA) | 15.1 | 10.3 | 23.3 | cmp, schematic |
 | Comparator and threshold supply current after cal_en falls (nA) | 0.27 | 0.04 | 28.6 | cmp, schematic |
 | Reference start-up, 1 us supply ramp (us) | 0.16 | 1.27 | 0.45 | startup, schematic |
+| Output pin capacitance at 1x, iout0 at 0 to 0.55 V (fF) | 25.4 to 26.1 | | | pin_cap on commit 54c4528, extracted array |
+| Output pin capacitance at 4x, iout0 at 0 to 0.55 V (fF) | 26.2 to 27.1 | | | pin_cap on commit 54c4528, extracted array |
 
 The unit current follows C·V/t of the cap_cmim corner, because the trim sets
 the ramp time and not the current. It is therefore 10% higher at slow, where
 the capacitance is at wcs, and lower at fast.
+
+A delay cell adds the capacitance of its output pin to its own capacitor. The
+pin capacitance above is the small-signal capacitance of iout0 at 1 MHz, code
+26 held, from `make pin-cap` at tt alone (the slow and fast corners were not
+run), and doc/pin_cap.md gives every case of that run. It includes the 20 fF
+that the top cell estimates for the output's wiring, and the four cascode
+drains add 5.4 to 7.1 fF to that. The largest figures, at 0.55 V, are 3.27%
+of a 0.8 pF cell at 1x and 0.85% of a 3.2 pF cell at 4x. A 50 fF capacitor
+alone on a pin driven the same way read back within 0.5% in every case of the
+run.
 
 ### 5.5 Supply current while calibrating
 
