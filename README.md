@@ -39,10 +39,13 @@ the project's own rows.
 | array_match | at most 1.5% | 0.74% | array, extracted array | met |
 | ramp_drift (stretch) | at most 5% | 17.7% at tt | drift, extracted array | missed |
 
-signoff/pending lists what is not met, which is the stretch row alone. The
-unit array is drawn and extracted, and every other analog block is a
-schematic with estimated wire loads. The datasheet (section 11) lists the
-known limits.
+signoff/pending lists what is not met. That is the stretch row, and the
+project row drift_corners, which holds the same drift at the slow and fast
+corners and gave 17.0% at slow on commit f52f827 (the fast corner was not
+run). The project row ramp_mismatch, on the 3-sigma spread of the trimmed
+ramp over the mismatch samples, was added without a run. The unit array is
+drawn and extracted, and every other analog block is a schematic with
+estimated wire loads. The datasheet (section 11) lists the known limits.
 
 ## 2. Files
 

@@ -236,6 +236,8 @@ specification's rows would not show.
 | Other outputs during a 1x to 4x ratio step, at any instant (ratio_others) | at most 1% | 0.50% | slow | ratio_step, extracted array | met |
 | Switched output within 1% after a ratio step (ratio_settle) | at most 2 us | 0.074 us | fast | ratio_step, extracted array | met |
 | Output change over 0 to 0.55 V, 1x and 4x, code 63 (compliance) | at most 1% | 0.023% | fast | compliance, extracted array | met |
+| Check ramp after trim, 3 sigma about the mean of 30 mismatch samples (ramp_mismatch) | 1.52 to 1.68 us | not run | tt, 30 samples | mismatch, extracted array | not run since the row was added |
+| Ramp time over 0 to 85 C, code held from 27 C, slow and fast corners (drift_corners) | at most 5% | 17.0% | slow | drift on commit f52f827, extracted array | missed and pending, fast not run |
 
 ### 5.4 Other characteristics
 
@@ -563,7 +565,10 @@ The limits below are known and are not covered by any row that CI judges.
   threshold is flat, so the ramp with the code held from 27 C drifts with the
   current. The drift bench gave 17.7% over 0 to 85 C at tt, against the 5% of
   the specification's stretch row, which is missed as the mulref architecture
-  (section 9) expects. The code must therefore be trimmed again after a large
+  (section 9) expects. At slow it gave 1.769 us at 0 C and 1.328 us at 85 C
+  against 1.603 us at 27 C (code 39), 17.0% against the 5% of the project row
+  drift_corners, in `signoff sim signoff/mulref.toml drift --corner slow` on
+  commit f52f827. The code must therefore be trimmed again after a large
   change of temperature. A CTAT share in the reference current, from the same
   PNP, would flatten the ramp to about the temperature coefficient of rppd
   and cap_cmim, for about 1 uA more after calibration.
