@@ -58,7 +58,7 @@ The blocks are listed below with their sources.
 | Block | Source | Function |
 |-------|--------|----------|
 | mulref_ref | xschem/mulref_ref.sch | Beta multiplier with rppd and start-up branch, about 0.5 uA a branch |
-| mulref_array | layout/mulref_array.tcl, xschem/mulref_array.sch | 93 DAC units on vbp_ref, 24 output units, replica and diode on vbp_t |
+| mulref_array | layout/mulref_array.tcl, xschem/mulref_array.sch | 93 DAC units on vbp_dac, 24 output units, replica and diode on vbp_t |
 | mulref_dac | xschem/mulref_dac.sch | Bit steering, sum diode, cascoded 1:2 NMOS mirror, cascode bias |
 | mulref_out | xschem/mulref_out.sch | Cascodes and ratio switches of one output |
 | mulref_ramp | xschem/mulref_ramp.sch | 3.2 pF cap_cmim, replica cascode and reset switch |
@@ -90,9 +90,9 @@ leaves the others within 1%.
 
 A beta multiplier in weak to moderate inversion (mulref_ref) sets about 0.5 uA
 in each of its two branches, proportional to absolute temperature over the rppd
-resistance. Its PMOS gate line vbp_ref biases 93 DAC units of 8.93 nA in
-mulref_array: 30 fixed units and 1, 2, 4, 8, 16 and 32 units for the six trim
-bits. mulref_dac steers each bit's units either into an NMOS sum diode or into
+resistance. Its PMOS gate line vbp_ref drives the DAC gate pin vbp_dac of
+mulref_array, which biases 93 DAC units of 8.93 nA: 30 fixed units and 1, 2,
+4, 8, 16 and 32 units for the six trim bits. mulref_dac steers each bit's units either into an NMOS sum diode or into
 a dump node held near the sum voltage, so that vbp_ref does not move during
 the search. A cascoded NMOS mirror sinks twice the DAC current from the vbp_t
 diode of four array units. vbp_t biases unit 0 of each output and a replica of
@@ -236,10 +236,13 @@ specification's rows would not show.
 | Other outputs during a 1x to 4x ratio step, at any instant (ratio_others) | at most 1% | 0.50% | slow | ratio_step, extracted array | met |
 | Switched output within 1% after a ratio step (ratio_settle) | at most 2 us | 0.074 us | fast | ratio_step, extracted array | met |
 | Output change over 0 to 0.55 V, 1x and 4x, code 63 (compliance) | at most 1% | 0.023% | fast | compliance, extracted array | met |
+| Check ramp after trim, 3 sigma about the mean of 30 mismatch samples (ramp_mismatch) | 1.52 to 1.68 us | not run | tt, 30 samples | mismatch, extracted array | not run since the row was added |
+| Ramp time over 0 to 85 C, code held from 27 C, slow and fast corners (drift_corners) | at most 5% | 17.0% | slow | drift on commit f52f827, extracted array | missed and pending, fast not run |
 
 ### 5.4 Other characteristics
 
-The table below gives figures that no row holds, from the same run.
+The table below gives figures that no row holds, from the same run unless
+the source names another.
 
 | Characteristic | tt | slow | fast | Source |
 |----------------|----|------|------|--------|
@@ -252,10 +255,22 @@ The table below gives figures that no row holds, from the same run.
 | Comparator and threshold supply current while deciding (uA) | 15.1 | 10.3 | 23.3 | cmp, schematic |
 | Comparator and threshold supply current after cal_en falls (nA) | 0.27 | 0.04 | 28.6 | cmp, schematic |
 | Reference start-up, 1 us supply ramp (us) | 0.16 | 1.27 | 0.45 | startup, schematic |
+| Output pin capacitance at 1x, iout0 at 0 to 0.55 V (fF) | 25.4 to 26.1 | | | pin_cap on commit 54c4528, extracted array |
+| Output pin capacitance at 4x, iout0 at 0 to 0.55 V (fF) | 26.2 to 27.1 | | | pin_cap on commit 54c4528, extracted array |
 
 The unit current follows C·V/t of the cap_cmim corner, because the trim sets
 the ramp time and not the current. It is therefore 10% higher at slow, where
 the capacitance is at wcs, and lower at fast.
+
+A delay cell adds the capacitance of its output pin to its own capacitor. The
+pin capacitance above is the small-signal capacitance of iout0 at 1 MHz, code
+26 held, from `make pin-cap` at tt alone (the slow and fast corners were not
+run), and doc/pin_cap.md gives every case of that run. It includes the 20 fF
+that the top cell estimates for the output's wiring, and the four cascode
+drains add 5.4 to 7.1 fF to that. The largest figures, at 0.55 V, are 3.27%
+of a 0.8 pF cell at 1x and 0.85% of a 3.2 pF cell at 4x. A 50 fF capacitor
+alone on a pin driven the same way read back within 0.5% in every case of the
+run.
 
 ### 5.5 Supply current while calibrating
 
@@ -383,6 +398,19 @@ wiring. The picture below was drawn by `make layout-png` with KLayout from the
 GDS that `make layout` builds.
 
 ![mulref_array layout](img/mulref_array_layout.png)
+
+The array's ports are listed below with the nets that the top cell joins to
+them.
+
+| Port | Net in the top cell | Description |
+|------|---------------------|-------------|
+| vdd | vdd | Sources, bodies and the n-well |
+| vbp_dac | vbp_ref | Gate line of the 93 DAC units |
+| vbp_t | vbp_t | Gate and drain of the diode group, gate of the replica and of unit 0 of each output |
+| dfix, d0 .. d5 | dfix, d0 .. d5 | Drains of the 30 fixed units and of the six bit groups |
+| rep | rep | Drain of the replica group |
+| u0_0 .. u3_3 | u0_0 .. u3_3 | Drain of unit k of output n (un_k) |
+| vbp_s0 .. vbp_s3 | vbp_s0 .. vbp_s3 | Gate line of units 1 to 3 of each output |
 
 The array passes the kit's KLayout DRC deck and matches its schematic in
 netgen, and its C-only extraction replaces the schematic in every bench that
@@ -537,7 +565,10 @@ The limits below are known and are not covered by any row that CI judges.
   threshold is flat, so the ramp with the code held from 27 C drifts with the
   current. The drift bench gave 17.7% over 0 to 85 C at tt, against the 5% of
   the specification's stretch row, which is missed as the mulref architecture
-  (section 9) expects. The code must therefore be trimmed again after a large
+  (section 9) expects. At slow it gave 1.769 us at 0 C and 1.328 us at 85 C
+  against 1.603 us at 27 C (code 39), 17.0% against the 5% of the project row
+  drift_corners, in `signoff sim signoff/mulref.toml drift --corner slow` on
+  commit f52f827. The code must therefore be trimmed again after a large
   change of temperature. A CTAT share in the reference current, from the same
   PNP, would flatten the ramp to about the temperature coefficient of rppd
   and cap_cmim, for about 1 uA more after calibration.
