@@ -9,14 +9,14 @@ mulref unit array output matching
 
 vdd vdd 0 {vdd}
 
-xarray vdd vbp_ref vbp_t dfix d0 d1 d2 d3 d4 d5 rep
+xarray vdd vbp_dac vbp_t dfix d0 d1 d2 d3 d4 d5 rep
 +      u0_0 u0_1 u0_2 u0_3 u1_0 u1_1 u1_2 u1_3 u2_0 u2_1 u2_2 u2_3 u3_0 u3_1 u3_2 u3_3
 +      vbp_s0 vbp_s1 vbp_s2 vbp_s3 mulref_array
 
-* The DAC units' gate pin vbp_dac on vbp_ref, as in the top cell, from a copy
-* of the reference's mirror diode at 0.5 uA, so each DAC unit carries its 8.9 nA
-xbias  vbp_ref vbp_ref vdd vdd sg13_lv_pmos w=28u l=4u ng=56 as=5.47p ad=5.32p ps=50.88u pd=49.28u
-iref   vbp_ref 0 0.5u
+* vbp_dac from a 56-finger copy of the DAC unit at 0.5 uA, so each DAC unit
+* carries its 8.9 nA
+xbias  vbp_dac vbp_dac vdd vdd sg13_lv_pmos w=28u l=4u ng=56 as=5.47p ad=5.32p ps=50.88u pd=49.28u
+iref   vbp_dac 0 0.5u
 
 * vbp_t diode group at the trimmed 1 uA
 idiode vbp_t 0 1u
