@@ -98,11 +98,11 @@ C {lab_pin.sym} -280 30 0 1 {name=l37 sig_type=std_logic lab=x}
 C {lab_pin.sym} -320 0 0 0 {name=l38 sig_type=std_logic lab=vbp_c}
 C {lab_pin.sym} -280 0 0 1 {name=l39 sig_type=std_logic lab=vdd}
 T {0.28 uA into R_2, 0.3 V of headroom at slow} -260 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -100 0 0 0 {name=Cm model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -100 0 0 0 {name=Cm model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -100 -30 0 0 {name=l40 sig_type=std_logic lab=vbp_c}
 C {lab_pin.sym} -100 30 0 0 {name=l41 sig_type=std_logic lab=zc}
-T {0.38 pF Miller cap, the least that keeps 70 deg;
-the tail slews it at 0.6 V/us} -160 50 0 0 0.2 0.2 {}
+T {0.25 pF Miller cap, over 75 deg at every corner;
+the tail slews it at 0.9 V/us} -160 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -100 200 0 0 {name=Rz w=0.5e-6 l=700e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -100 170 0 0 {name=l42 sig_type=std_logic lab=zc}
 C {lab_pin.sym} -100 230 0 0 {name=l43 sig_type=std_logic lab=x}
