@@ -86,6 +86,8 @@ plots: layout-png
 	python3 scripts/plot_curves.py supply $(RUN)/spec doc/img/output_supply.png
 	python3 scripts/plot_curves.py compliance $(RUN)/spec doc/img/output_compliance.png
 	python3 scripts/plot_curves.py matching $(RUN)/spec doc/img/matching.png
+	python3 scripts/plot_curves.py drift $(RUN)/spec doc/img/drift.png --before doc/drift_ptat.csv
+	python3 scripts/plot_curves.py loop $(RUN)/spec doc/img/ctat_loop.png
 
 # ----------------------------------------------------------------------------
 # SAR through the OpenROAD flow

@@ -2,7 +2,7 @@
 # ============================================================================
 # plot_curves.py  -  datasheet curves from sign-off run folders
 # ============================================================================
-"""Draw the trim, supply, compliance and matching curves of the datasheet."""
+"""Draw the trim, supply, compliance, matching, drift and CTAT loop curves of the datasheet."""
 
 import argparse
 import csv
@@ -162,12 +162,97 @@ def plot_matching(spec, png, plt):
     figure.savefig(png, dpi=80)
 
 
+def ptat_ramps(path):
+    """Held ramps of the PTAT design before the CTAT share: {corner: [ramp at 0, 27, 85 C]}."""
+    if not path.is_file():
+        raise RunError(f"{path} is missing")
+    table = {}
+    with path.open(newline="") as handle:
+        for row in csv.DictReader(handle):
+            try:
+                table[row["corner"]] = [float(row[f"ramp_{temp}c_us"]) for temp in (0, 27, 85)]
+            except (KeyError, TypeError, ValueError) as error:
+                raise RunError(f"{path} has a bad row {row}") from error
+    missing = [corner for corner in CORNERS if corner not in table]
+    if missing:
+        raise RunError(f"{path} has no row for {', '.join(missing)}")
+    return table
+
+
+def plot_drift(spec, before, png, plt):
+    temps = (0, 27, 85)
+    colours = {"tt": "tab:blue", "slow": "tab:red", "fast": "tab:green"}
+    ptat = ptat_ramps(before)
+    figure, axis = plt.subplots(figsize=(5.5, 3.4))
+    for corner in CORNERS:
+        found = values(spec / "drift" / corner / "command.log", ["ramp_0c_us", "ramp_us", "ramp_85c_us", "code"])
+        ramps = [found["ramp_0c_us"], found["ramp_us"], found["ramp_85c_us"]]
+        axis.plot(temps, ramps, marker="o", color=colours[corner], label=f"{corner}, code {found['code']:.0f}")
+        axis.plot(temps, ptat[corner], marker="x", linestyle="--", color=colours[corner], alpha=0.6,
+                  label=f"{corner}, PTAT current")
+    axis.axhspan(1.52, 1.68, color="0.9", zorder=0)
+    axis.set_xlabel("temperature (C)")
+    axis.set_ylabel("held ramp time (us)")
+    axis.set_title("Ramp with the code held from 27 C", fontsize=9)
+    axis.legend(fontsize=6, ncol=2)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(png, dpi=80)
+
+
+def loop_gain(path):
+    """Frequency in Hz, gain in dB and phase in degrees from a loop bench's wrdata file."""
+    if not path.is_file():
+        raise RunError(f"{path} is missing")
+    frequency, gain, phase, previous = [], [], [], None
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if len(fields) != 4:
+            raise RunError(f"{path} has a line of {len(fields)} columns")
+        value = complex(float(fields[1]), float(fields[3]))
+        angle = math.degrees(math.atan2(value.imag, value.real))
+        while previous is not None and angle - previous > 180:
+            angle -= 360
+        while previous is not None and angle - previous < -180:
+            angle += 360
+        previous = angle
+        frequency.append(float(fields[0]))
+        gain.append(20 * math.log10(abs(value)))
+        phase.append(angle)
+    if len(frequency) < 10:
+        raise RunError(f"{path} holds {len(frequency)} points")
+    return frequency, gain, phase
+
+
+def plot_loop(spec, png, plt):
+    colours = {"tt": "tab:blue", "slow": "tab:red", "fast": "tab:green"}
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(5.5, 4.6), sharex=True)
+    for corner in CORNERS:
+        for temp, style in ((0, ":"), (27, "-"), (85, "--")):
+            frequency, gain, phase = loop_gain(spec / "ctat_loop" / f"{corner}_temp_{temp}" / "loop.txt")
+            label = f"{corner} {temp} C"
+            upper.semilogx(frequency, gain, linestyle=style, color=colours[corner], label=label)
+            lower.semilogx(frequency, phase, linestyle=style, color=colours[corner])
+    upper.axhline(0, color="0.5", linewidth=0.8)
+    lower.axhline(-120, color="0.5", linewidth=0.8)
+    upper.set_ylabel("loop gain (dB)")
+    lower.set_ylabel("phase (deg)")
+    lower.set_xlabel("frequency (Hz)")
+    upper.set_title("CTAT loop, broken at the OTA's feedback gate", fontsize=9)
+    upper.legend(fontsize=6, ncol=3)
+    for axis in (upper, lower):
+        axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(png, dpi=80)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("plot", choices=("trim", "supply", "compliance", "matching"))
+    parser.add_argument("plot", choices=("trim", "supply", "compliance", "matching", "drift", "loop"))
     parser.add_argument("spec", help="the spec folder of a sign-off run of signoff/mulref.toml")
     parser.add_argument("png")
     parser.add_argument("--crossings", default="doc/crossings/codes.csv")
+    parser.add_argument("--before", default="doc/drift_ptat.csv", help="held ramps of the PTAT design")
     args = parser.parse_args(argv)
 
     import matplotlib
@@ -182,6 +267,10 @@ def main(argv=None):
             plot_supply(spec, args.png, plt)
         elif args.plot == "compliance":
             plot_compliance(spec, args.png, plt)
+        elif args.plot == "drift":
+            plot_drift(spec, Path(args.before), args.png, plt)
+        elif args.plot == "loop":
+            plot_loop(spec, args.png, plt)
         else:
             plot_matching(spec, args.png, plt)
     except RunError as error:
