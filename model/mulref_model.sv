@@ -20,7 +20,7 @@ module mulref_model (
 
   localparam int Count = 16;
 
-  localparam int RefCurrent     = 0;
+  localparam int DacLine        = 0;
   localparam int DacUnitGain    = 1;
   localparam int DacFixedUnits  = 2;
   localparam int DacBit0Units   = 3;
@@ -38,7 +38,7 @@ module mulref_model (
 
   // Bit 0 to 5 weights follow dac_bit0_units in the same order.
   initial begin
-    names[RefCurrent]     = "ref_current_a";
+    names[DacLine]        = "dac_line_a";
     names[DacUnitGain]    = "dac_unit_gain";
     names[DacFixedUnits]  = "dac_fixed_units";
     for (int b = 0; b < 6; b++) names[DacBit0Units + b] = $sformatf("dac_bit%0d_units", b);
@@ -149,7 +149,7 @@ module mulref_model (
     units = loaded ? values[DacFixedUnits] : 0.0;
     for (int b = 0; b < 6; b++)
       if (trim[b] === 1'b1 && loaded) units += values[DacBit0Units + b];
-    dac_current     = loaded ? values[RefCurrent] * values[DacUnitGain] * units : 0.0;
+    dac_current     = loaded ? values[DacLine] * values[DacUnitGain] * units : 0.0;
     line_current    = loaded ? values[MirrorGain] * dac_current : 0.0;
     replica_current = loaded ? values[ReplicaGain] * line_current : 0.0;
     unit_current    = loaded ? values[OutputUnitGain] * line_current : 0.0;

@@ -29,7 +29,7 @@ CMP_SLOPE = 0.5 / 1.6e-6
 MODEL_SOURCES = ("rtl/mulref_sar.sv", "model/mulref_model.sv", "model/mulref_model_run.sv")
 CELL_SOURCES = ("sg13g2_udp.v", "sg13g2_stdcell.v")
 
-PARAMETERS = ("ref_current_a", "dac_unit_gain", "dac_fixed_units",
+PARAMETERS = ("dac_line_a", "dac_unit_gain", "dac_fixed_units",
               *(f"dac_bit{bit}_units" for bit in range(6)),
               "mirror_gain", "replica_gain", "output_unit_gain", "ramp_cap_f",
               "threshold_v", "cmp_delay_s", "cmp_slope_v_per_s")
@@ -76,7 +76,7 @@ def blocks_deck(header, netlist, vdd):
     trims = "".join(trim_source(bit, schedule, vdd) for bit in range(6))
     dac = "xcore.xdac"
     probes = {
-        "ref": device_current("xcore.xref.xmdiode", "sg13_lv_pmos"),
+        "dac_line": device_current("xcore.xctat.xmdac", "sg13_lv_pmos"),
         "fixed": device_current(f"{dac}.xmfix", "sg13_lv_pmos"),
         "sum": device_current(f"{dac}.xmcas_in", "sg13_lv_nmos"),
         **{f"line{index}": device_current(f"{dac}.xmcas_out{index}", "sg13_lv_nmos") for index in range(2)},
@@ -88,7 +88,7 @@ def blocks_deck(header, netlist, vdd):
                DAC_CODES[1]: (times["stop"] - 0.3, times["stop"])}
 
     measures = []
-    for name in ("ref", "sum", "line0", "line1", "rep0", "rep1", "rep2", "rep3"):
+    for name in ("dac_line", "sum", "line0", "line1", "rep0", "rep1", "rep2", "rep3"):
         measures.append(f"meas tran {name}_held avg {probes[name]} from={held[0]:g}u to={held[1]:g}u")
     for output in range(4):
         measures.append(f"meas tran out{output}_held avg i(vout{output}) from={held[0]:g}u to={held[1]:g}u")
@@ -188,7 +188,7 @@ def parameters(blocks, comparator):
         code = next(code for code in DAC_CODES if bits_of(code)[bit])
         bits.append(positive(blocks, f"bit{bit}_{code}"))
     unit = (fixed + sum(bits)) / TOTAL_UNITS
-    reference = positive(blocks, "ref_held")
+    dac_line = positive(blocks, "dac_line_held")
 
     line = positive(blocks, "line0_held") + positive(blocks, "line1_held")
     replica = sum(positive(blocks, f"rep{index}_held") for index in range(4))
@@ -203,8 +203,8 @@ def parameters(blocks, comparator):
         raise BenchError(f"the comparator flipped {delay:g} s after the crossing")
 
     found = {
-        "ref_current_a": reference,
-        "dac_unit_gain": unit / reference,
+        "dac_line_a": dac_line,
+        "dac_unit_gain": unit / dac_line,
         "dac_fixed_units": fixed / unit,
         **{f"dac_bit{bit}_units": current / unit for bit, current in enumerate(bits)},
         "mirror_gain": line / positive(blocks, "sum_held"),
@@ -288,7 +288,7 @@ def ngspice(folder, name, deck, names):
 
 
 def block_names():
-    names = ["ref_held", "sum_held", "line0_held", "line1_held", *(f"rep{index}_held" for index in range(4)),
+    names = ["dac_line_held", "sum_held", "line0_held", "line1_held", *(f"rep{index}_held" for index in range(4)),
              *(f"out{output}_held" for output in range(4)), "tap_held", "t_release", "t_cross"]
     for code in DAC_CODES:
         names.append(f"fixed_{code}")

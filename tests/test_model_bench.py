@@ -15,11 +15,11 @@ from model_bench import BenchError  # noqa: E402
 from trim_search import SearchError, read_values  # noqa: E402
 
 
-# Block values of a nominal design: 9 nA units on a 0.5 uA reference, a 1:2
+# Block values of a nominal design: 9 nA units on a 0.25 uA DAC line, a 1:2
 # mirror, a replica of four 250 nA units and a 3.2 pF ramp to 0.5 V.
 def nominal_blocks():
     unit = 9e-9
-    blocks = {"ref_held": 0.5e-6, "sum_held": 62 * unit, "line0_held": 62 * unit, "line1_held": 62 * unit,
+    blocks = {"dac_line_held": 0.25e-6, "sum_held": 62 * unit, "line0_held": 62 * unit, "line1_held": 62 * unit,
               "tap_held": 0.5, "t_release": 4e-6}
     line = 124 * unit
     for index in range(4):
@@ -38,8 +38,8 @@ class Parameters(unittest.TestCase):
 
     def test_known_answer(self):
         found = model_bench.parameters(nominal_blocks(), {"cmp_delay": 15e-9})
-        self.assertAlmostEqual(found["ref_current_a"], 0.5e-6)
-        self.assertAlmostEqual(found["dac_unit_gain"], 0.018)
+        self.assertAlmostEqual(found["dac_line_a"], 0.25e-6)
+        self.assertAlmostEqual(found["dac_unit_gain"], 0.036)
         self.assertAlmostEqual(found["dac_fixed_units"], 30.0)
         for bit in range(6):
             self.assertAlmostEqual(found[f"dac_bit{bit}_units"], 1 << bit)

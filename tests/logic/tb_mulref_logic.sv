@@ -72,13 +72,13 @@ module tb_mulref_logic;
   localparam int Parameters = 16;
 
   string parameter_names[Parameters] = '{
-    "ref_current_a", "dac_unit_gain", "dac_fixed_units",
+    "dac_line_a", "dac_unit_gain", "dac_fixed_units",
     "dac_bit0_units", "dac_bit1_units", "dac_bit2_units", "dac_bit3_units", "dac_bit4_units", "dac_bit5_units",
     "mirror_gain", "replica_gain", "output_unit_gain", "ramp_cap_f", "threshold_v", "cmp_delay_s", "cmp_slope_v_per_s"
   };
   real parameter_values[Parameters];
 
-  real ref_current, unit_gain, fixed_units, mirror_gain, replica_gain;
+  real dac_line, unit_gain, fixed_units, mirror_gain, replica_gain;
   real output_unit_gain, ramp_cap, threshold, cmp_delay, cmp_slope;
   real bit_units[6];
 
@@ -116,7 +116,7 @@ module tb_mulref_logic;
       $display("ERROR %s: %s missing from %s", case_name, parameter_names[k], path);
       return 1'b0;
     end
-    ref_current      = parameter_values[0];
+    dac_line         = parameter_values[0];
     unit_gain        = parameter_values[1];
     fixed_units      = parameter_values[2];
     for (int b = 0; b < 6; b++) bit_units[b] = parameter_values[3 + b];
@@ -137,7 +137,7 @@ module tb_mulref_logic;
   function automatic real line_current(input logic [5:0] code);
     real units = fixed_units;
     for (int b = 0; b < 6; b++) if (code[b]) units += bit_units[b];
-    return mirror_gain * ref_current * unit_gain * units;
+    return mirror_gain * dac_line * unit_gain * units;
   endfunction
 
   function automatic real slope(input logic [5:0] code);

@@ -27,8 +27,8 @@ MIN_MARGIN_NS = 0.05
 # Bit weights as a measured DAC would give them, kept monotonic.
 CORNERS = {
     "typical": {
-        "ref_current_a":     0.50e-6,
-        "dac_unit_gain":     0.0178,
+        "dac_line_a":        0.23e-6,
+        "dac_unit_gain":     0.0387,
         "dac_fixed_units":   30.0,
         "dac_bits":          (1.01, 1.99, 4.02, 7.97, 16.05, 31.90),
         "mirror_gain":       2.0,
@@ -39,8 +39,8 @@ CORNERS = {
         "cmp_slope_v_per_s": 3.125e5,
     },
     "slow": {
-        "ref_current_a":     0.47e-6,
-        "dac_unit_gain":     0.0176,
+        "dac_line_a":        0.21e-6,
+        "dac_unit_gain":     0.0394,
         "dac_fixed_units":   30.2,
         "dac_bits":          (0.98, 2.03, 3.96, 8.04, 15.90, 32.20),
         "mirror_gain":       1.97,
@@ -51,8 +51,8 @@ CORNERS = {
         "cmp_slope_v_per_s": 2.8e5,
     },
     "fast": {
-        "ref_current_a":     0.53e-6,
-        "dac_unit_gain":     0.0180,
+        "dac_line_a":        0.26e-6,
+        "dac_unit_gain":     0.0367,
         "dac_fixed_units":   29.8,
         "dac_bits":          (1.02, 1.97, 4.03, 7.95, 16.10, 31.80),
         "mirror_gain":       2.03,
@@ -108,7 +108,7 @@ class CaseError(Exception):
 
 def replica_current(corner, code):
     units = corner["dac_fixed_units"] + sum(weight for bit, weight in enumerate(corner["dac_bits"]) if code >> bit & 1)
-    return corner["ref_current_a"] * corner["dac_unit_gain"] * units * corner["mirror_gain"] * corner["replica_gain"]
+    return corner["dac_line_a"] * corner["dac_unit_gain"] * units * corner["mirror_gain"] * corner["replica_gain"]
 
 
 def crossing_ns(corner, cap, code):
@@ -192,7 +192,7 @@ def case_text(name, corner, kind, value, cap, code):
         about = f"search ends at code {code}"
     bits = corner["dac_bits"]
     rows = [
-        ("ref_current_a",     corner["ref_current_a"]),
+        ("dac_line_a",        corner["dac_line_a"]),
         ("dac_unit_gain",     corner["dac_unit_gain"]),
         ("dac_fixed_units",   corner["dac_fixed_units"]),
         *((f"dac_bit{bit}_units", weight) for bit, weight in enumerate(bits)),
