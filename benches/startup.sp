@@ -77,11 +77,11 @@ let final    = ifix[last]
 let ictat    = abs(@n.xctat.xmc.nsg13_lv_pmos[ids])
 let ictat_ua = ictat[last] / 1u
 
-* A reference that has not started leaves far less than 3 nA a unit, and a
-* CTAT loop left at zero current far less than 50 nA in Mc. The band means
+* A reference that has not started leaves the DAC line far below 3 nA a unit,
+* and a CTAT loop left at zero current far below 50 nA in Mc. The band means
 * nothing then, so the whole run after the crossing is reported.
 if final < 90n
-  echo "reference did not start"
+  echo "DAC line did not start"
   let start_us = (t_stop - t_cross) / 1u
 else
   if ictat_ua < 0.05
