@@ -19,8 +19,8 @@ Every row of the specification is met at every corner that it names, except
 the stretch row on the ramp's temperature drift, which the architecture does
 not aim to meet. The figures below come from the clean-clone CI run of
 2026-12-22 on commit 0982a1e, which ended in SIGNOFF PASS on both
-configurations. The datasheet (section 5) gives the corners, the sources and
-the project's own rows.
+configurations, except where a row names a later run. The datasheet
+(section 5) gives the corners, the sources and the project's own rows.
 
 | Row | Limit | Worst figure | Source | Status |
 |-----|-------|--------------|--------|--------|
@@ -29,23 +29,29 @@ the project's own rows.
 | ready_time | at most 25 us | 21.44 us at tt | calibrate, extracted array | met |
 | supply_current | at most 6 uA | 3.51 uA at tt | calibrate_gates, extracted array | met |
 | supply_shift | at most 3% | 1.06% at slow | supply, extracted array | met |
-| match0 to match3 | at most 1.5% | 0.72% (output 2) | mismatch, extracted array | met |
+| match0 to match3 | at most 1.5% | 0.62% (output 3) | mismatch on commit 717c373, extracted array | met |
 | dac_span_down, dac_span_up | at least 35% | 51.2%, 49.6% at fast | dac, extracted array | met |
-| startup | at most 3 us | 1.27 us at slow | startup, schematic | met |
-| model_agreement | at most 1 LSB | 0 LSB at every corner | model against transistors with the extracted array | met |
+| startup | at most 3 us | 5.31 us at tt, 50 us ramp | startup on commit a6ef127, schematic | missed |
+| model_agreement | at most 1 LSB | 0 LSB at every corner (codes 27, 40 and 15) | model on commit 717c373, against transistors with the extracted array | met |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | logic, model | met |
 | flow_route | 0 violations | 0 | flow, routed SAR | met |
 | flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | at least 0 ns | 0.059, 0.367, 0.382, 0.121 ns | flow, routed SAR | met |
 | array_match | at most 1.5% | 0.74% | array, extracted array | met |
 | ramp_drift (stretch) | at most 5% | 17.7% at tt | drift, extracted array | missed |
 
-signoff/pending lists what is not met. That is the stretch row, and the
-project row drift_corners, which holds the same drift at the slow and fast
-corners and gave 17.0% at slow on commit f52f827 (the fast corner was not
-run). The project row ramp_mismatch, on the 3-sigma spread of the trimmed
-ramp over the mismatch samples, was added without a run. The unit array is
-drawn and extracted, and every other analog block is a schematic with
-estimated wire loads. The datasheet (section 11) lists the known limits.
+signoff/pending lists what is not met. That is the stretch row, the project
+row drift_corners, which holds the same drift at the slow and fast corners and
+gave 17.0% at slow on commit f52f827 (the fast corner was not run), and two
+start-up rows. Since the start-up bench holds the CTAT loop and judges the DAC
+line within 1%, the startup row misses on the 50 us ramp at tt (5.31 us), and
+the project row startup_ctat_zero, the CTAT loop started from zero current,
+misses at tt (3.27 us) and slow (4.53 us), both on commit a6ef127. The project
+row ramp_mismatch, on the 3-sigma spread of the trimmed ramp over the mismatch
+samples, was met at 1.541 to 1.635 us in
+`signoff sim signoff/mulref.toml mismatch --corner tt -j 2` on commit 717c373.
+The unit array is drawn and extracted, and every other analog block is a
+schematic with estimated wire loads. The datasheet (section 11) lists the
+known limits.
 
 ## 2. Files
 

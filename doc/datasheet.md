@@ -197,11 +197,11 @@ corners that it names.
 | Trimmed bias ready after reset release (ready_time) | at most 25 us | 21.44 us | tt | calibrate, extracted array | met, 21.38 us at slow, 21.42 us at fast |
 | Supply current after calibration, outputs excluded (supply_current) | at most 6 uA | 3.51 uA | tt | calibrate_gates, extracted array | met |
 | Output change over 1.08 to 1.32 V at 1x, code held from 1.2 V (supply_shift) | at most 3% | 1.06% | slow | supply, extracted array | met, 0.94% at tt, 0.88% at fast |
-| Output deviation from the four-output mean at 1x, sigma (match0 to match3) | at most 1.5% | 0.72% (output 2) | tt, 30 samples | mismatch, extracted array | met, 0.62%, 0.63% and 0.71% for outputs 0, 1 and 3 |
+| Output deviation from the four-output mean at 1x, sigma (match0 to match3) | at most 1.5% | 0.62% (output 3) | tt, 30 samples | mismatch on commit 717c373, extracted array | met, 0.60%, 0.59% and 0.55% for outputs 0, 1 and 2 |
 | DAC span below the mid code (dac_span_down) | at least 35% | 51.2% | fast | dac, extracted array | met |
 | DAC span above the mid code (dac_span_up) | at least 35% | 49.6% | fast | dac, extracted array | met |
-| Reference start-up, 1 us and 50 us supply ramps (startup) | at most 3 us | 1.27 us | slow, 1 us ramp | startup, schematic | met |
-| Model's trim code against the transistors' (model_agreement) | at most 1 LSB | 0 LSB | every corner | model, model and transistors with the extracted array | met, codes 27, 47 and 8 at tt, slow and fast |
+| Reference and CTAT loop start-up, DAC line within 1%, 1 us and 50 us supply ramps (startup) | at most 3 us | 5.31 us | tt, 50 us ramp | startup on commit a6ef127, schematic | missed and pending, 1.67 us at slow and 1.54 us at fast |
+| Model's trim code against the transistors' (model_agreement) | at most 1 LSB | 0 LSB | every corner | model, model and transistors with the extracted array | met, codes 27, 40 and 15 at tt, slow and fast in the model bench on commit 717c373 |
 | Logic bench around the model (logic_bench) | 0 failures | 0 failures | | logic, model | met, 30 runs and 1874 checks |
 | Reset test (logic_reset) | 0 unknown outputs | 0 | | logic, model | met |
 | SAR routed by the OpenROAD flow (flow_route) | 0 violations | 0 | | flow, routed layout | met |
@@ -236,7 +236,8 @@ specification's rows would not show.
 | Other outputs during a 1x to 4x ratio step, at any instant (ratio_others) | at most 1% | 0.50% | slow | ratio_step, extracted array | met |
 | Switched output within 1% after a ratio step (ratio_settle) | at most 2 us | 0.074 us | fast | ratio_step, extracted array | met |
 | Output change over 0 to 0.55 V, 1x and 4x, code 63 (compliance) | at most 1% | 0.023% | fast | compliance, extracted array | met |
-| Check ramp after trim, 3 sigma about the mean of 30 mismatch samples (ramp_mismatch) | 1.52 to 1.68 us | not run | tt, 30 samples | mismatch, extracted array | not run since the row was added |
+| Check ramp after trim, 3 sigma about the mean of 30 mismatch samples (ramp_mismatch) | 1.52 to 1.68 us | 1.541 to 1.635 us | tt, 30 samples | mismatch on commit 717c373, extracted array | met, mean 1.588 us, sigma 15.6 ns |
+| DAC line within 1% after the CTAT loop starts from zero current, reference running (startup_ctat_zero) | at most 3 us | 4.53 us | slow | startup on commit a6ef127, schematic | missed and pending, 3.27 us at tt and 2.19 us at fast |
 | Ramp time over 0 to 85 C, code held from 27 C, slow and fast corners (drift_corners) | at most 5% | 17.0% | slow | drift on commit f52f827, extracted array | missed and pending, fast not run |
 
 ### 5.4 Other characteristics
@@ -254,9 +255,26 @@ the source names another.
 | Comparator tail V_SD at the crossing (mV) | 304 | 136 | 487 | cmp, schematic |
 | Comparator and threshold supply current while deciding (uA) | 15.1 | 10.3 | 23.3 | cmp, schematic |
 | Comparator and threshold supply current after cal_en falls (nA) | 0.27 | 0.04 | 28.6 | cmp, schematic |
-| Reference start-up, 1 us supply ramp (us) | 0.16 | 1.27 | 0.45 | startup, schematic |
+| Start-up of the reference and CTAT loop, DAC line within 1%, 1 us supply ramp (us) | 1.34 | 1.67 | 1.31 | startup on commit a6ef127, schematic |
+| Start-up of the reference and CTAT loop, DAC line within 1%, 50 us supply ramp (us) | 5.31 | 0.41 | 1.54 | startup on commit a6ef127, schematic |
+| Start of the CTAT loop from zero current, DAC line within 1% (us) | 3.27 | 4.53 | 2.19 | startup on commit a6ef127, schematic |
+| Reference supply current (uA) | 0.946 | 0.783 | 1.274 | startup on commit a6ef127, schematic |
+| CTAT current in Mc (nA) | 289.7 | 280.6 | 274.4 | startup on commit a6ef127, schematic |
+| DAC line current in Mdac (nA) | 230.9 | 207.0 | 261.4 | startup on commit a6ef127, schematic |
+| DAC unit current into 0.45 V (nA) | 8.96 | 8.00 | 10.18 | startup on commit a6ef127, schematic |
 | Output pin capacitance at 1x, iout0 at 0 to 0.55 V (fF) | 25.4 to 26.1 | | | pin_cap on commit 54c4528, extracted array |
 | Output pin capacitance at 4x, iout0 at 0 to 0.55 V (fF) | 26.2 to 27.1 | | | pin_cap on commit 54c4528, extracted array |
+
+The start-up figures run from the supply crossing 1.08 V until the current of
+the 30 fixed DAC units, which sit on vbp_dac, stays within 1% of its value at
+the end of the run. The zero-current case starts with the supply up and the
+reference running, Mc off (vbp_c at vdd) and x at 0 V, and runs from the start
+of the simulation. Its final DAC line current equals that of the ramp cases at
+every corner, so the CTAT loop leaves that state, but the DAC line overshoots
+by 36 to 56% while x charges (failure note ctat-zero-start-windup). While the
+50 us ramp still rises at tt, the DAC line runs 0.6 to 1.3% low, because the
+CTAT loop's compensation capacitor takes current from the rising supply
+(failure note ctat-miller-supply-ramp).
 
 The unit current follows C·V/t of the cap_cmim corner, because the trim sets
 the ramp time and not the current. It is therefore 10% higher at slow, where
@@ -425,7 +443,7 @@ The real-number model (model/mulref_model.sv) runs the SAR's RTL unchanged
 against the equations below, and it is what chip simulation uses. With trim
 bits b_k, DAC bit weights N_k and N_fixed fixed units,
 
-    I_dac     = I_ref · g_unit · (N_fixed + Σ b_k · N_k)
+    I_dac     = I_vbpdac · g_unit · (N_fixed + Σ b_k · N_k)
     I_line    = G_mirror · I_dac
     I_replica = G_replica · I_line
     I_unit    = G_out · I_line
@@ -433,10 +451,11 @@ bits b_k, DAC bit weights N_k and N_fixed fixed units,
     S         = I_replica / C_ramp
     t_flip    = t_release + V_th / S + t_d0 · √(S_0 / S)
 
-where t_release is the fall of ramp_rst, V_th the threshold and t_d0 the
-comparator delay measured at the slope S_0. The delay goes as the inverse
-square root of the slope because a 5T OTA driven by a slow ramp integrates its
-own output. The comparator output is high from t_flip while the ramp is
+where I_vbpdac is the DAC line current, which flows in the diode Mdac of
+mulref_ctat whose gate line vbp_dac biases the DAC units, t_release is the
+fall of ramp_rst, V_th the threshold and t_d0 the comparator delay measured
+at the slope S_0. The delay goes as the inverse square root of the slope
+because a 5T OTA driven by a slow ramp integrates its own output. The comparator output is high from t_flip while the ramp is
 released and cal_en is high. A change of the code while the ramp runs
 reschedules the flip.
 
@@ -447,29 +466,30 @@ stops on a missing, repeated, unknown, non-numeric or non-positive entry,
 because a silent default would hide a failed block run. The model bench
 (scripts/model_bench.py) writes that file at each corner from two short
 transistor runs through the sign-off header and netlist. The first run holds
-the reference, the DAC, the mirror, the replica and the outputs at code 32
-with the ramp released as in the search, then at codes 21 and 42, so that each
-bit is steered to the sum at one of the two. The second run drives the
+the reference, the CTAT loop, the DAC, the mirror, the replica and the
+outputs at code 32 with the ramp released as in the search, then at codes 21
+and 42, so that each bit is steered to the sum at one of the two. The second run drives the
 comparator and its threshold with a ramp of the trimmed slope (0.5 V in
-1.6 us) and loads it as in the cmp bench. The parameters of the CI run are
-given below.
+1.6 us) and loads it as in the cmp bench. The parameters below come from
+`signoff sim signoff/mulref.toml model --corner CORNER -j 1` on commit 717c373,
+with the extracted array.
 
 | Parameter | tt | slow | fast |
 |-----------|----|------|------|
-| I_ref, reference branch current (nA) | 495.5 | 408.4 | 669.1 |
-| g_unit, one DAC unit over I_ref | 0.01799 | 0.01793 | 0.01807 |
-| N_fixed, fixed units | 30.013 | 30.007 | 30.022 |
-| N_0, bit 0 units | 0.995 | 0.998 | 0.999 |
-| N_1, bit 1 units | 1.980 | 1.987 | 1.978 |
-| N_2, bit 2 units | 4.002 | 4.003 | 4.002 |
-| N_3, bit 3 units | 7.989 | 7.993 | 7.968 |
-| N_4, bit 4 units | 16.011 | 16.009 | 16.020 |
-| N_5, bit 5 units | 32.011 | 32.003 | 32.011 |
-| G_mirror, line current over DAC current | 2.0049 | 2.0017 | 2.0108 |
-| G_replica, replica over line current | 0.9949 | 0.9892 | 0.9974 |
-| G_out, output unit over line current | 0.2487 | 0.2472 | 0.2504 |
-| C_ramp, effective ramp capacitance (pF) | 3.246 | 3.554 | 2.930 |
-| V_th, threshold (mV) | 500.7 | 498.4 | 504.3 |
+| I_vbpdac, DAC line current of Mdac (nA) | 230.9 | 207.0 | 261.4 |
+| g_unit, one DAC unit over I_vbpdac | 0.03875 | 0.03858 | 0.03887 |
+| N_fixed, fixed units | 30.014 | 30.004 | 30.037 |
+| N_0, bit 0 units | 0.995 | 0.999 | 0.998 |
+| N_1, bit 1 units | 1.978 | 1.989 | 1.963 |
+| N_2, bit 2 units | 4.002 | 4.004 | 4.003 |
+| N_3, bit 3 units | 7.987 | 7.996 | 7.949 |
+| N_4, bit 4 units | 16.013 | 16.009 | 16.029 |
+| N_5, bit 5 units | 32.010 | 32.000 | 32.022 |
+| G_mirror, line current over DAC current | 2.0052 | 2.0014 | 2.0134 |
+| G_replica, replica over line current | 0.9942 | 0.9925 | 0.9966 |
+| G_out, output unit over line current | 0.2486 | 0.2481 | 0.2505 |
+| C_ramp, effective ramp capacitance (pF) | 3.244 | 3.565 | 2.930 |
+| V_th, threshold (mV) | 500.6 | 498.7 | 504.4 |
 | t_d0, comparator delay at S_0 (ns) | 14.40 | 17.30 | 12.60 |
 | S_0, slope of the delay run (V/us) | 0.3125 | 0.3125 | 0.3125 |
 
@@ -477,15 +497,15 @@ given below.
 
 The model bench runs the model in Icarus on the parameter file of its corner,
 and the transistor trim search on the same netlist, which searches the codes
-as the SAR does with the analog blocks alone. Its figures in the same CI run
+as the SAR does with the analog blocks alone. Its figures in the same runs
 are given below.
 
 | Figure | tt | slow | fast |
 |--------|----|------|------|
-| Model code | 27 | 47 | 8 |
-| Transistor code | 27 | 47 | 8 |
+| Model code | 27 | 40 | 15 |
+| Transistor code | 27 | 40 | 15 |
 | Difference (model_agreement, at most 1 LSB) | 0 | 0 | 0 |
-| Model ramp after trim (us) | 1.604 | 1.587 | 1.605 |
+| Model ramp after trim (us) | 1.598 | 1.601 | 1.612 |
 | Model comparator delay on its trimmed ramp (ns) | 14.4 | 17.3 | 12.6 |
 | Model ready after reset release (us) | 20.55 | 20.55 | 20.55 |
 
@@ -494,7 +514,7 @@ release, while the transistors' ready_time also waits for the outputs to
 settle within 1%. The model holds no supply
 dependence, no settling of vbp_t and no temperature drift, so it must not be
 used for the supply, matching or start-up figures of section 5. The bench
-took about 0.4 CPU minutes a corner in that run.
+took about 0.4 CPU minutes a corner in the CI run of section 5.1.
 
 ## 10. Logic
 
@@ -590,6 +610,11 @@ The limits below are known and are not covered by any row that CI judges.
   typical process and 17 C, where the right code lies near 32. The search at
   slow ends at code 47, far from 32, so bit 5 is decided correctly there, but
   the reference and vbp_t are not yet settled to 0.3% at the end of WAIT.
+- **Start-up of the CTAT loop.** The DAC line settles within 1% too late in
+  two cases of section 5.4: 5.31 us after the supply crosses 1.08 V on the
+  50 us ramp at tt, and 3.27 us at tt and 4.53 us at slow from the CTAT
+  loop's zero-current state, against 3 us. Both rows are pending until
+  mulref_ctat is changed.
 - **Calibration charge.** The generator draws about 24 uA for 20 us while
   calibrating (section 5.5), about seven times its current after calibration.
 - **Layout.** Only the unit array is drawn. The reference, DAC periphery,

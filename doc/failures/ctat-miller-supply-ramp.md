@@ -1,0 +1,26 @@
+# The CTAT loop's Miller capacitor takes current from a rising supply
+
+## 1. Failure
+
+With the CTAT loop in the start-up bench, the 50 us supply ramp at tt gave start_us = 5.31 us against the 3 us of the startup row. The 30 fixed DAC units were 0.93% below their final current when the supply crossed 1.08 V, stayed 0.6 to 1.3% low while the supply rose, and fell to 1.09% low at 50.13 us, just after the ramp stopped, before they settled. The band of the bench is 1%, so that short excursion of 0.09% beyond it sets the figure. The 1 us ramp (1.34 us) and the slow and fast corners (0.41 and 1.54 us on the 50 us ramp) met the row.
+
+## 2. Cause
+
+The compensation Cm (cap_cmim of 16 x 16 um, about 384 fF) and Rz run from vbp_c to x. vbp_c is a PMOS gate line and follows vdd, while x is held at the PNP's emitter voltage, so a supply that rises at 24 mV/us (1.2 V in 50 us) drives about 9.2 nA through Cm into x. R_2 still takes V_EB/R_2, so Mc carries that much less, and so does its copy Mc2 into the sum diode. The OTA must also supply that current at vbp_c, which needs an input offset of a few millivolts and lifts x.
+
+The currents below come from a hand-run copy of the bench deck at tt on the 50 us ramp, with `wrdata` added, on commit a6ef127. The first column is taken at 49.93 us, while the supply still rises, and the second at the end of the run.
+
+| Current or voltage | Supply rising | Final  | Change |
+|--------------------|---------------|--------|--------|
+| Mc (CTAT current)  | 281.7 nA      | 289.7 nA | −2.8% |
+| Mc2 (CTAT copy)    | 128.5 nA      | 132.2 nA | −2.8% |
+| Mp (PTAT copy)     | 98.9 nA       | 98.0 nA  | +0.9% |
+| Mdac (DAC line)    | 228.9 nA      | 230.9 nA | −0.9% |
+| 30 fixed DAC units | 267.1 nA      | 268.7 nA | −0.6% |
+| x                  | 695.7 mV      | 692.2 mV | +3.5 mV |
+
+When the ramp stops, the displacement current ends at once while the reference's own excess current (955 nA against 946 nA) decays over about 1 us, and the DAC line passes through its lowest point before both settle.
+
+## 3. Fix
+
+The fix lies in mulref_ctat and is not made on this branch, so the startup row is listed as pending. The compensation should not take current from a net that follows vdd into x. A capacitor from vbp_c to vdd, with vbp_c as the dominant pole, moves vbp_c with the supply without any current into x, and a smaller Cm would lower the error in proportion. Neither was tried, and either change must keep the 60° of the ctat_phase_margin row.
