@@ -614,7 +614,9 @@ The limits below are known and are not covered by any row that CI judges.
   two cases of section 5.4: 5.31 us after the supply crosses 1.08 V on the
   50 us ramp at tt, and 3.27 us at tt and 4.53 us at slow from the CTAT
   loop's zero-current state, against 3 us. Both rows are pending until
-  mulref_ctat is changed.
+  mulref_ctat is changed. The 50 us ramp also gave 9.59 us at the crossings
+  cold_high and fast_cold, both at 1.32 V, in the start-up bench alone on
+  commit 36276a4, outside `make crossings`.
 - **Calibration charge.** The generator draws about 24 uA for 20 us while
   calibrating (section 5.5), about seven times its current after calibration.
 - **Layout.** Only the unit array is drawn. The reference, DAC periphery,

@@ -21,6 +21,15 @@ The currents below come from a hand-run copy of the bench deck at tt on the 50 u
 
 When the ramp stops, the displacement current ends at once while the reference's own excess current (955 nA against 946 nA) decays over about 1 us, and the DAC line passes through its lowest point before both settle.
 
+The same bench at the crossings of signoff/crossings/mulref_crossings.toml (`signoff sim signoff/crossings/mulref_crossings.toml startup --corner CROSSING`, on commit 36276a4) gave the start_us values below. At 1.32 V the supply still rises for 9.1 us after it crosses 1.08 V, and the DAC line stays outside the band until the ramp stops.
+
+| Crossing  | Supply | 1 us ramp | 50 us ramp |
+|-----------|--------|-----------|------------|
+| cold_high | 1.32 V | 1.67 us   | 9.59 us    |
+| fast_cold | 1.32 V | 1.55 us   | 9.59 us    |
+| hot_low   | 1.08 V | 1.36 us   | 0          |
+| slow_hot  | 1.08 V | 1.58 us   | 0          |
+
 ## 3. Fix
 
 The fix lies in mulref_ctat and is not made on this branch, so the startup row is listed as pending. The compensation should not take current from a net that follows vdd into x. A capacitor from vbp_c to vdd, with vbp_c as the dominant pole, moves vbp_c with the supply without any current into x, and a smaller Cm would lower the error in proportion. Neither was tried, and either change must keep the 60° of the ctat_phase_margin row.
