@@ -15,14 +15,14 @@ C {opin.sym} -1600 -240 0 1 {name=p5 lab=vbp_dac}
 T {----------------------------------------
 PNP and its PTAT bias
 ----------------------------------------} -1660 -200 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1400 0 0 0 {name=Mpe l=4u w=10u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} -1400 0 0 0 {name=Mpe l=4u w=6.5u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.87p ad=1.7p ps=18.48u pd=16.8u}
+as=1.19p ad=1.19p ps=11.76u pd=11.76u}
 C {lab_pin.sym} -1380 -30 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -1380 30 0 1 {name=l2 sig_type=std_logic lab=emitter}
 C {lab_pin.sym} -1420 0 0 0 {name=l3 sig_type=std_logic lab=vbp_ref}
 C {lab_pin.sym} -1380 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {20 reference fingers, 0.18 uA PTAT} -1360 40 0 0 0.2 0.2 {}
+T {13 reference fingers, 0.12 uA PTAT} -1360 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/pnpMPA.sym} -1400 200 0 0 {name=Q1 model=pnpMPA spiceprefix=X w=1.0e-6 l=2.0e-6 m=1}
 C {lab_pin.sym} -1380 170 0 1 {name=l5 sig_type=std_logic lab=emitter}
 C {lab_pin.sym} -1420 200 0 0 {name=l6 sig_type=std_logic lab=vss}
@@ -47,14 +47,14 @@ C {lab_pin.sym} -980 230 0 1 {name=l13 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -1020 200 0 0 {name=l14 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} -980 200 0 1 {name=l15 sig_type=std_logic lab=vss}
 T {tail diode} -960 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -800 200 0 0 {name=Mtail l=4u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 200 0 0 {name=Mtail l=4u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=5.36u pd=5.36u}
+as=1.02p ad=0.68p ps=8.04u pd=5.36u}
 C {lab_pin.sym} -780 170 0 1 {name=l16 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -780 230 0 1 {name=l17 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -820 200 0 0 {name=l18 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} -780 200 0 1 {name=l19 sig_type=std_logic lab=vss}
-T {0.24 uA, slews Cm by 0.5 V/us} -760 240 0 0 0.2 0.2 {}
+T {0.31 uA, slews Cm at 1.2 V/us} -760 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -800 0 0 0 {name=Minx l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
