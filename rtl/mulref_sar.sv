@@ -18,7 +18,10 @@ module mulref_sar (
   // Sequence lengths, in clocks
   // --------------------------------------------------------------------------
 
-  localparam int WaitClocks       = 32;
+  // WAIT is 48 clocks because at the slow corner reset is released as the
+  // supply ramp ends, and the reference and vbp_t need about 4 us from there
+  // (failure note wait-drift-slow).
+  localparam int WaitClocks       = 48;
   localparam int RampClocks       = 16;
   localparam int DecideClocks     = 2;
   localparam int CheckSettleClocks = 4;
@@ -37,12 +40,12 @@ module mulref_sar (
   } state_t;
 
   // Bit 5 settles in WAIT, so only bits 4 to 0 have a SETTLE of their own.
-  function automatic logic [4:0] settle_last(input logic [2:0] bit_index);
+  function automatic logic [5:0] settle_last(input logic [2:0] bit_index);
     case (bit_index)
-      3'd4:    settle_last = 5'd9;
-      3'd3:    settle_last = 5'd7;
-      3'd2:    settle_last = 5'd5;
-      default: settle_last = 5'd3;
+      3'd4:    settle_last = 6'd9;
+      3'd3:    settle_last = 6'd7;
+      3'd2:    settle_last = 6'd5;
+      default: settle_last = 6'd3;
     endcase
   endfunction
 
@@ -92,31 +95,31 @@ module mulref_sar (
   // --------------------------------------------------------------------------
 
   state_t     state;
-  logic [4:0] count;
+  logic [5:0] count;
   logic [2:0] bit_index;
 
   always_ff @(posedge gclk or negedge run_n) begin
     if (!run_n) begin
       state     <= StateWait;
-      count     <= 5'(WaitClocks - 1);
+      count     <= 6'(WaitClocks - 1);
       bit_index <= 3'd5;
       trim      <= 6'b100000;
       ramp_rst  <= 1'b1;
       cal_en    <= 1'b1;
       ready     <= 1'b0;
-    end else if (count != 5'd0) begin
-      count <= count - 5'd1;
+    end else if (count != 6'd0) begin
+      count <= count - 6'd1;
     end else begin
       case (state)
         StateWait, StateSettle: begin
           state    <= StateRamp;
-          count    <= 5'(RampClocks - 1);
+          count    <= 6'(RampClocks - 1);
           ramp_rst <= 1'b0;
         end
 
         StateRamp: begin
           state    <= StateDecide;
-          count    <= 5'(DecideClocks - 1);
+          count    <= 6'(DecideClocks - 1);
           ramp_rst <= 1'b1;
         end
 
@@ -124,7 +127,7 @@ module mulref_sar (
           if (cmp_sync[1]) trim[bit_index] <= 1'b0;
           if (bit_index == 3'd0) begin
             state <= StateCheckSettle;
-            count <= 5'(CheckSettleClocks - 1);
+            count <= 6'(CheckSettleClocks - 1);
           end else begin
             trim[bit_index - 3'd1] <= 1'b1;
             bit_index              <= bit_index - 3'd1;
@@ -135,13 +138,13 @@ module mulref_sar (
 
         StateCheckSettle: begin
           state    <= StateCheckRamp;
-          count    <= 5'(CheckRampClocks - 1);
+          count    <= 6'(CheckRampClocks - 1);
           ramp_rst <= 1'b0;
         end
 
         StateCheckRamp: begin
           state    <= StateHold;
-          count    <= 5'(HoldClocks - 1);
+          count    <= 6'(HoldClocks - 1);
           ramp_rst <= 1'b1;
           cal_en   <= 1'b0;
         end

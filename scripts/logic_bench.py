@@ -20,12 +20,12 @@ CLOCK_LIMIT = 2000
 # Second resets, by case and clock after the first release
 RESET_RUNS = (
     ("typical_code27",        1),     # SYNC
-    ("typical_code27",        40),    # first ramp
-    ("typical_code27",        95),    # ramp of bit 3
-    ("edge16_before_trial28", 105),   # decision of bit 3
-    ("slow_code47",           140),   # ramp of bit 1
-    ("typical_code63",        190),   # check ramp
-    ("fast_code07",           202),   # HOLD
+    ("typical_code27",        56),    # first ramp
+    ("typical_code27",        111),   # ramp of bit 3
+    ("edge16_before_trial28", 121),   # decision of bit 3
+    ("slow_code47",           156),   # ramp of bit 1
+    ("typical_code63",        206),   # check ramp
+    ("fast_code07",           218),   # HOLD
 )
 
 CASE_LINE = re.compile(
