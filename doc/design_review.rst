@@ -246,5 +246,13 @@ architecture and have not had a review of their own.
        cmp_threshold in ``make crossings``.
    * - The outputs now settle about 0.7 us after ready, because cal_en's fall
        kicks vbp_ref through the threshold's mirrors.
-     - Not mended; the margin to 25 us is about 3.7 us.
+     - Not mended; the margin to 25 us is about 2.0 us with the 48-clock WAIT
+       (22.98 us at slow on commit 8b684b2).
      - Row ready_time.
+   * - WAIT is 48 clocks in place of 32, the SAR's counter is six bits wide,
+       and ready rises 222 clocks (22.2 us) after reset release.
+     - At the slow corner reset is released as the supply ramp ends, and the
+       output still moved by 0.53% over the last microsecond of a 32-clock
+       WAIT (failure note wait-drift-slow).
+     - Project row wait_settle at every corner; rows ready_time and
+       logic_bench; ``make test-sar``.

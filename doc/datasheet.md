@@ -15,7 +15,7 @@ and each output delivers 1x to 4x of it through a low-voltage cascode.
 The generator is meant for the delay cells of an energy-harvested temperature
 tag, whose pulse-width and pulse-position delays are set by the same capacitor
 type and the same 0.5 V threshold. Calibration starts when reset is released at
-1.08 V, takes 20.6 us, and then the replica, the comparator and the threshold
+1.08 V, takes 22.2 us, and then the replica, the comparator and the threshold
 are switched off and the code is held until the next reset.
 
 The main features are listed below.
@@ -140,7 +140,7 @@ the 10 MHz clock.
 | State  | Clocks          | Action |
 |--------|-----------------|--------|
 | SYNC   | 2               | Reset release synchronised to clk |
-| WAIT   | 32              | Reference and gate lines settle, cal_en high, code 100000 |
+| WAIT   | 48              | Reference and gate lines settle, cal_en high, code 100000 |
 | SETTLE | 10, 8, 6, 4, 4  | New trial code for bits 4 to 0, ramp held in reset |
 | RAMP   | 16              | Ramp released, comparator sampled on the 16th edge |
 | DECIDE | 2               | Bit cleared if the ramp had crossed, next bit set |
@@ -148,7 +148,7 @@ the 10 MHz clock.
 | HOLD   | 8               | cal_en low, outputs settle |
 | DONE   | held            | ready high, clock gated, code held |
 
-Ready rises 206 clocks (20.6 us) after reset release. The outputs are within
+Ready rises 222 clocks (22.2 us) after reset release. The outputs are within
 1% of their final value about 0.7 us later, because the fall of cal_en kicks
 vbp_ref through the threshold's mirrors, and ready_time is taken as the later
 of the two. Since the threshold does not follow VDD, calibration may run while
@@ -168,7 +168,7 @@ SIGNOFF PASS), unless its row names another run. Every bench that holds the
 unit array simulates its C-only extraction, and every other block is a
 schematic on transistors with junction areas and estimated wire loads. In
 calibrate the SAR runs as its RTL in d_cosim behind kit buffers, and in
-calibrate_gates as 116 synthesised sg13g2 standard cells. Every ramp time runs
+calibrate_gates as 119 synthesised sg13g2 standard cells. Every ramp time runs
 from the release of the reset switch to the ramp crossing a fixed 0.5 V.
 
 | Corner | Process | R, C and bipolar | Temperature | Supply |
@@ -194,7 +194,7 @@ corners that it names.
 |-----|-------|--------------|--------|--------|--------|
 | Ramp time after trim, typical corner (calibrated_tt) | 1.52 to 1.68 us | 1.597 us, code 27 | tt | calibrate_gates, extracted array | met |
 | Ramp time after trim (ramp_time) | 1.52 to 1.68 us | 1.579 us, code 8 | fast | calibrate, extracted array | met, 1.587 us at slow (code 47), 1.597 us at tt (code 27) |
-| Trimmed bias ready after reset release (ready_time) | at most 25 us | 21.44 us | tt | calibrate, extracted array | met, 21.38 us at slow, 21.42 us at fast |
+| Trimmed bias ready after reset release (ready_time) | at most 25 us | 22.98 us | slow | calibrate on commit 8b684b2, extracted array | met at slow, not run at tt and fast since WAIT was lengthened (21.44 us and 21.42 us before) |
 | Supply current after calibration, outputs excluded (supply_current) | at most 6 uA | 3.51 uA | tt | calibrate_gates, extracted array | met |
 | Output change over 1.08 to 1.32 V at 1x, code held from 1.2 V (supply_shift) | at most 3% | 1.06% | slow | supply, extracted array | met, 0.94% at tt, 0.88% at fast |
 | Output deviation from the four-output mean at 1x, sigma (match0 to match3) | at most 1.5% | 0.72% (output 2) | tt, 30 samples | mismatch, extracted array | met, 0.62%, 0.63% and 0.71% for outputs 0, 1 and 3 |
@@ -205,8 +205,8 @@ corners that it names.
 | Logic bench around the model (logic_bench) | 0 failures | 0 failures | | logic, model | met, 30 runs and 1874 checks |
 | Reset test (logic_reset) | 0 unknown outputs | 0 | | logic, model | met |
 | SAR routed by the OpenROAD flow (flow_route) | 0 violations | 0 | | flow, routed layout | met |
-| Setup and hold slack, slow corner (flow_setup_slow, flow_hold_slow) | at least 0 ns | 0.059 ns, 0.367 ns | ss, 1.08 V, 125 C | flow, routed layout | met |
-| Setup and hold slack, fast corner (flow_setup_fast, flow_hold_fast) | at least 0 ns | 0.382 ns, 0.121 ns | ff, 1.32 V, −40 C | flow, routed layout | met |
+| Setup and hold slack, slow corner (flow_setup_slow, flow_hold_slow) | at least 0 ns | 0.084 ns, 0.363 ns | ss, 1.08 V, 125 C | flow on commit 8b684b2, routed layout | met |
+| Setup and hold slack, fast corner (flow_setup_fast, flow_hold_fast) | at least 0 ns | 0.388 ns, 0.120 ns | ff, 1.32 V, −40 C | flow on commit 8b684b2, routed layout | met |
 | Ramp time over 0 to 85 C, code held from 27 C (ramp_drift, stretch) | at most 5% | 17.7% | tt | drift, extracted array | missed, as section 11 explains |
 
 The unit array has its own configuration (signoff/mulref_array.toml), whose
@@ -231,7 +231,8 @@ specification's rows would not show.
 | Comparator threshold at 0 C and 85 C (cmp_threshold_temp) | 492.5 to 507.5 mV | 504.4 mV | fast, 85 C | cmp, schematic | met, 498.7 to 504.4 mV over the six cases |
 | Comparator delay on the trimmed ramp (cmp_delay) | at most 25 ns | 17.3 ns | slow | cmp, schematic | met |
 | Model's comparator delay (model_cmp_delay) | at most 25 ns | 17.3 ns | slow | model, schematic | met |
-| Output drift over the last microsecond of WAIT, 17 C, 1 us supply ramp (wait_settle_17c) | at most 0.3% | 0.15% | tt, 17 C | wait_drift, extracted array | met |
+| Output drift over the last microsecond of WAIT (wait_settle) | at most 0.3% | 0.023% | slow | wait_drift on commit 8b684b2, extracted array | met, 0.016% at tt, 0.010% at fast |
+| Output drift over the last microsecond of WAIT, 17 C, 1 us supply ramp (wait_settle_17c) | at most 0.3% | 0.013% | tt, 17 C | wait_drift on commit 8b684b2, extracted array | met |
 | Output change, code trimmed at 1.08 V and held at 1.32 V (supply_rise) | at most 3% | 1.61% | slow | supply, extracted array | met |
 | Other outputs during a 1x to 4x ratio step, at any instant (ratio_others) | at most 1% | 0.50% | slow | ratio_step, extracted array | met |
 | Switched output within 1% after a ratio step (ratio_settle) | at most 2 us | 0.074 us | fast | ratio_step, extracted array | met |
@@ -260,7 +261,8 @@ the capacitance is at wcs, and lower at fast.
 ### 5.5 Supply current while calibrating
 
 While calibrating, the comparator, the threshold and the replica add to the
-supply current after calibration for about 20 us. In calibrate_gates at tt,
+supply current after calibration for about 21 us. In calibrate_gates at tt, in
+the CI run on commit 0982a1e, whose WAIT was 32 clocks,
 with the extracted array and the SAR's standard cells drawing their own
 current, the supply current
 less the delivered outputs averaged 23.7 uA from reset release to the fall of
@@ -269,7 +271,8 @@ of the other trials and reset release give peaks of 34 to 37 uA.
 `python3 scripts/plot_calibrate.py` gave both figures from that run's
 calibrate.raw, and the lowest panel of the plot in section 7 shows the
 current. A harvester must therefore supply about 0.47 nC, or 0.56 nJ at 1.2 V,
-over the 20 us before ready rises.
+over the 20 us before ready rises in that run. The 48-clock WAIT keeps this
+current on for 1.6 us longer, which has not been measured.
 
 ## 6. Crossings
 
@@ -459,10 +462,11 @@ are given below.
 | Difference (model_agreement, at most 1 LSB) | 0 | 0 | 0 |
 | Model ramp after trim (us) | 1.604 | 1.587 | 1.605 |
 | Model comparator delay on its trimmed ramp (ns) | 14.4 | 17.3 | 12.6 |
-| Model ready after reset release (us) | 20.55 | 20.55 | 20.55 |
+| Model ready after reset release (us) | not run | 22.15 | not run |
 
-The model's ready is the rise of the ready pin on the 206th clock edge after
-release, while the transistors' ready_time also waits for the outputs to
+The model's ready is the rise of the ready pin on the 222nd clock edge after
+release, 22.15 us in the model bench at slow on commit 8b684b2, which
+lengthened WAIT (20.55 us at every corner in the CI run), while the transistors' ready_time also waits for the outputs to
 settle within 1%. The model holds no supply
 dependence, no settling of vbp_t and no temperature drift, so it must not be
 used for the supply, matching or start-up figures of section 5. The bench
@@ -482,8 +486,8 @@ RAMP, DECIDE, CHECK and HOLD), the decision on the 16th edge after each
 release, cal_en and ready, the final code against the ideal code from the
 ramp slope, and the code held for 300 clocks after ready. Every output is
 checked for unknown values on each change and on a 25 ns grid. The reset test
-asserts reset at power-up, and in seven runs again at clock 1, 40, 95, 105,
-140, 190 or 202 after release (from SYNC to HOLD). The outputs must take
+asserts reset at power-up, and in seven runs again at clock 1, 56, 111, 121,
+156, 206 or 218 after release (from SYNC to HOLD). The outputs must take
 their reset values within 1 ns and hold them, and the search must then end at
 the same code. The cases are listed below with their codes in the CI run named
 in section 5.
@@ -498,7 +502,8 @@ in section 5.
 | second reset from SYNC to HOLD, seven runs | 27, 27, 27, 27, 47, 63, 7 |
 
 The bench made 1874 checks in 30 runs with 0 failures and 0 unknown outputs,
-and ready rose 206 clocks after release in every run.
+and in its run on commit 8b684b2 ready rose 222 clocks after release in every
+run, with the codes above.
 
 ### 10.2 Digital implementation
 
@@ -511,18 +516,18 @@ clock arrival. ramp_rst has 0.8 ns and cmp 1.0 ns, since the two together may
 skew the ramp by 1.6 ns (0.1%). The code, cal_en and ready have half a period,
 rst_n 10 ns, and cmp and rst_n have no hold check, because each meets a
 two-flop synchroniser. The results of the flow bench in the CI run are given
-below.
+below, from its run on commit 8b684b2.
 
 | Figure | Value |
 |--------|-------|
 | Route violations | 0 |
-| Worst setup slack, slow corner | 0.059 ns |
-| Worst hold slack, slow corner | 0.367 ns |
-| Worst setup slack, fast corner | 0.382 ns |
-| Worst hold slack, fast corner | 0.121 ns |
-| Cells after the flow, without fill | 141 |
-| Cell area | 2489 um² |
-| Die | 115.9 × 115.9 um |
+| Worst setup slack, slow corner | 0.084 ns |
+| Worst hold slack, slow corner | 0.363 ns |
+| Worst setup slack, fast corner | 0.388 ns |
+| Worst hold slack, fast corner | 0.120 ns |
+| Cells after the flow, without fill | 154 |
+| Cell area | 2636 um² |
+| Die | 116.9 × 116.9 um |
 
 The setup slack at the slow corner is small because the cmp budget is a
 fraction of the period by design, not because the logic is slow. The routed
@@ -552,14 +557,7 @@ The limits below are known and are not covered by any row that CI judges.
   become −3.5% to +5.0% at the fast corner and −4.2% to +2.9% at the slow
   corner, so a part at more than 1 sigma can leave ±5% where every other term
   is at its worst.
-- **WAIT drift at the slow corner.** calibrate prints the output drift over
-  the last microsecond of WAIT at every corner. In the CI run of section 5.1
-  it was 0.53% at slow (0 C, 1.08 V, 2 us supply ramp), 0.008% at tt and
-  0.033% at fast, while the project row wait_settle_17c holds 0.3% only at
-  typical process and 17 C, where the right code lies near 32. The search at
-  slow ends at code 47, far from 32, so bit 5 is decided correctly there, but
-  the reference and vbp_t are not yet settled to 0.3% at the end of WAIT.
-- **Calibration charge.** The generator draws about 24 uA for 20 us while
+- **Calibration charge.** The generator draws about 24 uA for 21 us while
   calibrating (section 5.5), about seven times its current after calibration.
 - **Layout.** Only the unit array is drawn. The reference, DAC periphery,
   outputs, ramp and comparator are schematics with estimated wire loads, the
