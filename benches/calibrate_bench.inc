@@ -9,9 +9,9 @@
 * Timing
 * ----------------------------------------------------------------------------
 
-* Ready is due 222 clocks after reset release, and the run stops about 1.3 us
+* Ready is due 214 clocks after reset release, and the run stops about 1.3 us
 * after that.
-.param tstop    = {trelease + 23.8u}
+.param tstop    = {trelease + 23.0u}
 
 .csparam half      = {vdd / 2}
 .csparam tstop_run = {tstop}

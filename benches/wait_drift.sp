@@ -18,12 +18,12 @@ mulref wait_drift: output drift over the last microsecond of WAIT, SAR co-simula
 * Timing
 * ----------------------------------------------------------------------------
 
-* The first ramp is released after SYNC and WAIT, 2 + 48 clocks after reset
-* release, so 4.9 to 5.05 us after it with the clock's phase. The run stops
-* 5.4 us after trelease, at least 0.35 us after the release. A longer WAIT
+* The first ramp is released after SYNC and WAIT, 2 + 40 clocks after reset
+* release, so 4.1 to 4.25 us after it with the clock's phase. The run stops
+* 4.6 us after trelease, at least 0.35 us after the release. A longer WAIT
 * needs a longer run here: the release is then not found, and the run gives no
 * figure.
-.param tstop    = {trelease + 5.4u}
+.param tstop    = {trelease + 4.6u}
 
 .csparam half      = {vdd / 2}
 

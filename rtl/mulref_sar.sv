@@ -18,10 +18,10 @@ module mulref_sar (
   // Sequence lengths, in clocks
   // --------------------------------------------------------------------------
 
-  // WAIT is 48 clocks because at the slow corner reset is released as the
-  // supply ramp ends, and the reference and vbp_t need about 4 us from there
-  // (failure note wait-drift-slow).
-  localparam int WaitClocks       = 48;
+  // WAIT is 40 clocks because at the slow corner reset is released as the
+  // supply ramp ends, and the reference, the DAC line and vbp_t need about
+  // 3 us from there (failure note wait-drift-slow).
+  localparam int WaitClocks       = 40;
   localparam int RampClocks       = 16;
   localparam int DecideClocks     = 2;
   localparam int CheckSettleClocks = 4;

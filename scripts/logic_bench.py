@@ -20,12 +20,12 @@ CLOCK_LIMIT = 2000
 # Second resets, by case and clock after the first release
 RESET_RUNS = (
     ("typical_code27",        1),     # SYNC
-    ("typical_code27",        56),    # first ramp
-    ("typical_code27",        111),   # ramp of bit 3
-    ("edge16_before_trial28", 121),   # decision of bit 3
-    ("slow_code47",           156),   # ramp of bit 1
-    ("typical_code63",        206),   # check ramp
-    ("fast_code07",           218),   # HOLD
+    ("typical_code27",        48),    # first ramp
+    ("typical_code27",        103),   # ramp of bit 3
+    ("edge16_before_trial28", 113),   # decision of bit 3
+    ("slow_code47",           148),   # ramp of bit 1
+    ("typical_code63",        198),   # check ramp
+    ("fast_code07",           210),   # HOLD
 )
 
 CASE_LINE = re.compile(

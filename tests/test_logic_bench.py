@@ -11,15 +11,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import logic_bench  # noqa: E402
 from logic_bench import BenchError  # noqa: E402
 
-CLEAN = "CASE typical_code27 checks = 62 failures = 0 unknown_outputs = 0 code = 27 ideal = 27 ready_clock = 222 clocks = 527\n"
+CLEAN = "CASE typical_code27 checks = 62 failures = 0 unknown_outputs = 0 code = 27 ideal = 27 ready_clock = 214 clocks = 519\n"
 FAILED = (
     "FAIL edge16_before_trial32: calibration: ramp 0 held released for 15 clocks, expected 16\n"
     "FAIL edge16_before_trial32: calibration: final code 36, ideal code 31\n"
-    "CASE edge16_before_trial32 checks = 62 failures = 2 unknown_outputs = 0 code = 36 ideal = 31 ready_clock = 216 clocks = 521\n"
+    "CASE edge16_before_trial32 checks = 62 failures = 2 unknown_outputs = 0 code = 36 ideal = 31 ready_clock = 208 clocks = 513\n"
 )
 UNKNOWN = (
     "UNKNOWN typical_code07: trim is xxxxxx at 2.500 ns\n"
-    "CASE typical_code07 checks = 62 failures = 0 unknown_outputs = 3 code = 7 ideal = 7 ready_clock = 222 clocks = 527\n"
+    "CASE typical_code07 checks = 62 failures = 0 unknown_outputs = 3 code = 7 ideal = 7 ready_clock = 214 clocks = 519\n"
 )
 
 
@@ -32,13 +32,13 @@ class ParseRun(unittest.TestCase):
     def test_clean_run(self):
         result = run("typical_code27", CLEAN)
         self.assertEqual((result.checks, result.failures, result.unknown_outputs), (62, 0, 0))
-        self.assertEqual((result.code, result.ideal, result.ready_clock, result.clocks), (27, 27, 222, 527))
+        self.assertEqual((result.code, result.ideal, result.ready_clock, result.clocks), (27, 27, 214, 519))
         self.assertEqual(result.details, [])
 
     def test_failed_checks_are_counted_and_kept(self):
         result = run("edge16_before_trial32", FAILED)
         self.assertEqual(result.failures, 2)
-        self.assertEqual((result.code, result.ideal, result.ready_clock), (36, 31, 216))
+        self.assertEqual((result.code, result.ideal, result.ready_clock), (36, 31, 208))
         self.assertEqual(len(result.details), 2)
 
     def test_unknown_outputs_are_counted(self):
@@ -103,7 +103,7 @@ class Totals(unittest.TestCase):
             self.assertEqual(figures["runs"], 3)
             self.assertEqual(figures["checks"], 186)
             self.assertEqual(figures["code_misses"], 1)
-            self.assertEqual((figures["ready_clock_min"], figures["ready_clock_max"]), (216, 222))
+            self.assertEqual((figures["ready_clock_min"], figures["ready_clock_max"]), (208, 214))
 
     def test_no_run_fails(self):
         with self.assertRaises(BenchError):

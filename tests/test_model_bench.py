@@ -148,7 +148,7 @@ class ParameterFile(unittest.TestCase):
 
 class ModelLog(unittest.TestCase):
 
-    GOOD = "model_code = 27\nmodel_ramp_us = 1.598825\nmodel_cmp_delay_ns = 14.4059\nmodel_ready_us = 22.1500\n"
+    GOOD = "model_code = 27\nmodel_ramp_us = 1.598825\nmodel_cmp_delay_ns = 14.4059\nmodel_ready_us = 21.3500\n"
 
     def test_known_answer(self):
         figures = model_bench.model_figures(self.GOOD, 0)

@@ -13,13 +13,13 @@ module tb_mulref_logic;
   // --------------------------------------------------------------------------
 
   localparam int SyncClocks        = 2;
-  localparam int WaitClocks        = 48;
+  localparam int WaitClocks        = 40;
   localparam int RampClocks        = 16;
   localparam int DecideClocks      = 2;
   localparam int CheckSettleClocks = 4;
   localparam int CheckRampClocks   = 20;
   localparam int HoldClocks        = 8;
-  localparam int ReadyClock        = 222;
+  localparam int ReadyClock        = 214;
   localparam int DecisionEdge      = 16;
   localparam int Ramps             = 7;
 

@@ -117,7 +117,7 @@ module tb_mulref_sar;
   endtask
 
   task automatic check_sequence(string name);
-    int want_release[7] = '{50, 78, 104, 128, 150, 172, 194};
+    int want_release[7] = '{42, 70, 96, 120, 142, 164, 186};
     int want_settle[5]  = '{10, 8, 6, 4, 4};
     expect_equal({name, ": ramps"}, release_edge.size(), 7);
     expect_equal({name, ": resets"}, reset_edge.size(), 7);
@@ -130,7 +130,7 @@ module tb_mulref_sar;
       expect_equal({name, ": check settle"}, release_edge[6] - reset_edge[5] - 2, 4);
       expect_equal({name, ": check ramp held"}, reset_edge[6] - release_edge[6], 20);
     end
-    expect_equal({name, ": cal_en falls after check"}, cal_off_edge, 214);
+    expect_equal({name, ": cal_en falls after check"}, cal_off_edge, 206);
     expect_equal({name, ": ready after cal_en"}, ready_edge - cal_off_edge, 8);
     expect_equal({name, ": no unknown output"}, saw_unknown, 0);
   endtask
