@@ -14,7 +14,8 @@ had no part in it. They worked concrete cases through it by hand, and nothing
 was simulated at that stage (rows 1 to 11). A second round read the first
 landing's netlists, benches, waveform and results and the changed plan (rows 12
 to 21). A third round read the landing of the whole specification and the
-plan's next steps (row 22, and further rows with the parts that they concern).
+plan's next steps (rows 22, 25 and 26; rows 23, 24 and 27 come with the sleep
+mode).
 Each row below names the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. A row whose cover is a
 pending item stays open until that item is built.
@@ -211,6 +212,28 @@ pending item stays open until that item is built.
      - ``time bash .ci/run`` on a clean clone of commit 0982a1e, 27.7 minutes
        of wall time and 65.7 CPU minutes, recorded with each bench's CPU
        minutes in the README (section 5).
+   * - 25
+     - The CTAT loop's start-up must end before the last microsecond of WAIT,
+       2.4 to 3.4 us after reset release, not within 3 us. A 0.1 uA tail that
+       slews 0.45 V of gate and compensation takes about 2 us.
+     - Serious
+     - The OTA's tail is 0.31 uA and Cm 0.25 pF with Rz in series, Mpull
+       holds vbp_dac low while the reference starts (failure note
+       ctat-start-slew), and WAIT is 40 clocks, because at the slow corner the
+       reference starts only as the supply ramp ends (failure note
+       wait-drift-slow).
+     - Project rows wait_settle at every corner and wait_settle_17c, on the
+       WAIT-drift bench; project row ctat_phase_margin; rows startup and
+       startup_ctat_zero.
+   * - 26
+     - The threshold budget held 0.3% of mismatch where 0.7% was measured, so
+       the fast corner's worst ramp error reached +5.0%.
+     - Serious for the ramp budget
+     - The mulref architecture (sections 5.1 and 5.10) carries the measured
+       figure. The threshold mirrors were not grown, because the ramp over
+       mismatch meets its row with the temperature-flat current.
+     - Project row ramp_mismatch (mismatch bench, 30 samples at tt, 3 sigma
+       about the mean within 1.52 to 1.68 us).
 
 2. Changes not yet reviewed
 ===========================

@@ -35,23 +35,19 @@ With the DAC current ideal from the start, vbp_t alone still leaves 0.40%. Its c
 
 ## Fix
 
-WAIT is 48 clocks in place of 32, so the measured microsecond lies 4.0 to 5.0 us after release, as the mulref architecture (section 5.11) allows within the ready budget. The SAR's counter is six bits wide. A hand run of the same deck, unchanged but for a SAR with a 56-clock WAIT, a later stop and more saved nodes, gave the drift for each window end below.
+WAIT is 40 clocks in place of 32, so the measured microsecond lies 3.2 to 4.2 us after release, as the mulref architecture (section 5.11) allows within the ready budget. The SAR's counter is six bits wide. A hand run of the same deck, unchanged but for a SAR with a 56-clock WAIT, a later stop and more saved nodes, gave the drift for each window end below (PTAT design, before the temperature-flat DAC current).
 
 | End of the window after release | 3.35 us | 3.75 us | 4.15 us | 4.55 us | 4.95 us | 5.35 us | 5.75 us |
 |---------------------------------|--------:|--------:|--------:|--------:|--------:|--------:|--------:|
 | Drift over the microsecond before | 0.535% | 0.223% | 0.098% | 0.046% | 0.023% | 0.013% | 0.0077% |
 
-The drift falls by about a factor of 2 for every 4 clocks. A 40-clock WAIT would just reach 0.1%, and 48 clocks leave a factor of about 13 to the row for the loop that the temperature-flat current of section 5.11 adds. Ready now rises 222 clocks (22.2 us) after release.
+The drift falls by about a factor of 2 for every 4 clocks. WAIT was first taken to 48 clocks (commit 8b684b2), which gave 0.023% at slow. With the CTAT leaf the DAC line settles a little later, and a hand run of the slow deck on the CTAT design, stopped later, gave 0.62%, 0.18%, 0.048% and 0.016% for 0, 4, 8 and 12 more clocks of WAIT. Every added clock lengthens calibrate and calibrate_gates by about 0.45%, and calibrate_gates sets the wall time of CI, so WAIT is 40 clocks, the shortest that leaves a factor of about 5 to the row at every corner. Ready rises 214 clocks (21.4 us) after release.
 
-The figures below come from `signoff sim signoff/mulref.toml wait_drift --corner CORNER` (extracted array, other blocks schematic) on commit 8439ee1 and on commit 8b684b2.
+The figures below come from `signoff sim signoff/mulref.toml wait_drift` (extracted array, other blocks schematic) on commit 8439ee1 (PTAT design, 32 clocks) and on commit 0614bc7 (CTAT leaf, 40 clocks).
 
-| Corner and case | Before, 8439ee1 | After, 8b684b2 |
-|-----------------|----------------:|---------------:|
-| tt | 0.0084% | 0.016% |
-| slow | 0.533% | 0.023% |
-| fast | 0.033% | 0.010% |
-| tt, 17 C, 1 us supply ramp | 0.153% | 0.013% |
-| slow, 17 C, 1 us supply ramp | 0.681% | 0.029% |
-| fast, 17 C, 1 us supply ramp | 0.281% | 0.021% |
-
-calibrate at slow on commit 8b684b2 gave code 47, a ramp of 1.587 us, ready_us 22.98 us (21.38 us in the CI run on commit 0982a1e) and a WAIT drift of 0.023%. The model bench at slow gave code 47 against the transistors' 47 and a model ready of 22.15 us.
+| Corner and case | 8439ee1 | 0614bc7 |
+|-----------------|--------:|--------:|
+| tt | 0.0084% | 0.0060% |
+| slow | 0.533% | 0.053% |
+| fast | 0.033% | 0.016% |
+| tt, 17 C, 1 us supply ramp | 0.153% | 0.0075% |
