@@ -32,4 +32,4 @@ The same bench at the crossings of signoff/crossings/mulref_crossings.toml (`sig
 
 ## 3. Fix
 
-The fix lies in mulref_ctat and is not made on this branch, so the startup row is listed as pending. The compensation should not take current from a net that follows vdd into x. A capacitor from vbp_c to vdd, with vbp_c as the dominant pole, moves vbp_c with the supply without any current into x, and a smaller Cm would lower the error in proportion. Neither was tried, and either change must keep the 60° of the ctat_phase_margin row.
+Cm is now 13 x 13 um (about 250 fF), which carries about 6 nA on the same ramp, and the OTA's tail is 0.31 uA, so its input offset for that current is smaller. In `signoff sim signoff/mulref.toml startup` on commit 5f08f2e the 50 us ramp gave 0 at every corner (the DAC line is already within 1% when the supply crosses 1.08 V), and `signoff sim signoff/crossings/mulref_crossings.toml startup` on the same commit gave 0.38 us at cold_high and 0 at the other three crossings. The ctat_loop bench keeps a phase margin of at least 73 degrees at every corner and at 0, 27 and 85 C. The error still follows the ramp rate, so a faster supply ramp than 50 us with the supply still rising past 1.08 V would show it again.

@@ -18,4 +18,4 @@ The figures below come from hand-run copies of the bench deck with `wrdata` adde
 
 ## 3. Fix
 
-The fix lies in mulref_ctat and is not made on this branch, so startup_ctat_zero is listed as pending. The overshoot is slew and wind-up of the OTA, not a second stable state. A clamp that keeps vbp_c from falling far below its operating value while x is low, a smaller capacitance on x, or a larger tail could each shorten it. None was tried, and any change must keep the ctat_phase_margin row.
+The OTA's tail is now 0.31 uA in place of 0.24 uA, and Cm is 250 fF in place of 384 fF, so the charge that the tail must move through Cm while x rises falls by a third and moves faster. The PNP's bias fell from 0.18 to 0.12 uA to pay for the tail, and R_2 was left as it was, since the drift bench still met its rows (ramp_drift 0.08% at tt on commit 5f08f2e). In `signoff sim signoff/mulref.toml startup --at ctatzero=1` on commit 5f08f2e the DAC line settled within 1% after 2.09 us at tt, 2.71 us at slow and 1.60 us at fast, against 3 us.
