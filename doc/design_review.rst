@@ -269,13 +269,32 @@ architecture and have not had a review of their own.
        cmp_threshold in ``make crossings``.
    * - The outputs now settle about 0.7 us after ready, because cal_en's fall
        kicks vbp_ref through the threshold's mirrors.
-     - Not mended; the margin to 25 us is about 2.0 us with the 48-clock WAIT
-       (22.98 us at slow on commit 8b684b2).
+     - Not mended; the margin to 25 us is about 2.9 us with the 40-clock WAIT
+       (22.09 us at fast on commit 0614bc7).
      - Row ready_time.
-   * - WAIT is 48 clocks in place of 32, the SAR's counter is six bits wide,
-       and ready rises 222 clocks (22.2 us) after reset release.
+   * - WAIT is 40 clocks in place of 32, the SAR's counter is six bits wide,
+       and ready rises 214 clocks (21.4 us) after reset release.
      - At the slow corner reset is released as the supply ramp ends, and the
        output still moved by 0.53% over the last microsecond of a 32-clock
-       WAIT (failure note wait-drift-slow).
+       WAIT with the PTAT design, and by 0.62% with the CTAT leaf (failure
+       note wait-drift-slow).
      - Project row wait_settle at every corner; rows ready_time and
        logic_bench; ``make test-sar``.
+   * - The DAC units take vbp_dac from a leaf of its own, mulref_ctat: a second
+       pnpMPA on a PTAT copy of vbp_ref, an NMOS-input OTA with a 0.31 uA
+       tail, Mc into R_2 (2.4 MOhm of rppd) with Cm and Rz from its gate to
+       R_2's top, and PMOS copies of the PTAT and CTAT currents summed in a
+       cascoded NMOS diode and mirrored into the PMOS diode Mdac. The
+       architecture planned a 0.1 uA tail and one sum diode.
+     - The uncascoded sum mirror copied 32% too much (failure note
+       ctat-sum-mirror-drain), a bare Miller capacitor left 42 degrees
+       (ctat-miller-zero), and a 0.1 to 0.24 uA tail left the DAC line
+       settling through WAIT (ctat-start-slew, ctat-zero-start-windup).
+     - Rows ramp_drift, drift_corners, ctat_phase_margin, startup,
+       startup_ctat_zero, wait_settle and supply_current; planted fault
+       ctat_no_comp.
+   * - mulref_ref brings out its start-up node as the port started, and
+       mulref_ctat's Mpull holds vbp_dac low while it is low.
+     - Without it vbp_dac followed vdd up and came down at the PTAT share's
+       0.1 uA (failure note ctat-start-slew).
+     - Rows startup and wait_settle.
