@@ -107,132 +107,86 @@ C {sg13g2_pr/rppd.sym} -100 200 0 0 {name=Rz w=0.5e-6 l=700e-6 model=rppd body=v
 C {lab_pin.sym} -100 170 0 0 {name=l42 sig_type=std_logic lab=zc}
 C {lab_pin.sym} -100 230 0 0 {name=l43 sig_type=std_logic lab=x}
 T {360 kOhm, moves the right-half-plane zero of Cm into the left half} -160 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 0 0 0 {name=R1 w=0.5e-6 l=235e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 0 0 0 {name=R1 w=0.5e-6 l=1175e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -30 0 0 {name=l44 sig_type=std_logic lab=x}
 C {lab_pin.sym} 100 30 0 0 {name=l45 sig_type=std_logic lab=r1}
-T {R_2, 20 units of 122 kOhm; length sets the CTAT share} 40 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 120 0 0 {name=R2 w=0.5e-6 l=235e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 100 90 0 0 {name=l46 sig_type=std_logic lab=r1}
-C {lab_pin.sym} 100 150 0 0 {name=l47 sig_type=std_logic lab=r2}
-C {sg13g2_pr/rppd.sym} 100 240 0 0 {name=R3 w=0.5e-6 l=235e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 100 210 0 0 {name=l48 sig_type=std_logic lab=r2}
-C {lab_pin.sym} 100 270 0 0 {name=l49 sig_type=std_logic lab=r3}
-C {sg13g2_pr/rppd.sym} 100 360 0 0 {name=R4 w=0.5e-6 l=235e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 100 330 0 0 {name=l50 sig_type=std_logic lab=r3}
-C {lab_pin.sym} 100 390 0 0 {name=l51 sig_type=std_logic lab=r4}
-C {sg13g2_pr/rppd.sym} 100 480 0 0 {name=R5 w=0.5e-6 l=235e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 100 450 0 0 {name=l52 sig_type=std_logic lab=r4}
-C {lab_pin.sym} 100 510 0 0 {name=l53 sig_type=std_logic lab=r5}
-C {sg13g2_pr/rppd.sym} 220 0 0 0 {name=R6 w=0.5e-6 l=235e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 220 -30 0 0 {name=l54 sig_type=std_logic lab=r5}
-C {lab_pin.sym} 220 30 0 0 {name=l55 sig_type=std_logic lab=r6}
-C {sg13g2_pr/rppd.sym} 220 120 0 0 {name=R7 w=0.5e-6 l=235e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 220 90 0 0 {name=l56 sig_type=std_logic lab=r6}
-C {lab_pin.sym} 220 150 0 0 {name=l57 sig_type=std_logic lab=r7}
-C {sg13g2_pr/rppd.sym} 220 240 0 0 {name=R8 w=0.5e-6 l=235e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 220 210 0 0 {name=l58 sig_type=std_logic lab=r7}
-C {lab_pin.sym} 220 270 0 0 {name=l59 sig_type=std_logic lab=r8}
-C {sg13g2_pr/rppd.sym} 220 360 0 0 {name=R9 w=0.5e-6 l=235e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 220 330 0 0 {name=l60 sig_type=std_logic lab=r8}
-C {lab_pin.sym} 220 390 0 0 {name=l61 sig_type=std_logic lab=r9}
-C {sg13g2_pr/rppd.sym} 220 480 0 0 {name=R10 w=0.5e-6 l=235e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 220 450 0 0 {name=l62 sig_type=std_logic lab=r9}
-C {lab_pin.sym} 220 510 0 0 {name=l63 sig_type=std_logic lab=r10}
-C {sg13g2_pr/rppd.sym} 340 0 0 0 {name=R11 w=0.5e-6 l=235e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 340 -30 0 0 {name=l64 sig_type=std_logic lab=r10}
-C {lab_pin.sym} 340 30 0 0 {name=l65 sig_type=std_logic lab=r11}
-C {sg13g2_pr/rppd.sym} 340 120 0 0 {name=R12 w=0.5e-6 l=235e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 340 90 0 0 {name=l66 sig_type=std_logic lab=r11}
-C {lab_pin.sym} 340 150 0 0 {name=l67 sig_type=std_logic lab=r12}
-C {sg13g2_pr/rppd.sym} 340 240 0 0 {name=R13 w=0.5e-6 l=235e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 340 210 0 0 {name=l68 sig_type=std_logic lab=r12}
-C {lab_pin.sym} 340 270 0 0 {name=l69 sig_type=std_logic lab=r13}
-C {sg13g2_pr/rppd.sym} 340 360 0 0 {name=R14 w=0.5e-6 l=235e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 340 330 0 0 {name=l70 sig_type=std_logic lab=r13}
-C {lab_pin.sym} 340 390 0 0 {name=l71 sig_type=std_logic lab=r14}
-C {sg13g2_pr/rppd.sym} 340 480 0 0 {name=R15 w=0.5e-6 l=235e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 340 450 0 0 {name=l72 sig_type=std_logic lab=r14}
-C {lab_pin.sym} 340 510 0 0 {name=l73 sig_type=std_logic lab=r15}
-C {sg13g2_pr/rppd.sym} 460 0 0 0 {name=R16 w=0.5e-6 l=235e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 460 -30 0 0 {name=l74 sig_type=std_logic lab=r15}
-C {lab_pin.sym} 460 30 0 0 {name=l75 sig_type=std_logic lab=r16}
-C {sg13g2_pr/rppd.sym} 460 120 0 0 {name=R17 w=0.5e-6 l=235e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 460 90 0 0 {name=l76 sig_type=std_logic lab=r16}
-C {lab_pin.sym} 460 150 0 0 {name=l77 sig_type=std_logic lab=r17}
-C {sg13g2_pr/rppd.sym} 460 240 0 0 {name=R18 w=0.5e-6 l=235e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 460 210 0 0 {name=l78 sig_type=std_logic lab=r17}
-C {lab_pin.sym} 460 270 0 0 {name=l79 sig_type=std_logic lab=r18}
-C {sg13g2_pr/rppd.sym} 460 360 0 0 {name=R19 w=0.5e-6 l=235e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 460 330 0 0 {name=l80 sig_type=std_logic lab=r18}
-C {lab_pin.sym} 460 390 0 0 {name=l81 sig_type=std_logic lab=r19}
-C {sg13g2_pr/rppd.sym} 460 480 0 0 {name=R20 w=0.5e-6 l=235e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 460 450 0 0 {name=l82 sig_type=std_logic lab=r19}
-C {lab_pin.sym} 460 510 0 0 {name=l83 sig_type=std_logic lab=vss}
+T {R_2, four units of 611 kOhm; their length sets the CTAT share.
+Four long units in place of twenty short ones cut the
+thermal nodes of the rppd model, and so the transient's cost} 40 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 200 0 0 {name=R2 w=0.5e-6 l=1175e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 170 0 0 {name=l46 sig_type=std_logic lab=r1}
+C {lab_pin.sym} 100 230 0 0 {name=l47 sig_type=std_logic lab=r2}
+C {sg13g2_pr/rppd.sym} 100 400 0 0 {name=R3 w=0.5e-6 l=1175e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 370 0 0 {name=l48 sig_type=std_logic lab=r2}
+C {lab_pin.sym} 100 430 0 0 {name=l49 sig_type=std_logic lab=r3}
+C {sg13g2_pr/rppd.sym} 100 600 0 0 {name=R4 w=0.5e-6 l=1175e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 570 0 0 {name=l50 sig_type=std_logic lab=r3}
+C {lab_pin.sym} 100 630 0 0 {name=l51 sig_type=std_logic lab=vss}
 T {----------------------------------------
 Sum and DAC line
 ----------------------------------------} 740 -200 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=Mc2 l=2u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.02p ad=1.02p ps=6.68u pd=6.68u}
-C {lab_pin.sym} 820 -30 0 1 {name=l84 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 820 30 0 1 {name=l85 sig_type=std_logic lab=sumc}
-C {lab_pin.sym} 780 0 0 0 {name=l86 sig_type=std_logic lab=vbp_c}
-C {lab_pin.sym} 820 0 0 1 {name=l87 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 820 -30 0 1 {name=l52 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 820 30 0 1 {name=l53 sig_type=std_logic lab=sumc}
+C {lab_pin.sym} 780 0 0 0 {name=l54 sig_type=std_logic lab=vbp_c}
+C {lab_pin.sym} 820 0 0 1 {name=l55 sig_type=std_logic lab=vdd}
 T {3/7 of Mc, CTAT share 0.16 uA} 840 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=Mp l=4u w=5.5u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.02p ad=1.02p ps=10.08u pd=10.08u}
-C {lab_pin.sym} 1020 -30 0 1 {name=l88 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1020 30 0 1 {name=l89 sig_type=std_logic lab=sumc}
-C {lab_pin.sym} 980 0 0 0 {name=l90 sig_type=std_logic lab=vbp_ref}
-C {lab_pin.sym} 1020 0 0 1 {name=l91 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1020 -30 0 1 {name=l56 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1020 30 0 1 {name=l57 sig_type=std_logic lab=sumc}
+C {lab_pin.sym} 980 0 0 0 {name=l58 sig_type=std_logic lab=vbp_ref}
+C {lab_pin.sym} 1020 0 0 1 {name=l59 sig_type=std_logic lab=vdd}
 T {11 reference fingers, PTAT share 0.1 uA} 1040 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=Mks l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 820 170 0 1 {name=l92 sig_type=std_logic lab=sumc}
-C {lab_pin.sym} 820 230 0 1 {name=l93 sig_type=std_logic lab=sum}
-C {lab_pin.sym} 780 200 0 0 {name=l94 sig_type=std_logic lab=sumc}
-C {lab_pin.sym} 820 200 0 1 {name=l95 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 170 0 1 {name=l60 sig_type=std_logic lab=sumc}
+C {lab_pin.sym} 820 230 0 1 {name=l61 sig_type=std_logic lab=sum}
+C {lab_pin.sym} 780 200 0 0 {name=l62 sig_type=std_logic lab=sumc}
+C {lab_pin.sym} 820 200 0 1 {name=l63 sig_type=std_logic lab=vss}
 T {cascode diode, holds Mnd's drain at Msum's} 840 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=Msum l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 820 370 0 1 {name=l96 sig_type=std_logic lab=sum}
-C {lab_pin.sym} 820 430 0 1 {name=l97 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 780 400 0 0 {name=l98 sig_type=std_logic lab=sum}
-C {lab_pin.sym} 820 400 0 1 {name=l99 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 370 0 1 {name=l64 sig_type=std_logic lab=sum}
+C {lab_pin.sym} 820 430 0 1 {name=l65 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 780 400 0 0 {name=l66 sig_type=std_logic lab=sum}
+C {lab_pin.sym} 820 400 0 1 {name=l67 sig_type=std_logic lab=vss}
 T {sum diode, moderate inversion} 840 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 400 0 0 {name=Mnd l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 1020 370 0 1 {name=l100 sig_type=std_logic lab=nd}
-C {lab_pin.sym} 1020 430 0 1 {name=l101 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 980 400 0 0 {name=l102 sig_type=std_logic lab=sum}
-C {lab_pin.sym} 1020 400 0 1 {name=l103 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 370 0 1 {name=l68 sig_type=std_logic lab=nd}
+C {lab_pin.sym} 1020 430 0 1 {name=l69 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 980 400 0 0 {name=l70 sig_type=std_logic lab=sum}
+C {lab_pin.sym} 1020 400 0 1 {name=l71 sig_type=std_logic lab=vss}
 T {as Msum} 1040 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=Mkd l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 1020 170 0 1 {name=l104 sig_type=std_logic lab=vbp_dac}
-C {lab_pin.sym} 1020 230 0 1 {name=l105 sig_type=std_logic lab=nd}
-C {lab_pin.sym} 980 200 0 0 {name=l106 sig_type=std_logic lab=sumc}
-C {lab_pin.sym} 1020 200 0 1 {name=l107 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 170 0 1 {name=l72 sig_type=std_logic lab=vbp_dac}
+C {lab_pin.sym} 1020 230 0 1 {name=l73 sig_type=std_logic lab=nd}
+C {lab_pin.sym} 980 200 0 0 {name=l74 sig_type=std_logic lab=sumc}
+C {lab_pin.sym} 1020 200 0 1 {name=l75 sig_type=std_logic lab=vss}
 T {as Mks} 1040 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=Mdac l=4u w=13u ng=26 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.38p ad=2.21p ps=23.52u pd=21.84u}
-C {lab_pin.sym} 1220 -30 0 1 {name=l108 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1220 30 0 1 {name=l109 sig_type=std_logic lab=vbp_dac}
-C {lab_pin.sym} 1180 0 0 0 {name=l110 sig_type=std_logic lab=vbp_dac}
-C {lab_pin.sym} 1220 0 0 1 {name=l111 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 -30 0 1 {name=l76 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 30 0 1 {name=l77 sig_type=std_logic lab=vbp_dac}
+C {lab_pin.sym} 1180 0 0 0 {name=l78 sig_type=std_logic lab=vbp_dac}
+C {lab_pin.sym} 1220 0 0 1 {name=l79 sig_type=std_logic lab=vdd}
 T {26 fingers of the DAC unit, 10 nA each} 1240 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=Mpull l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 1420 -30 0 1 {name=l112 sig_type=std_logic lab=vbp_dac}
-C {lab_pin.sym} 1420 30 0 1 {name=l113 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1380 0 0 0 {name=l114 sig_type=std_logic lab=started}
-C {lab_pin.sym} 1420 0 0 1 {name=l115 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1420 -30 0 1 {name=l80 sig_type=std_logic lab=vbp_dac}
+C {lab_pin.sym} 1420 30 0 1 {name=l81 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1380 0 0 0 {name=l82 sig_type=std_logic lab=started}
+C {lab_pin.sym} 1420 0 0 1 {name=l83 sig_type=std_logic lab=vdd}
 T {pulls vbp_dac down while the reference starts,
 so the line settles from below, where Mdac is strong} 1440 40 0 0 0.2 0.2 {}
