@@ -30,15 +30,15 @@ The main features are listed below.
 
 ## 2. Block diagram
 
-The generator holds five analog blocks and the SAR, as drawn below. The unit
+The generator holds six analog blocks and the SAR, as drawn below. The unit
 array holds the DAC units and the output units in one common-centroid layout.
 
 ```
  vdd ─┬──────────────┬───────────────────────────┬─────────────────────────┐
       │              │                           │                         │
- ┌────┴──────┐ vbp_ref  ┌──────────────────────────┴───────────┐           │
- │mulref_ref │─────────►│ mulref_array (drawn)                 │           │
- │beta mult. │          │ 93 DAC units │ 24 output units       │           │
+ ┌────┴──────┐ vbp_dac  ┌──────────────────────────┴───────────┐           │
+ │mulref_ref,│─────────►│ mulref_array (drawn)                 │           │
+ │mulref_ctat│          │ 93 DAC units │ 24 output units       │           │
  └───────────┘          └──┬──────────────┬──────────┬─────────┘           │
                   bit drains│        vbp_t │ unit drains                   │
               ┌─────────────▼──┐      ┌────▼─────────▼──┐                  │
@@ -58,6 +58,7 @@ The blocks are listed below with their sources.
 | Block | Source | Function |
 |-------|--------|----------|
 | mulref_ref | xschem/mulref_ref.sch | Beta multiplier with rppd and start-up branch, about 0.5 uA a branch |
+| mulref_ctat | xschem/mulref_ctat.sch | Second pnpMPA, OTA loop with R_2, and the sum of the PTAT and CTAT currents on vbp_dac |
 | mulref_array | layout/mulref_array.tcl, xschem/mulref_array.sch | 93 DAC units on vbp_dac, 24 output units, replica and diode on vbp_t |
 | mulref_dac | xschem/mulref_dac.sch | Bit steering, sum diode, cascoded 1:2 NMOS mirror, cascode bias |
 | mulref_out | xschem/mulref_out.sch | Cascodes and ratio switches of one output |
@@ -90,18 +91,36 @@ leaves the others within 1%.
 
 A beta multiplier in weak to moderate inversion (mulref_ref) sets about 0.5 uA
 in each of its two branches, proportional to absolute temperature over the rppd
-resistance. Its PMOS gate line vbp_ref drives the DAC gate pin vbp_dac of
-mulref_array, which biases 93 DAC units of 8.93 nA: 30 fixed units and 1, 2,
-4, 8, 16 and 32 units for the six trim bits. mulref_dac steers each bit's units either into an NMOS sum diode or into
-a dump node held near the sum voltage, so that vbp_ref does not move during
-the search. A cascoded NMOS mirror sinks twice the DAC current from the vbp_t
-diode of four array units. vbp_t biases unit 0 of each output and a replica of
-four units directly, and units 1 to 3 of each output through that output's own
-gate line (vbp_s0 to vbp_s3). The unit current is therefore
+resistance. Its PMOS gate line vbp_ref feeds the threshold's two currents and
+the CTAT leaf (mulref_ctat), which makes the DAC's temperature-flat input.
 
-    I_unit = 8.93 nA × (30 + code) × 2 / 4
+In mulref_ctat a PTAT copy of 0.12 uA biases a second pnpMPA, and an
+NMOS-input OTA with a 0.31 uA tail holds the top of R_2 (2.4 MOhm of rppd) at
+the PNP's emitter through the PMOS Mc, so Mc carries the CTAT current
+V_EB/R_2, about 0.29 uA at tt. Cm (0.25 pF) in series with Rz (360 kOhm) runs
+from Mc's gate to the top of R_2 and compensates the loop. PMOS copies of the
+PTAT current (Mp, 0.1 uA) and of the CTAT current (Mc2, 3/7 of Mc) are summed
+in a cascoded NMOS diode and mirrored into the PMOS diode Mdac, whose gate
+line vbp_dac biases the 93 DAC units. The PTAT share rises by about
+3700 ppm/K and the CTAT share falls by about 2400 ppm/K, so with a PTAT share
+near 40% the sum is flat to first order. Both shares go as 1/R of the same
+rppd, so the trim still removes the resistor's corner. While the reference
+starts, its start-up node (the port started) is low, and Mpull holds vbp_dac
+down, so that the line settles from below, where Mdac is strong.
 
-which is 250 nA at code 26.
+vbp_dac biases 30 fixed units and 1, 2, 4, 8, 16 and 32 units for the six
+trim bits, about 8.9 nA each at tt. mulref_dac steers each bit's units either
+into an NMOS sum diode or into a dump node held near the sum voltage, so that
+vbp_dac does not move during the search. A cascoded NMOS mirror sinks twice
+the DAC current from the vbp_t diode of four array units. vbp_t biases unit 0
+of each output and a replica of four units directly, and units 1 to 3 of each
+output through that output's own gate line (vbp_s0 to vbp_s3). The unit
+current is therefore
+
+    I_unit = I_u × (30 + code) × 2 / 4
+
+with I_u the DAC unit current (8.9 nA at tt, 8.0 nA at slow and 10.1 nA at
+fast), which gives 250 nA near code 26 at tt.
 
 Each output's ratio pins cut or enable the cascodes of units 1 to 3. A unit
 that enters saturation gives back channel charge to its gate, so units 1 to 3
@@ -140,7 +159,7 @@ the 10 MHz clock.
 | State  | Clocks          | Action |
 |--------|-----------------|--------|
 | SYNC   | 2               | Reset release synchronised to clk |
-| WAIT   | 48              | Reference and gate lines settle, cal_en high, code 100000 |
+| WAIT   | 40              | Reference, CTAT loop and gate lines settle, cal_en high, code 100000 |
 | SETTLE | 10, 8, 6, 4, 4  | New trial code for bits 4 to 0, ramp held in reset |
 | RAMP   | 16              | Ramp released, comparator sampled on the 16th edge |
 | DECIDE | 2               | Bit cleared if the ramp had crossed, next bit set |
@@ -148,7 +167,7 @@ the 10 MHz clock.
 | HOLD   | 8               | cal_en low, outputs settle |
 | DONE   | held            | ready high, clock gated, code held |
 
-Ready rises 222 clocks (22.2 us) after reset release. The outputs are within
+Ready rises 214 clocks (21.4 us) after reset release. The outputs are within
 1% of their final value about 0.7 us later, because the fall of cal_en kicks
 vbp_ref through the threshold's mirrors, and ready_time is taken as the later
 of the two. Since the threshold does not follow VDD, calibration may run while
