@@ -605,42 +605,29 @@ layout.
 
 The limits below are known and are not covered by any row that CI judges.
 
-- **Ramp drift over temperature.** The reference is PTAT over rppd and the
-  threshold is flat, so the ramp with the code held from 27 C drifts with the
-  current. The drift bench gave 17.7% over 0 to 85 C at tt, against the 5% of
-  the specification's stretch row, which is missed as the mulref architecture
-  (section 9) expects. At slow it gave 1.769 us at 0 C and 1.328 us at 85 C
-  against 1.603 us at 27 C (code 39), 17.0% against the 5% of the project row
-  drift_corners, in `signoff sim signoff/mulref.toml drift --corner slow` on
-  commit f52f827. The code must therefore be trimmed again after a large
-  change of temperature. A CTAT share in the reference current, from the same
-  PNP, would flatten the ramp to about the temperature coefficient of rppd
-  and cap_cmim, for about 1 uA more after calibration.
+- **Residual drift over temperature.** With the code held from 27 C the ramp
+  moves by at most 0.7% over 0 to 85 C at any of the three corners (section
+  5.3), the curvature of V_EB and the threshold's own ±0.6%. The share ratio
+  was tuned at tt only, so a corner whose slope factor or V_EB differs from
+  the model's moves it, and the crossings were not run through the drift
+  bench.
 - **Threshold mismatch.** A 30-sample mismatch run of the threshold at tt,
   made by hand while its mirrors were resized and not kept as a bench, gave
   3.5 mV (0.7%) at 1 sigma, against 0.3% in the threshold budget of the
-  mulref architecture (section 5.10). The tap current spread by 1.8%, of which
-  1.4% was the reference's own current and 1.1% the ratio of the L 2u
-  threshold mirror to the reference diode. The rows of the ramp time are
-  simulated without mismatch, so none holds it. With 0.7% in place of 0.3%
-  the worst totals of the ramp budget (mulref architecture, section 5.1)
-  become −3.5% to +5.0% at the fast corner and −4.2% to +2.9% at the slow
-  corner, so a part at more than 1 sigma can leave ±5% where every other term
-  is at its worst.
-- **WAIT drift at the slow corner.** calibrate prints the output drift over
-  the last microsecond of WAIT at every corner. In the CI run of section 5.1
-  it was 0.53% at slow (0 C, 1.08 V, 2 us supply ramp), 0.008% at tt and
-  0.033% at fast, while the project row wait_settle_17c holds 0.3% only at
-  typical process and 17 C, where the right code lies near 32. The search at
-  slow ends at code 47, far from 32, so bit 5 is decided correctly there, but
-  the reference and vbp_t are not yet settled to 0.3% at the end of WAIT.
-- **Start-up of the CTAT loop.** The DAC line settles within 1% too late in
-  two cases of section 5.4: 5.31 us after the supply crosses 1.08 V on the
-  50 us ramp at tt, and 3.27 us at tt and 4.53 us at slow from the CTAT
-  loop's zero-current state, against 3 us. Both rows are pending until
-  mulref_ctat is changed. The 50 us ramp also gave 9.59 us at the crossings
-  cold_high and fast_cold, both at 1.32 V, in the start-up bench alone on
-  commit 36276a4, outside `make crossings`.
+  mulref architecture (section 5.10). The ramp over mismatch holds it at tt
+  (ramp_mismatch, section 5.3), but its 3-sigma spread leaves only about
+  0.02 us to the lower limit, and the threshold mirrors were not grown.
+- **Supply current margin.** The CTAT leaf adds about 1.2 uA, so the supply
+  current after calibration is 4.70 uA at tt against the 5 uA that the mulref
+  architecture (section 5.3) keeps as its own bound, and 5.6 uA at fast, where
+  no row holds it.
+- **CTAT loop on a fast supply ramp.** The loop's Miller capacitor takes
+  C·dV/dt from a supply that is still rising, which lowers the DAC current
+  while the supply rises. At 24 mV/us a 0.38 pF capacitor gave 0.6 to 1.3%
+  (failure note ctat-miller-supply-ramp), so the 0.25 pF of the design should
+  give about two thirds of that, an estimate that no bench prints. The
+  start-up rows are met, but a faster ramp that continues past 1.08 V moves
+  the DAC line further while it lasts.
 - **Calibration charge.** The generator draws about 24 uA for 20 us while
   calibrating (section 5.5), about seven times its current after calibration.
 - **Layout.** Only the unit array is drawn. The reference, DAC periphery,
@@ -653,3 +640,7 @@ The limits below are known and are not covered by any row that CI judges.
 - **Sleep mode.** The duty-cycled sleep mode of the specification comes
   later, and the generator draws its current after calibration until the
   supply is removed.
+- **WAIT.** WAIT is 40 clocks, 8 more than the mulref architecture (section
+  4) gives, because at the slow corner the reference starts only as the
+  supply ramp ends (failure note wait-drift-slow). This change has had no
+  review of its own.
