@@ -15,16 +15,17 @@ and each output delivers 1x to 4x of it through a low-voltage cascode.
 The generator is meant for the delay cells of an energy-harvested temperature
 tag, whose pulse-width and pulse-position delays are set by the same capacitor
 type and the same 0.5 V threshold. Calibration starts when reset is released at
-1.08 V, takes 22.2 us, and then the replica, the comparator and the threshold
+1.08 V, takes 21.4 us, and then the replica, the comparator and the threshold
 are switched off and the code is held until the next reset.
 
 The main features are listed below.
 
 - Ramp time after trim 1.6 us ±5% at every corner, on transistors
+- Held ramp within 1.01% of 1.6 us over 0 to 85 C at every corner, from a temperature-flat DAC current
 - Trimmed bias ready within 25 us of reset release
-- 3.51 uA supply current after calibration at the typical corner, outputs excluded
+- 4.71 uA supply current after calibration at the typical corner, outputs excluded
 - Four outputs, 250 nA unit, 1x to 4x each, compliance 0 to 0.55 V
-- Output matching of 0.72% (1 sigma) against the four-output mean, extracted array
+- Output matching of 0.84% (1 sigma) against the four-output mean, extracted array
 - Threshold from the kit's vertical PNP, independent of VDD, so calibration may run on a rising supply
 - Every device is sg13_lv, and every resistor and capacitor is the kit's rppd and cap_cmim
 
@@ -181,13 +182,13 @@ release.
 ### 5.1 Conditions
 
 The corners are given below. Every figure of this section comes from the
-clean-clone CI run of 2026-12-22 on commit 0982a1e (`bash .ci/run`, which ends
+clean-clone CI run of 2026-12-23 on commit 7646323 (`bash .ci/run`, which ends
 in `signoff run` on signoff/mulref.toml and signoff/mulref_array.toml, both
 SIGNOFF PASS), unless its row names another run. Every bench that holds the
 unit array simulates its C-only extraction, and every other block is a
 schematic on transistors with junction areas and estimated wire loads. In
 calibrate the SAR runs as its RTL in d_cosim behind kit buffers, and in
-calibrate_gates as 119 synthesised sg13g2 standard cells. Every ramp time runs
+calibrate_gates as 116 synthesised sg13g2 standard cells. Every ramp time runs
 from the release of the reset switch to the ramp crossing a fixed 0.5 V.
 
 | Corner | Process | R, C and bipolar | Temperature | Supply |
@@ -211,22 +212,26 @@ corners that it names.
 
 | Row | Limit | Worst figure | Corner | Source | Status |
 |-----|-------|--------------|--------|--------|--------|
-| Ramp time after trim, typical corner (calibrated_tt) | 1.52 to 1.68 us | 1.597 us, code 27 | tt | calibrate_gates, extracted array | met |
-| Ramp time after trim (ramp_time) | 1.52 to 1.68 us | 1.579 us, code 8 | fast | calibrate, extracted array | met, 1.587 us at slow (code 47), 1.597 us at tt (code 27) |
-| Trimmed bias ready after reset release (ready_time) | at most 25 us | 22.98 us | slow | calibrate on commit 8b684b2, extracted array | met at slow, not run at tt and fast since WAIT was lengthened (21.44 us and 21.42 us before) |
-| Supply current after calibration, outputs excluded (supply_current) | at most 6 uA | 3.51 uA | tt | calibrate_gates, extracted array | met |
-| Output change over 1.08 to 1.32 V at 1x, code held from 1.2 V (supply_shift) | at most 3% | 1.06% | slow | supply, extracted array | met, 0.94% at tt, 0.88% at fast |
-| Output deviation from the four-output mean at 1x, sigma (match0 to match3) | at most 1.5% | 0.62% (output 3) | tt, 30 samples | mismatch on commit 717c373, extracted array | met, 0.60%, 0.59% and 0.55% for outputs 0, 1 and 2 |
-| DAC span below the mid code (dac_span_down) | at least 35% | 51.2% | fast | dac, extracted array | met |
-| DAC span above the mid code (dac_span_up) | at least 35% | 49.6% | fast | dac, extracted array | met |
-| Reference and CTAT loop start-up, DAC line within 1%, 1 us and 50 us supply ramps (startup) | at most 3 us | 5.31 us | tt, 50 us ramp | startup on commit a6ef127, schematic | missed and pending, 1.67 us at slow and 1.54 us at fast |
-| Model's trim code against the transistors' (model_agreement) | at most 1 LSB | 0 LSB | every corner | model, model and transistors with the extracted array | met, codes 27, 40 and 15 at tt, slow and fast in the model bench on commit 717c373 |
+| Ramp time after trim, typical corner (calibrated_tt) | 1.52 to 1.68 us | 1.576 us, code 28 | tt | calibrate_gates, extracted array | met |
+| Ramp time after trim (ramp_time) | 1.52 to 1.68 us | 1.576 us, code 28 | tt | calibrate, extracted array | met, 1.591 us at slow (code 41), 1.605 us at fast (code 15) |
+| Trimmed bias ready after reset release (ready_time) | at most 25 us | 22.08 us | fast | calibrate, extracted array | met, 21.99 us at tt, 21.88 us at slow |
+| Supply current after calibration, outputs excluded (supply_current) | at most 6 uA | 4.71 uA | tt | calibrate_gates, extracted array | met |
+| Output change over 1.08 to 1.32 V at 1x, code held from 1.2 V (supply_shift) | at most 3% | 0.96% | slow | supply, extracted array | met, 0.73% at tt, 0.63% at fast |
+| Output deviation from the four-output mean at 1x, sigma (match0 to match3) | at most 1.5% | 0.84% (output 1) | tt, 30 samples | mismatch, extracted array | met, 0.68%, 0.74% and 0.58% for outputs 0, 2 and 3 |
+| DAC span below the mid code (dac_span_down) | at least 35% | 51.1% | fast | dac, extracted array | met |
+| DAC span above the mid code (dac_span_up) | at least 35% | 49.5% | fast | dac, extracted array | met |
+| Reference and CTAT loop start-up, DAC line within 1%, 1 us and 50 us supply ramps (startup) | at most 3 us | 1.22 us | slow, 1 us ramp | startup, schematic | met, 1.04 us at tt and 0.85 us at fast, 0 on every 50 us ramp |
+| Model's trim code against the transistors' (model_agreement) | at most 1 LSB | 1 LSB | fast | model, model and transistors with the extracted array | met, codes 27, 41 and 16 against 27, 41 and 15 |
 | Logic bench around the model (logic_bench) | 0 failures | 0 failures | | logic, model | met, 30 runs and 1874 checks |
 | Reset test (logic_reset) | 0 unknown outputs | 0 | | logic, model | met |
 | SAR routed by the OpenROAD flow (flow_route) | 0 violations | 0 | | flow, routed layout | met |
-| Setup and hold slack, slow corner (flow_setup_slow, flow_hold_slow) | at least 0 ns | 0.084 ns, 0.363 ns | ss, 1.08 V, 125 C | flow on commit 8b684b2, routed layout | met |
-| Setup and hold slack, fast corner (flow_setup_fast, flow_hold_fast) | at least 0 ns | 0.388 ns, 0.120 ns | ff, 1.32 V, −40 C | flow on commit 8b684b2, routed layout | met |
-| Ramp time over 0 to 85 C, code held from 27 C (ramp_drift, stretch) | at most 5% | 17.7% | tt | drift, extracted array | missed, as section 11 explains |
+| Setup and hold slack, slow corner (flow_setup_slow, flow_hold_slow) | at least 0 ns | 0.067 ns, 0.368 ns | ss, 1.08 V, 125 C | flow, routed layout | met |
+| Setup and hold slack, fast corner (flow_setup_fast, flow_hold_fast) | at least 0 ns | 0.381 ns, 0.123 ns | ff, 1.32 V, −40 C | flow, routed layout | met |
+| Ramp time over 0 to 85 C, code held from 27 C (ramp_drift, stretch) | at most 5% | 0.04% | tt | drift, extracted array | met |
+
+The start-up row's text in the locked limits still reads "reference within
+2%". The bench now takes the DAC line, which follows both the reference and
+the CTAT loop, within 1%, which covers it.
 
 The unit array has its own configuration (signoff/mulref_array.toml), whose
 row and layout checks are given below.
@@ -241,8 +246,8 @@ row and layout checks are given below.
 ### 5.3 Rows of the project
 
 The project holds the rows below of its own, which guard the ramp budget of
-the mulref architecture (section 5.1) and the disturbances that the
-specification's rows would not show.
+the mulref architecture (section 5.1), the CTAT loop and the disturbances
+that the specification's rows would not show.
 
 | Row | Limit | Worst figure | Corner | Source | Status |
 |-----|-------|--------------|--------|--------|--------|
@@ -250,15 +255,30 @@ specification's rows would not show.
 | Comparator threshold at 0 C and 85 C (cmp_threshold_temp) | 492.5 to 507.5 mV | 504.4 mV | fast, 85 C | cmp, schematic | met, 498.7 to 504.4 mV over the six cases |
 | Comparator delay on the trimmed ramp (cmp_delay) | at most 25 ns | 17.3 ns | slow | cmp, schematic | met |
 | Model's comparator delay (model_cmp_delay) | at most 25 ns | 17.3 ns | slow | model, schematic | met |
-| Output drift over the last microsecond of WAIT (wait_settle) | at most 0.3% | 0.023% | slow | wait_drift on commit 8b684b2, extracted array | met, 0.016% at tt, 0.010% at fast |
-| Output drift over the last microsecond of WAIT, 17 C, 1 us supply ramp (wait_settle_17c) | at most 0.3% | 0.013% | tt, 17 C | wait_drift on commit 8b684b2, extracted array | met |
-| Output change, code trimmed at 1.08 V and held at 1.32 V (supply_rise) | at most 3% | 1.61% | slow | supply, extracted array | met |
-| Other outputs during a 1x to 4x ratio step, at any instant (ratio_others) | at most 1% | 0.50% | slow | ratio_step, extracted array | met |
-| Switched output within 1% after a ratio step (ratio_settle) | at most 2 us | 0.074 us | fast | ratio_step, extracted array | met |
-| Output change over 0 to 0.55 V, 1x and 4x, code 63 (compliance) | at most 1% | 0.023% | fast | compliance, extracted array | met |
-| Check ramp after trim, 3 sigma about the mean of 30 mismatch samples (ramp_mismatch) | 1.52 to 1.68 us | 1.541 to 1.635 us | tt, 30 samples | mismatch on commit 717c373, extracted array | met, mean 1.588 us, sigma 15.6 ns |
-| DAC line within 1% after the CTAT loop starts from zero current, reference running (startup_ctat_zero) | at most 3 us | 4.53 us | slow | startup on commit a6ef127, schematic | missed and pending, 3.27 us at tt and 2.19 us at fast |
-| Ramp time over 0 to 85 C, code held from 27 C, slow and fast corners (drift_corners) | at most 5% | 17.0% | slow | drift on commit f52f827, extracted array | missed and pending, fast not run |
+| Output drift over the last microsecond of WAIT (wait_settle) | at most 0.3% | 0.053% | slow | wait_drift, extracted array | met, 0.006% at tt, 0.017% at fast |
+| Output drift over the last microsecond of WAIT, 17 C, 1 us supply ramp (wait_settle_17c) | at most 0.3% | 0.007% | tt, 17 C | wait_drift, extracted array | met |
+| Output change, code trimmed at 1.08 V and held at 1.32 V (supply_rise) | at most 3% | 1.86% | slow | supply, extracted array | met |
+| Other outputs during a 1x to 4x ratio step, at any instant (ratio_others) | at most 1% | 0.50% | fast | ratio_step, extracted array | met |
+| Switched output within 1% after a ratio step (ratio_settle) | at most 2 us | 0.073 us | fast | ratio_step, extracted array | met |
+| Output change over 0 to 0.55 V, 1x and 4x, code 63 (compliance) | at most 1% | 0.026% | fast | compliance, extracted array | met |
+| Check ramp after trim, 3 sigma about the mean of 30 mismatch samples (ramp_mismatch) | 1.52 to 1.68 us | 1.549 to 1.635 us | tt, 30 samples | mismatch, extracted array | met, mean 1.592 us, sigma 14.3 ns, codes 22 to 33 |
+| DAC line within 1% after the CTAT loop starts from zero current, reference running (startup_ctat_zero) | at most 3 us | 2.71 us | slow | startup, schematic | met, 2.09 us at tt, 1.60 us at fast |
+| Ramp time over 0 to 85 C, code held from 27 C, slow and fast corners (drift_corners) | at most 5% | 1.01% | slow | drift, extracted array | met, 0.56% at fast |
+| Phase margin of the CTAT loop at 0, 27 and 85 C (ctat_phase_margin) | at least 60° | 71.0° | fast, 85 C | ctat_loop, schematic | met, 71.0° to 93.5° over the nine cases |
+
+The drift rows take the worst of the three ramps against 1.6 us, so they hold
+the trim's own quantisation at 27 C as well. The held ramps themselves are
+given below.
+
+| Corner | Code | 0 C (us) | 27 C (us) | 85 C (us) | Spread over 0 to 85 C |
+|--------|------|----------|-----------|-----------|-----------------------|
+| tt | 27 | 1.6004 | 1.6027 | 1.5993 | 0.21% |
+| slow | 41 | 1.5887 | 1.5888 | 1.5839 | 0.31% |
+| fast | 15 | 1.6089 | 1.6132 | 1.6020 | 0.70% |
+
+The PTAT design before the CTAT leaf gave 1.7615, 1.5946 and 1.3163 us at tt
+(drift bench in the CI run on commit 3a0ee67), 17.7% over the range, and the
+plot of section 7 shows both.
 
 ### 5.4 Other characteristics
 
@@ -267,21 +287,23 @@ the source names another.
 
 | Characteristic | tt | slow | fast | Source |
 |----------------|----|------|------|--------|
-| Trim code | 27 | 47 | 8 | calibrate, extracted array |
-| Output unit at 1x, 1.2 V, 0.55 V (nA) | 253 | 277 | 232 | supply, extracted array |
-| Supply current after calibration, outputs and SAR excluded (uA) | 3.46 | 3.22 | 4.42 | calibrate, extracted array |
+| Trim code | 28 | 41 | 15 | calibrate, extracted array |
+| Output unit at 1x, 1.2 V, 0.55 V (nA) | 252 | 276 | 233 | supply, extracted array |
+| Supply current after calibration, outputs and SAR excluded (uA) | 4.65 | 4.32 | 5.58 | calibrate, extracted array |
 | Threshold at the check crossing (mV) | 502.2 | 500.4 | 505.9 | calibrate, extracted array |
 | Comparator tail current while deciding (uA) | 9.36 | 6.43 | 15.0 | cmp, schematic |
 | Comparator tail V_SD at the crossing (mV) | 304 | 136 | 487 | cmp, schematic |
 | Comparator and threshold supply current while deciding (uA) | 15.1 | 10.3 | 23.3 | cmp, schematic |
 | Comparator and threshold supply current after cal_en falls (nA) | 0.27 | 0.04 | 28.6 | cmp, schematic |
-| Start-up of the reference and CTAT loop, DAC line within 1%, 1 us supply ramp (us) | 1.34 | 1.67 | 1.31 | startup on commit a6ef127, schematic |
-| Start-up of the reference and CTAT loop, DAC line within 1%, 50 us supply ramp (us) | 5.31 | 0.41 | 1.54 | startup on commit a6ef127, schematic |
-| Start of the CTAT loop from zero current, DAC line within 1% (us) | 3.27 | 4.53 | 2.19 | startup on commit a6ef127, schematic |
-| Reference supply current (uA) | 0.946 | 0.783 | 1.274 | startup on commit a6ef127, schematic |
-| CTAT current in Mc (nA) | 289.7 | 280.6 | 274.4 | startup on commit a6ef127, schematic |
-| DAC line current in Mdac (nA) | 230.9 | 207.0 | 261.4 | startup on commit a6ef127, schematic |
-| DAC unit current into 0.45 V (nA) | 8.96 | 8.00 | 10.18 | startup on commit a6ef127, schematic |
+| Reference supply current (uA) | 0.946 | 0.783 | 1.274 | startup, schematic |
+| CTAT current in Mc (nA) | 285.4 | 277.1 | 268.7 | startup, schematic |
+| DAC line current in Mdac (nA) | 228.9 | 205.3 | 258.8 | startup, schematic |
+| DAC unit current into 0.45 V (nA) | 8.88 | 7.94 | 10.07 | startup, schematic |
+| CTAT loop gain at 1 Hz, 27 C (dB) | 53.3 | 51.9 | 54.7 | ctat_loop, schematic |
+| CTAT loop unity-gain frequency, 27 C (MHz) | 2.48 | 2.01 | 3.02 | ctat_loop, schematic |
+| CTAT loop gain margin, worst of 0, 27 and 85 C (dB) | 14.9 | 15.5 | 14.3 | ctat_loop, schematic |
+| CTAT loop step of 1 mV, overshoot, worst of 0, 27 and 85 C (%) | 0.63 | 0.27 | 2.7 | ctat_loop, schematic |
+| CTAT loop step of 1 mV, within 1%, worst of 0, 27 and 85 C (us) | 0.41 | 0.53 | 0.27 | ctat_loop, schematic |
 | Output pin capacitance at 1x, iout0 at 0 to 0.55 V (fF) | 25.4 to 26.1 | | | pin_cap on commit 54c4528, extracted array |
 | Output pin capacitance at 4x, iout0 at 0 to 0.55 V (fF) | 26.2 to 27.1 | | | pin_cap on commit 54c4528, extracted array |
 
@@ -290,20 +312,19 @@ the 30 fixed DAC units, which sit on vbp_dac, stays within 1% of its value at
 the end of the run. The zero-current case starts with the supply up and the
 reference running, Mc off (vbp_c at vdd) and x at 0 V, and runs from the start
 of the simulation. Its final DAC line current equals that of the ramp cases at
-every corner, so the CTAT loop leaves that state, but the DAC line overshoots
-by 36 to 56% while x charges (failure note ctat-zero-start-windup). While the
-50 us ramp still rises at tt, the DAC line runs 0.6 to 1.3% low, because the
-CTAT loop's compensation capacitor takes current from the rising supply
-(failure note ctat-miller-supply-ramp).
+every corner, so the CTAT loop leaves that state. The loop bench breaks the
+loop at the OTA's feedback gate in a copy of mulref_ctat, loaded by the 93 DAC
+units, and steps the feedback input by 1 mV with the loop closed.
 
 The unit current follows C·V/t of the cap_cmim corner, because the trim sets
-the ramp time and not the current. It is therefore 10% higher at slow, where
-the capacitance is at wcs, and lower at fast.
+the ramp time and not the current. It is therefore higher at slow, where the
+capacitance is at wcs, and lower at fast.
 
 A delay cell adds the capacitance of its output pin to its own capacitor. The
 pin capacitance above is the small-signal capacitance of iout0 at 1 MHz, code
 26 held, from `make pin-cap` at tt alone (the slow and fast corners were not
-run), and doc/pin_cap.md gives every case of that run. It includes the 20 fF
+run), and doc/pin_cap.md gives every case of that run, which was made before
+the CTAT leaf; the leaf does not touch the output stage. It includes the 20 fF
 that the top cell estimates for the output's wiring, and the four cascode
 drains add 5.4 to 7.1 fF to that. The largest figures, at 0.55 V, are 3.27%
 of a 0.8 pF cell at 1x and 0.85% of a 3.2 pF cell at 4x. A 50 fF capacitor
@@ -313,18 +334,14 @@ run.
 ### 5.5 Supply current while calibrating
 
 While calibrating, the comparator, the threshold and the replica add to the
-supply current after calibration for about 21 us. In calibrate_gates at tt, in
-the CI run on commit 0982a1e, whose WAIT was 32 clocks,
+supply current after calibration for about 21 us. In calibrate_gates at tt,
 with the extracted array and the SAR's standard cells drawing their own
-current, the supply current
-less the delivered outputs averaged 23.7 uA from reset release to the fall of
-cal_en, and its peak, averaged over 100 ns, was 38.0 uA, at the code step that ends the trial of code 28. The code steps
-of the other trials and reset release give peaks of 34 to 37 uA.
-`python3 scripts/plot_calibrate.py` gave both figures from that run's
-calibrate.raw, and the lowest panel of the plot in section 7 shows the
-current. A harvester must therefore supply about 0.47 nC, or 0.56 nJ at 1.2 V,
-over the 20 us before ready rises in that run. The 48-clock WAIT keeps this
-current on for 1.6 us longer, which has not been measured.
+current, the supply current less the delivered outputs averaged 25.8 uA from
+reset release to the fall of cal_en, and its peak, averaged over 100 ns, was
+38.9 uA. `python3 scripts/plot_calibrate.py` gave both figures from that
+run's calibrate.raw, and the lowest panel of the plot in section 7 shows the
+current. A harvester must therefore supply about 0.53 nC, or 0.64 nJ at
+1.2 V, over the 20.6 us from reset release to the fall of cal_en.
 
 ## 6. Crossings
 
@@ -346,45 +363,44 @@ fast_cold runs at 1.32 V, where the cascode gates, the reset switch and the
 ratio pins swing the most charge with the fastest edges, and slow_hot at
 1.08 V, where the slow process leaves the comparator and the switches the
 least gate drive. The figures below come from the `make crossings` run of
-2026-12-22 on commit b6f4782, with the drawn array extracted and every other
-block a schematic. calibrate co-simulates the SAR's RTL there. The threshold
-column is the tap voltage at the check ramp's crossing, which holds the
-comparator's kick-back, so the cmp_threshold row is judged on the cmp bench's
-figure in the block table further below.
+2026-12-23 on commit e2aa050 (the design of the CI run on commit 7646323, with
+later commits that change only documents), with the drawn array extracted and
+every other block a schematic. calibrate co-simulates the SAR's RTL there. The
+threshold column is the tap voltage at the check ramp's crossing, which holds
+the comparator's kick-back, so the cmp_threshold row is judged on the cmp
+bench's figure in the block table further below.
 
 | Case | Code | Ramp time (us) | Threshold (mV) | Ready (us) |
 |------|------|----------------|----------------|------------|
-| cold_high | 46 | 1.595 | 502.0 | 21.47 |
-| hot_low | 8 | 1.589 | 504.2 | 21.36 |
-| fast_cold | 47 | 1.614 | 494.6 | 21.52 |
-| slow_hot | 8 | 1.580 | 508.7 | 21.35 |
-| fast, 20 us supply ramp | 8 | 1.579 | 505.9 | 21.46 |
-| fast, 50 us supply ramp | 7 | 1.625 | 505.9 | 21.44 |
+| cold_high | 40 | 1.596 | 501.9 | 21.97 |
+| hot_low | 16 | 1.579 | 504.2 | 22.02 |
+| fast_cold | 38 | 1.604 | 494.6 | 22.02 |
+| slow_hot | 17 | 1.585 | 508.7 | 22.02 |
+| fast, 20 us supply ramp | 15 | 1.605 | 505.9 | 22.13 |
+| fast, 50 us supply ramp | 15 | 1.605 | 505.9 | 22.10 |
 
-Every crossing trims to within 1.6 us ±5%, and no search saturates. The hot
-end keeps 7 codes of margin and the cold end 16. On the 50 us supply ramp the
-reset is released at 1.08 V and the first bits are decided while the supply
-is still rising, and the held ramp is 1.625 us. The block figures of the same
-run are given below.
+Every crossing trims to within 1.6 us ±5%, and no search saturates. With the
+temperature-flat DAC current the codes lie between 15 and 40, so the hot end
+keeps 15 codes of margin and the cold end 23 (the PTAT design spanned 7 to 47).
+On the 50 us supply ramp the reset is released at 1.08 V and the first bits are
+decided while the supply is still rising. The block figures of the same run
+are given below.
 
 | Block figure | cold_high | hot_low | fast_cold | slow_hot |
 |--------------|-----------|---------|-----------|----------|
-| Reference start-up, 1 us supply ramp (us) | 1.28 | 0.95 | 1.49 | 1.62 |
-| Reference start-up, 50 us supply ramp (us) | 0 | 0 | 0 | 0 |
-| DAC span below and above code 32 (%) | 51.7, 50.1 | 51.2, 49.4 | 51.5, 50.0 | 51.5, 49.4 |
+| Reference and CTAT loop start-up, DAC line within 1%, 1 us supply ramp (us) | 1.23 | 1.22 | 0.81 | 1.53 |
+| Reference and CTAT loop start-up, DAC line within 1%, 50 us supply ramp (us) | 0.38 | 0 | 0 | 0 |
+| DAC span below and above code 32 (%) | 51.7, 50.1 | 51.1, 49.4 | 51.5, 50.0 | 51.6, 49.8 |
 | Comparator threshold (mV) | 500.2 | 502.8 | 493.2 | 507.0 |
 | Comparator delay on the trimmed ramp (ns) | 15.3 | 13.5 | 14.4 | 16.3 |
 | Reset switch R_on at the replica current (Ohm) | 389 | 564 | 381 | 634 |
-| Output change over 0 to 0.55 V, 1x and 4x (%) | 0.008 | 0.081 | 0.012 | 0.051 |
-| Other outputs during a ratio step, peak (%) | 0.59 | 0.34 | 0.55 | 0.36 |
-| Switched output within 1% after a ratio step (us) | 0.035 | 0.114 | 0.029 | 0.120 |
+| Output change over 0 to 0.55 V, 1x and 4x (%) | 0.008 | 0.055 | 0.012 | 0.036 |
+| Other outputs during a ratio step, peak (%) | 0.54 | 0.43 | 0.49 | 0.49 |
+| Switched output within 1% after a ratio step (us) | 0.033 | 0.114 | 0.028 | 0.121 |
 
-Every row of the crossing configuration was met. The run ended in SIGNOFF
-FAIL only because the pending list still held the threshold row at fast_cold,
-which an earlier crossing run had missed at 492.3 mV and which this run meets,
-so that row was removed. A later run on commit 53d1459 gave every code the
-same and every ramp time within 0.01 ns, and doc/crossings/ holds its table
-and values, as `make crossings` wrote them.
+Every row of the crossing configuration was met, and the run ended in SIGNOFF
+PASS. doc/crossings/ holds its table and values, as `make crossings` wrote
+them.
 
 ## 7. Typical curves
 
@@ -393,12 +409,13 @@ named in section 5 and from the crossing run of section 6
 (scripts/plot_calibrate.py and scripts/plot_curves.py).
 
 The calibrate_gates run at tt is shown first. The trial codes run 32, 16, 24,
-28, 26 and 27, the comparator fires on the trials of 32 and 28, each ramp is
-released for 16 clocks and the check ramp for 20, and the tap sits at 0.5 V
-from the end of WAIT until cal_en falls. iout0 dips when cal_en falls and
-settles after ready rises. The trim code shows a few nanoseconds of 48 where
-bit 4 is set before bit 5 is cleared. While the supply passes 0.4 V with reset
-asserted, ready shows 98 mV, far below any logic threshold.
+28, 30 and 29, the comparator fires on the trials of 32, 30 and 29, and the
+search ends at 28. Each ramp is released for 16 clocks and the check ramp for
+20, and the tap sits at 0.5 V from the end of WAIT until cal_en falls. iout0
+dips when cal_en falls and settles after ready rises. The trim code shows a
+few nanoseconds of 48 where bit 4 is set before bit 5 is cleared. While the
+supply passes 0.4 V with reset asserted, ready shows a bump of about 0.1 V in
+the plot, far below any logic threshold.
 
 ![calibrate at the typical corner](img/calibrate_tt.png)
 
@@ -421,6 +438,17 @@ The deviation of each output from the four-output mean over the 30 mismatch
 samples at tt is shown below (mismatch bench).
 
 ![matching](img/matching.png)
+
+The held ramp against temperature at the three corners, with the code trimmed
+at 27 C, is shown below beside the PTAT design before the CTAT leaf (drift
+bench in this run, and the runs that doc/drift_ptat.csv names).
+
+![held ramp against temperature](img/drift.png)
+
+The CTAT loop's gain and phase, broken at the OTA's feedback gate, are shown
+below at the three corners and at 0, 27 and 85 C (ctat_loop bench).
+
+![CTAT loop gain and phase](img/ctat_loop.png)
 
 ## 8. Layout
 
@@ -492,25 +520,24 @@ the reference, the CTAT loop, the DAC, the mirror, the replica and the
 outputs at code 32 with the ramp released as in the search, then at codes 21
 and 42, so that each bit is steered to the sum at one of the two. The second run drives the
 comparator and its threshold with a ramp of the trimmed slope (0.5 V in
-1.6 us) and loads it as in the cmp bench. The parameters below come from
-`signoff sim signoff/mulref.toml model --corner CORNER -j 1` on commit 717c373,
-with the extracted array.
+1.6 us) and loads it as in the cmp bench. The parameters below come from the
+model bench in the CI run of section 5.1, with the extracted array.
 
 | Parameter | tt | slow | fast |
 |-----------|----|------|------|
-| I_vbpdac, DAC line current of Mdac (nA) | 230.9 | 207.0 | 261.4 |
-| g_unit, one DAC unit over I_vbpdac | 0.03875 | 0.03858 | 0.03887 |
-| N_fixed, fixed units | 30.014 | 30.004 | 30.037 |
-| N_0, bit 0 units | 0.995 | 0.999 | 0.998 |
-| N_1, bit 1 units | 1.978 | 1.989 | 1.963 |
-| N_2, bit 2 units | 4.002 | 4.004 | 4.003 |
-| N_3, bit 3 units | 7.987 | 7.996 | 7.949 |
-| N_4, bit 4 units | 16.013 | 16.009 | 16.029 |
-| N_5, bit 5 units | 32.010 | 32.000 | 32.022 |
-| G_mirror, line current over DAC current | 2.0052 | 2.0014 | 2.0134 |
-| G_replica, replica over line current | 0.9942 | 0.9925 | 0.9966 |
-| G_out, output unit over line current | 0.2486 | 0.2481 | 0.2505 |
-| C_ramp, effective ramp capacitance (pF) | 3.244 | 3.565 | 2.930 |
+| I_vbpdac, DAC line current of Mdac (nA) | 228.9 | 205.3 | 258.8 |
+| g_unit, one DAC unit over I_vbpdac | 0.03875 | 0.03859 | 0.03887 |
+| N_fixed, fixed units | 30.013 | 30.004 | 30.037 |
+| N_0, bit 0 units | 0.995 | 0.998 | 0.998 |
+| N_1, bit 1 units | 1.979 | 1.989 | 1.963 |
+| N_2, bit 2 units | 4.002 | 4.003 | 4.002 |
+| N_3, bit 3 units | 7.988 | 7.996 | 7.949 |
+| N_4, bit 4 units | 16.012 | 16.009 | 16.029 |
+| N_5, bit 5 units | 32.010 | 32.001 | 32.023 |
+| G_mirror, line current over DAC current | 2.0052 | 2.0015 | 2.0134 |
+| G_replica, replica over line current | 0.9946 | 0.9910 | 0.9972 |
+| G_out, output unit over line current | 0.2486 | 0.2477 | 0.2506 |
+| C_ramp, effective ramp capacitance (pF) | 3.245 | 3.559 | 2.931 |
 | V_th, threshold (mV) | 500.6 | 498.7 | 504.4 |
 | t_d0, comparator delay at S_0 (ns) | 14.40 | 17.30 | 12.60 |
 | S_0, slope of the delay run (V/us) | 0.3125 | 0.3125 | 0.3125 |
@@ -524,17 +551,18 @@ are given below.
 
 | Figure | tt | slow | fast |
 |--------|----|------|------|
-| Model code | 27 | 40 | 15 |
-| Transistor code | 27 | 40 | 15 |
-| Difference (model_agreement, at most 1 LSB) | 0 | 0 | 0 |
-| Model ramp after trim (us) | 1.598 | 1.601 | 1.612 |
-| Model comparator delay on its trimmed ramp (ns) | 14.4 | 17.3 | 12.6 |
-| Model ready after reset release (us) | not run | 22.15 | not run |
+| Model code | 27 | 41 | 16 |
+| Transistor code | 27 | 41 | 15 |
+| Difference (model_agreement, at most 1 LSB) | 0 | 0 | 1 |
+| Model ramp after trim (us) | 1.612 | 1.591 | 1.589 |
+| Model comparator delay on its trimmed ramp (ns) | 14.4 | 17.3 | 12.5 |
+| Model ready after reset release (us) | 21.35 | 21.35 | 21.35 |
 
-The model's ready is the rise of the ready pin on the 222nd clock edge after
-release, 22.15 us in the model bench at slow on commit 8b684b2, which
-lengthened WAIT (20.55 us at every corner in the CI run), while the transistors' ready_time also waits for the outputs to
-settle within 1%. The model holds no supply
+The model's ready is the rise of the ready pin on the 214th clock edge after
+release, while the transistors' ready_time also waits for the outputs to
+settle within 1%. At fast the model's ramp at code 16 crosses at 1.589 us and its comparator
+flips 12.5 ns later, just after the 16th edge, so the model keeps the bit that
+the transistors cleared. The model holds no supply
 dependence, no settling of vbp_t and no temperature drift, so it must not be
 used for the supply, matching or start-up figures of section 5. The bench
 took about 0.4 CPU minutes a corner in the CI run of section 5.1.
@@ -553,8 +581,8 @@ RAMP, DECIDE, CHECK and HOLD), the decision on the 16th edge after each
 release, cal_en and ready, the final code against the ideal code from the
 ramp slope, and the code held for 300 clocks after ready. Every output is
 checked for unknown values on each change and on a 25 ns grid. The reset test
-asserts reset at power-up, and in seven runs again at clock 1, 56, 111, 121,
-156, 206 or 218 after release (from SYNC to HOLD). The outputs must take
+asserts reset at power-up, and in seven runs again at clock 1, 48, 103, 113,
+148, 198 or 210 after release (from SYNC to HOLD). The outputs must take
 their reset values within 1 ns and hold them, and the search must then end at
 the same code. The cases are listed below with their codes in the CI run named
 in section 5.
@@ -569,8 +597,7 @@ in section 5.
 | second reset from SYNC to HOLD, seven runs | 27, 27, 27, 27, 47, 63, 7 |
 
 The bench made 1874 checks in 30 runs with 0 failures and 0 unknown outputs,
-and in its run on commit 8b684b2 ready rose 222 clocks after release in every
-run, with the codes above.
+and ready rose 214 clocks after release in every run, with the codes above.
 
 ### 10.2 Digital implementation
 
@@ -583,17 +610,17 @@ clock arrival. ramp_rst has 0.8 ns and cmp 1.0 ns, since the two together may
 skew the ramp by 1.6 ns (0.1%). The code, cal_en and ready have half a period,
 rst_n 10 ns, and cmp and rst_n have no hold check, because each meets a
 two-flop synchroniser. The results of the flow bench in the CI run are given
-below, from its run on commit 8b684b2.
+below.
 
 | Figure | Value |
 |--------|-------|
 | Route violations | 0 |
-| Worst setup slack, slow corner | 0.084 ns |
-| Worst hold slack, slow corner | 0.363 ns |
-| Worst setup slack, fast corner | 0.388 ns |
-| Worst hold slack, fast corner | 0.120 ns |
-| Cells after the flow, without fill | 154 |
-| Cell area | 2636 um² |
+| Worst setup slack, slow corner | 0.067 ns |
+| Worst hold slack, slow corner | 0.368 ns |
+| Worst setup slack, fast corner | 0.381 ns |
+| Worst hold slack, fast corner | 0.123 ns |
+| Cells after the flow, without fill | 158 |
+| Cell area | 2658 um² |
 | Die | 116.9 × 116.9 um |
 
 The setup slack at the slow corner is small because the cmp budget is a
