@@ -621,7 +621,7 @@ below.
 | Worst hold slack, fast corner | 0.123 ns |
 | Cells after the flow, without fill | 158 |
 | Cell area | 2658 um² |
-| Die | 116.9 × 116.9 um |
+| Die | 118.1 × 118.1 um |
 
 The setup slack at the slow corner is small because the cmp budget is a
 fraction of the period by design, not because the logic is slow. The routed
@@ -643,10 +643,10 @@ The limits below are known and are not covered by any row that CI judges.
   3.5 mV (0.7%) at 1 sigma, against 0.3% in the threshold budget of the
   mulref architecture (section 5.10). The ramp over mismatch holds it at tt
   (ramp_mismatch, section 5.3), but its 3-sigma spread leaves only about
-  0.02 us to the lower limit, and the threshold mirrors were not grown.
+  0.03 us to the lower limit, and the threshold mirrors were not grown.
 - **Supply current margin.** The CTAT leaf adds about 1.2 uA, so the supply
-  current after calibration is 4.70 uA at tt against the 5 uA that the mulref
-  architecture (section 5.3) keeps as its own bound, and 5.6 uA at fast, where
+  current after calibration is 4.71 uA at tt against the 5 uA that the mulref
+  architecture (section 5.3) keeps as its own bound, and 5.58 uA at fast (calibrate, SAR excluded), where
   no row holds it.
 - **CTAT loop on a fast supply ramp.** The loop's Miller capacitor takes
   C·dV/dt from a supply that is still rising, which lowers the DAC current
