@@ -98,7 +98,7 @@ let code = (bit0 gt half) + 2 * (bit1 gt half) + 4 * (bit2 gt half) + 8 * (bit3 
 let saturated = (code eq 0) or (code eq 63)
 
 * output drift over the last microsecond of WAIT, at code 32, printed at each
-* corner that the bench runs, on its 2 us supply ramp. The rows wait_settle and
+* corner that the bench runs, on its own supply ramp. The rows wait_settle and
 * wait_settle_17c read the same figure from wait_drift.sp, measured in the same
 * way in a run that stops shortly after the first release.
 let t_wait_late = t_first - 1u

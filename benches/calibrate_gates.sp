@@ -7,6 +7,12 @@ mulref calibrate_gates: whole circuit with the SAR as standard cells
 
 .include calibrate_bench.inc
 
+* The rows of this deck hold the trimmed ramp and the current after
+* calibration, while calibrate and wait_drift hold the start-up and WAIT on
+* the 2 us supply ramp. The supply therefore ramps in 0.5 us here, which
+* takes 1.35 us and about 5% off the run that sets the wall time of CI.
+.param tsupply = 0.5u
+
 * KLU factors the 7075 equations in a third of SPARSE's time, with the same
 * time steps (failure note calibrate-gates-time-step).
 .option klu
