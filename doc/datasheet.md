@@ -199,7 +199,9 @@ from the release of the reset switch to the ramp crossing a fixed 0.5 V.
 
 The benches drive clk, rst_n and the ratio pins through 1 kOhm with 2 ns
 edges, ramp the supply from 0 V in 2 us unless stated, and hold every output
-at 0.55 V.
+at 0.55 V. calibrate_gates ramps the supply in 0.5 us, because its rows hold
+the trimmed ramp and the current after calibration, not the start-up, and the
+shorter run keeps CI within its time.
 The trim-search benches (supply, mismatch, drift and the model bench's
 transistor search) are the exception. They start each trial and check ramp
 from the operating point with the supply up and the trial code applied, and
