@@ -12,6 +12,8 @@ import statistics
 import sys
 from pathlib import Path
 
+import ctat_loop
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 CORNERS = ("tt", "slow", "fast")
 SUPPLY_VOLTS = (1.08, 1.14, 1.20, 1.26, 1.32)
@@ -204,24 +206,13 @@ def loop_gain(path):
     """Frequency in Hz, gain in dB and phase in degrees from a loop bench's wrdata file."""
     if not path.is_file():
         raise RunError(f"{path} is missing")
-    frequency, gain, phase, previous = [], [], [], None
-    for line in path.read_text().splitlines():
-        fields = line.split()
-        if len(fields) != 4:
-            raise RunError(f"{path} has a line of {len(fields)} columns")
-        value = complex(float(fields[1]), float(fields[3]))
-        angle = math.degrees(math.atan2(value.imag, value.real))
-        while previous is not None and angle - previous > 180:
-            angle -= 360
-        while previous is not None and angle - previous < -180:
-            angle += 360
-        previous = angle
-        frequency.append(float(fields[0]))
-        gain.append(20 * math.log10(abs(value)))
-        phase.append(angle)
-    if len(frequency) < 10:
-        raise RunError(f"{path} holds {len(frequency)} points")
-    return frequency, gain, phase
+    try:
+        points = ctat_loop.read_loop(path.read_text())
+    except ctat_loop.LoopError as error:
+        raise RunError(f"{path}: {error}") from error
+    frequency = [point[0] for point in points]
+    gain = [20 * math.log10(abs(point[1])) for point in points]
+    return frequency, gain, ctat_loop.unwrapped_phase(points)
 
 
 def plot_loop(spec, png, plt):
