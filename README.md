@@ -20,7 +20,7 @@ stretch row on the ramp's temperature drift included, since the DAC now takes
 a temperature-flat current, the sum of the reference's PTAT current and a
 CTAT current V_EB/R_2 from a second PNP held by a small OTA loop (mulref_ctat).
 The figures below come from the clean-clone CI run of 2026-12-23 on commit
-7646323, which ended in SIGNOFF PASS on both configurations. The datasheet
+5c80fbd, which ended in SIGNOFF PASS on both configurations. The datasheet
 (section 5) gives the corners, the sources and the project's own rows.
 
 | Row | Limit | Worst figure | Source | Status |
@@ -46,7 +46,7 @@ ctat_phase_margin (71.0° at fast and 85 C), wait_settle at every corner
 (1.549 to 1.635 us). signoff/pending holds no item. The unit array is drawn
 and extracted, and every other analog block is a schematic with estimated
 wire loads. The datasheet (section 11) lists the known limits, and section 5
-below gives the CI time, which is 1.2 minutes over the 30-minute aim.
+below gives the CI time, 29.9 minutes.
 
 ## 2. Files
 
@@ -110,54 +110,59 @@ given below.
 ## 5. CI time
 
 Every simulation runs on one ngspice thread. The CPU minutes of each bench in
-the clean-clone CI run on commit 7646323 are given below, beside those of the
+the clean-clone CI run on commit 5c80fbd are given below, beside those of the
 CI run on commit 0982a1e, before the temperature-flat current. Both are the
 user and system time of every process of the run, read from /proc every 2 s
-while it ran, so runs shorter than 2 s are partly missed. `make crossings` ran
-on the same machine during the last 17 minutes of the 7646323 run, and its
-processes are left out of the table.
+while it ran, so runs shorter than 2 s are partly missed. One hand run of
+calibrate at tt shared the machine for 5 minutes of the 5c80fbd run and is
+left out of the table.
 
-| Configuration | Bench | Runs | CPU minutes, 7646323 | CPU minutes, 0982a1e |
+| Configuration | Bench | Runs | CPU minutes, 5c80fbd | CPU minutes, 0982a1e |
 |---------------|-------|------|---------------------:|---------------------:|
-| mulref | calibrate_gates | 1 (tt) | 29.9 | 26.8 |
-| mulref | calibrate | 3 (tt, slow, fast) | 15.0 | 13.1 |
-| mulref | mismatch | 30 samples (tt) | 12.2 | 11.1 |
-| mulref | wait_drift | 4 (each corner, and tt at 17 C on a 1 us supply ramp) | 4.1 | 0.9 (tt at 17 C only) |
+| mulref | calibrate_gates | 1 (tt) | 28.5 | 26.8 |
+| mulref | calibrate | 3 (tt, slow, fast) | 13.8 | 13.1 |
+| mulref | mismatch | 30 samples (tt) | 11.1 | 11.1 |
+| mulref | wait_drift | 4 (each corner, and tt at 17 C on a 1 us supply ramp) | 4.2 | 0.9 (tt at 17 C only) |
 | mulref | supply | 3 | 3.0 | 2.5 |
 | mulref | cmp | 9 (3 corners, each also at 0 C and 85 C) | 1.4 | 1.6 |
-| mulref | model | 3 | 1.2 | 1.1 |
+| mulref | compliance | 3 | 1.2 | 1.2 |
 | mulref | drift | 3 (tt only before) | 1.1 | 0.4 |
-| mulref | compliance | 3 | 1.1 | 1.2 |
+| mulref | model | 3 | 1.1 | 1.1 |
 | mulref | ratio_step | 3 | 0.8 | 0.8 |
-| mulref | startup | 9 (3 corners, 1 us and 50 us ramps and the CTAT loop from zero current) | 0.7 | 0.4 |
-| mulref | dac | 3 | 0.7 | 0.7 |
+| mulref | dac | 3 | 0.6 | 0.7 |
+| mulref | startup | 9 (3 corners, 1 us and 50 us ramps and the CTAT loop from zero current) | 0.6 | 0.4 |
 | mulref | flow | 1 | 0.6 | 0.5 |
 | mulref | ctat_loop | 9 (3 corners at 0, 27 and 85 C) | 0.3 | |
 | mulref | logic | 30 Icarus runs | under 0.1 | under 0.1 |
-| mulref | faults | cmp_tail_weak, dac_msb_8_units, sar_counter_early, ctat_no_comp | 2.7 | 1.7 |
-| mulref_array | array and fault | 30 samples (tt), array_out2_drain_on_out3 | under 0.1 | under 0.1 |
-| | Sign-off tool, builds, DRC, extraction and the rest | | 4.7 | 2.4 |
-| | Total | | 79.4 | 65.1 |
+| mulref | faults | cmp_tail_weak, dac_msb_8_units, sar_counter_early, ctat_no_comp | 2.2 | 1.7 |
+| mulref_array | array and fault | 30 samples (tt), array_out2_drain_on_out3 | 0.1 | under 0.1 |
+| | Sign-off tool, builds, DRC, extraction and the rest | | 5.0 | 2.4 |
+| | Total | | 75.6 | 65.1 |
 
-`time bash .ci/run` on the clean clone of commit 7646323, with an empty HOME,
-reported 31.2 minutes of wall time and 78.6 CPU minutes (user and system) on
-this 8-core machine. The CPU time is within the 100 minutes that the mulref
-architecture (section 5.9) allows, but the wall time is 1.2 minutes over its
-30 minutes. The run on commit 68a2c98, before R_2 was drawn as four units in
-place of twenty (failure note ctat-transient-cost), took 32.7 minutes and
-78.8 CPU minutes.
+`time bash .ci/run` on the clean clone of commit 5c80fbd, with an empty HOME,
+reported 29.9 minutes of wall time and 74.4 CPU minutes (user and system) on
+this 8-core machine, within the 30 minutes and 100 CPU minutes that the mulref
+architecture (section 5.9) allows, with 4 seconds to spare on the wall time.
+The two runs before it missed the 30 minutes: 32.7 minutes on commit 68a2c98,
+with R_2 drawn as twenty units, and 31.2 minutes on commit 7646323, with four
+units (failure note ctat-transient-cost). Commit 5c80fbd ramps calibrate_gates'
+supply in 0.5 us in place of 2 us, since its rows hold the trimmed ramp and
+the current after calibration, while calibrate and wait_drift hold the start-up
+and WAIT on the 2 us ramp. Every figure printed by every other bench was the
+same in the runs on 7646323 and 5c80fbd, and calibrate_gates kept its code 28
+and its ramp of 1.576 us, with 4.709 uA in place of 4.706 uA after calibration.
 
-calibrate_gates sets the wall time. It took 29.9 minutes on one thread, and
-every other bench had finished within 16 minutes of the start. It now
-simulates 0.8 us more, because WAIT is 40 clocks (failure note
-wait-drift-slow), and the CTAT leaf adds its devices to every Newton
-iteration. Eight copies of the first 4 us of its deck run at once took 266 to
-280 s each against 277 s for one alone, so the other benches do not slow it.
-Splitting the other rppd strings of the design into fewer units did not help
-(mulref_out's two filters as two units each in place of eight: 238 s against
-235 s for the same 4 us), so it was left as it is. On a two-core machine,
-calibrate_gates on one core and the other 49 CPU minutes on the other would
-take about 50 minutes, an estimate, not a run.
+calibrate_gates sets the wall time. It took 28.5 minutes on one thread, and
+every other bench had finished within 16 minutes of the start. Against the run
+on 0982a1e it simulates 0.8 us more, because WAIT is 40 clocks (failure note
+wait-drift-slow), 1.35 us less before reset release, and the CTAT leaf adds
+its devices to every Newton iteration. Eight copies of the first 4 us of its
+deck run at once took 266 to 280 s each against 277 s for one alone, so the
+other benches do not slow it. The margin to 30 minutes is a few seconds, so a
+slower machine of the same kind, or another bench in the critical path, will
+pass the aim. On a two-core machine, calibrate_gates on one core and the other
+46 CPU minutes on the other would take about 47 minutes, an estimate, not a
+run.
 
 ## 6. Runs outside CI
 
@@ -165,7 +170,8 @@ take about 50 minutes, an estimate, not a run.
 crossings that the specification's ranges allow, from
 signoff/crossings/mulref_crossings.toml, and copies its table to
 doc/crossings/. Its run on commit e2aa050, whose design is that of the CI run
-of section 1, ended in SIGNOFF PASS with every crossing row met. The codes are
+of section 1 (the later commits change only documents and calibrate_gates'
+supply ramp), ended in SIGNOFF PASS with every crossing row met. The codes are
 40 (cold_high), 16 (hot_low), 38 (fast_cold), 17 (slow_hot) and 15 (fast on
 20 us and 50 us supply ramps), at least 15 from either end, and every ramp
 lies within 1.579 to 1.605 us, inside 1.6 us ±5%. The datasheet (section 6)

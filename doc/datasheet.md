@@ -182,7 +182,7 @@ release.
 ### 5.1 Conditions
 
 The corners are given below. Every figure of this section comes from the
-clean-clone CI run of 2026-12-23 on commit 7646323 (`bash .ci/run`, which ends
+clean-clone CI run of 2026-12-23 on commit 5c80fbd (`bash .ci/run`, which ends
 in `signoff run` on signoff/mulref.toml and signoff/mulref_array.toml, both
 SIGNOFF PASS), unless its row names another run. Every bench that holds the
 unit array simulates its C-only extraction, and every other block is a
@@ -338,12 +338,12 @@ run.
 While calibrating, the comparator, the threshold and the replica add to the
 supply current after calibration for about 21 us. In calibrate_gates at tt,
 with the extracted array and the SAR's standard cells drawing their own
-current, the supply current less the delivered outputs averaged 25.8 uA from
+current, the supply current less the delivered outputs averaged 25.9 uA from
 reset release to the fall of cal_en, and its peak, averaged over 100 ns, was
 38.9 uA. `python3 scripts/plot_calibrate.py` gave both figures from that
 run's calibrate.raw, and the lowest panel of the plot in section 7 shows the
 current. A harvester must therefore supply about 0.53 nC, or 0.64 nJ at
-1.2 V, over the 20.6 us from reset release to the fall of cal_en.
+1.2 V, over the 20.5 us from reset release to the fall of cal_en.
 
 ## 6. Crossings
 
@@ -365,8 +365,8 @@ fast_cold runs at 1.32 V, where the cascode gates, the reset switch and the
 ratio pins swing the most charge with the fastest edges, and slow_hot at
 1.08 V, where the slow process leaves the comparator and the switches the
 least gate drive. The figures below come from the `make crossings` run of
-2026-12-23 on commit e2aa050 (the design of the CI run on commit 7646323, with
-later commits that change only documents), with the drawn array extracted and
+2026-12-23 on commit e2aa050 (the design of the CI run of section 5.1, whose
+later commits change only documents and calibrate_gates' supply ramp), with the drawn array extracted and
 every other block a schematic. calibrate co-simulates the SAR's RTL there. The
 threshold column is the tap voltage at the check ramp's crossing, which holds
 the comparator's kick-back, so the cmp_threshold row is judged on the cmp
