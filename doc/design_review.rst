@@ -298,3 +298,9 @@ architecture and have not had a review of their own.
      - Without it vbp_dac followed vdd up and came down at the PTAT share's
        0.1 uA (failure note ctat-start-slew).
      - Rows startup and wait_settle.
+   * - calibrate_gates ramps its supply in 0.5 us, while calibrate and
+       wait_drift keep the 2 us ramp of the same stimulus.
+     - CI took 31.2 minutes with the CTAT leaf and the 40-clock WAIT, set by
+       calibrate_gates (failure note ctat-transient-cost).
+     - Rows calibrated_tt and supply_current; CI time in the README
+       (section 5).

@@ -159,9 +159,9 @@ wait-drift-slow), 1.35 us less before reset release, and the CTAT leaf adds
 its devices to every Newton iteration. Eight copies of the first 4 us of its
 deck run at once took 266 to 280 s each against 277 s for one alone, so the
 other benches do not slow it. The margin to 30 minutes is a few seconds, so a
-slower machine of the same kind, or another bench in the critical path, will
-pass the aim. On a two-core machine, calibrate_gates on one core and the other
-46 CPU minutes on the other would take about 47 minutes, an estimate, not a
+slower machine of the same kind, or a longer calibrate_gates, would exceed
+the aim. On a two-core machine, calibrate_gates on one core and the other
+47 CPU minutes on the other would take about 48 minutes, an estimate, not a
 run.
 
 ## 6. Runs outside CI
