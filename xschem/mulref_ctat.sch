@@ -78,7 +78,7 @@ C {lab_pin.sym} -780 -190 0 1 {name=l28 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -780 -130 0 1 {name=l29 sig_type=std_logic lab=diode}
 C {lab_pin.sym} -820 -160 0 0 {name=l30 sig_type=std_logic lab=diode}
 C {lab_pin.sym} -780 -160 0 1 {name=l31 sig_type=std_logic lab=vdd}
-T {W/L a seventh of Mc, so vbp_c sits at Mc's V_SG} -760 -120 0 0 0.2 0.2 {}
+T {mirror load, 2/7 of Mc's W/L} -760 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -600 -160 0 0 {name=Mlb l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
@@ -101,8 +101,8 @@ T {0.28 uA into R_2, 0.3 V of headroom at slow} -260 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -100 0 0 0 {name=Cm model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -100 -30 0 0 {name=l40 sig_type=std_logic lab=vbp_c}
 C {lab_pin.sym} -100 30 0 0 {name=l41 sig_type=std_logic lab=zc}
-T {0.25 pF Miller cap, over 75 deg at every corner;
-the tail slews it at 0.9 V/us} -160 50 0 0 0.2 0.2 {}
+T {0.25 pF Miller cap, over 70 deg at every corner;
+the tail slews it at 1.2 V/us} -160 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -100 200 0 0 {name=Rz w=0.5e-6 l=700e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -100 170 0 0 {name=l42 sig_type=std_logic lab=zc}
 C {lab_pin.sym} -100 230 0 0 {name=l43 sig_type=std_logic lab=x}
@@ -132,7 +132,7 @@ C {lab_pin.sym} 820 -30 0 1 {name=l52 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 30 0 1 {name=l53 sig_type=std_logic lab=sumc}
 C {lab_pin.sym} 780 0 0 0 {name=l54 sig_type=std_logic lab=vbp_c}
 C {lab_pin.sym} 820 0 0 1 {name=l55 sig_type=std_logic lab=vdd}
-T {3/7 of Mc, CTAT share 0.16 uA} 840 40 0 0 0.2 0.2 {}
+T {3/7 of Mc, CTAT share 0.12 uA} 840 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=Mp l=4u w=5.5u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.02p ad=1.02p ps=10.08u pd=10.08u}
@@ -180,7 +180,7 @@ C {lab_pin.sym} 1220 -30 0 1 {name=l76 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 30 0 1 {name=l77 sig_type=std_logic lab=vbp_dac}
 C {lab_pin.sym} 1180 0 0 0 {name=l78 sig_type=std_logic lab=vbp_dac}
 C {lab_pin.sym} 1220 0 0 1 {name=l79 sig_type=std_logic lab=vdd}
-T {26 fingers of the DAC unit, 10 nA each} 1240 40 0 0 0.2 0.2 {}
+T {26 fingers of the DAC unit, 8.8 nA each at tt} 1240 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=Mpull l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
