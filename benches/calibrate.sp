@@ -12,5 +12,5 @@ mulref calibrate with the SAR co-simulated in Icarus
 
 .include calibrate_cosim.inc
 
-xdut vdd 0 clk rst_n ratio0_0 ratio0_1 ratio1_0 ratio1_1 ratio2_0 ratio2_1 ratio3_0 ratio3_1
+xdut vdd 0 clk rst_n sleep ratio0_0 ratio0_1 ratio1_0 ratio1_1 ratio2_0 ratio2_1 ratio3_0 ratio3_1
 +    iout0 iout1 iout2 iout3 ready trim0 trim1 trim2 trim3 trim4 trim5 mulref_cosim

@@ -32,6 +32,12 @@ rclock  clock_source clk 1k
 cclock  clk   0 100f
 creset  rst_n 0 100f
 
+* sleep, low unless a deck sets tsleep, through 1 kOhm with a 2 ns edge
+.param tsleep = 1
+vsleep  sleep_source 0 pwl(0 0 {tsleep} 0 {tsleep + 2n} {vdd})
+rsleep  sleep_source sleep 1k
+csleep  sleep 0 100f
+
 * ----------------------------------------------------------------------------
 * Ratio pins at 1x, outputs into 0.55 V
 * ----------------------------------------------------------------------------

@@ -7,9 +7,11 @@
 module mulref_sar (
   input  logic       clk,
   input  logic       rst_n,
+  input  logic       sleep,
   input  logic       cmp,
   output logic       ramp_rst,
   output logic       cal_en,
+  output logic       pd,
   output logic       ready,
   output logic [5:0] trim
 );
@@ -97,6 +99,7 @@ module mulref_sar (
   state_t     state;
   logic [5:0] count;
   logic [2:0] bit_index;
+  logic       cal_en_q;
 
   always_ff @(posedge gclk or negedge run_n) begin
     if (!run_n) begin
@@ -105,7 +108,7 @@ module mulref_sar (
       bit_index <= 3'd5;
       trim      <= 6'b100000;
       ramp_rst  <= 1'b1;
-      cal_en    <= 1'b1;
+      cal_en_q  <= 1'b1;
       ready     <= 1'b0;
     end else if (count != 6'd0) begin
       count <= count - 6'd1;
@@ -146,7 +149,7 @@ module mulref_sar (
           state    <= StateHold;
           count    <= 6'(HoldClocks - 1);
           ramp_rst <= 1'b1;
-          cal_en   <= 1'b0;
+          cal_en_q <= 1'b0;
         end
 
         StateHold: begin
@@ -158,5 +161,30 @@ module mulref_sar (
       endcase
     end
   end
+
+  // --------------------------------------------------------------------------
+  // Sleep
+  // --------------------------------------------------------------------------
+
+  // woken is cleared by a reset and set on the first clock edge after SYNC,
+  // the edge on which WAIT starts. Until then a sleep holds the core down, so
+  // that a reset during sleep with the clock stopped leaves nothing drawing.
+  logic woken;
+
+  always_ff @(posedge gclk or negedge run_n) begin
+    if (!run_n) woken <= 1'b0;
+    else        woken <= 1'b1;
+  end
+
+  // The core powers down only while the code is held (ready) or before the
+  // first clocked edge after a reset. Both terms come from flip-flops and
+  // sleep itself is not sampled, so entering and leaving sleep after ready
+  // need no clock edge. A sleep that rises during the search waits for ready.
+  assign pd = sleep & (ready | !woken);
+
+  // The replica, comparator and threshold stay off while the core is down,
+  // reset included; cal_en then rises with the core on the edge that sets
+  // woken.
+  assign cal_en = cal_en_q & !pd;
 
 endmodule

@@ -192,7 +192,10 @@ cload cmp_seen 0 5f
 
 xcore vdd 0 ramp_rst cal_en cmp trim0 trim1 trim2 trim3 trim4 trim5
 + ratio0_0 ratio0_1 ratio1_0 ratio1_1 ratio2_0 ratio2_1 ratio3_0 ratio3_1
-+ iout0 iout1 iout2 iout3 mulref_core
++ iout0 iout1 iout2 iout3 pd mulref_core
+
+* The core's power-down line held low (awake) through 1 kOhm
+rpd pd 0 1k
 """
 
 

@@ -6,16 +6,16 @@
 * Top cell
 * ----------------------------------------------------------------------------
 
-.subckt mulref vdd vss clk rst_n
+.subckt mulref vdd vss clk rst_n sleep
 + ratio0_0 ratio0_1 ratio1_0 ratio1_1 ratio2_0 ratio2_1 ratio3_0 ratio3_1
 + iout0 iout1 iout2 iout3 ready trim0 trim1 trim2 trim3 trim4 trim5
 
 xcore  vdd vss ramp_rst cal_en cmp trim0 trim1 trim2 trim3 trim4 trim5
 +      ratio0_0 ratio0_1 ratio1_0 ratio1_1 ratio2_0 ratio2_1 ratio3_0 ratio3_1
-+      iout0 iout1 iout2 iout3 mulref_core
-xsar   vdd vss clk rst_n cmp ramp_rst cal_en ready trim0 trim1 trim2 trim3 trim4 trim5 mulref_sar
++      iout0 iout1 iout2 iout3 pd mulref_core
+xsar   vdd vss clk rst_n sleep cmp ramp_rst cal_en pd ready trim0 trim1 trim2 trim3 trim4 trim5 mulref_sar
 
-xwires vss clk rst_n cmp ramp_rst cal_en trim0 trim1 trim2 trim3 trim4 trim5 mulref_sar_wires
+xwires vss clk rst_n sleep cmp ramp_rst cal_en pd trim0 trim1 trim2 trim3 trim4 trim5 mulref_sar_wires
 
 .ends mulref
 
@@ -23,12 +23,15 @@ xwires vss clk rst_n cmp ramp_rst cal_en trim0 trim1 trim2 trim3 trim4 trim5 mul
 * Estimated wire loads on the SAR's nets
 * ----------------------------------------------------------------------------
 
-.subckt mulref_sar_wires vss clk rst_n cmp ramp_rst cal_en trim0 trim1 trim2 trim3 trim4 trim5
+.subckt mulref_sar_wires vss clk rst_n sleep cmp ramp_rst cal_en pd trim0 trim1 trim2 trim3 trim4 trim5
 xw_clk      clk      vss cparasitic c=20f
 xw_rst_n    rst_n    vss cparasitic c=20f
+xw_sleep    sleep    vss cparasitic c=20f
 xw_cmp      cmp      vss cparasitic c=15f
 xw_ramp_rst ramp_rst vss cparasitic c=20f
 xw_cal_en   cal_en   vss cparasitic c=25f
+* pd runs to every block of the core, as cal_en does
+xw_pd       pd       vss cparasitic c=25f
 xw_trim0    trim0    vss cparasitic c=15f
 xw_trim1    trim1    vss cparasitic c=15f
 xw_trim2    trim2    vss cparasitic c=15f
@@ -43,7 +46,7 @@ xw_trim5    trim5    vss cparasitic c=15f
 
 .subckt mulref_core vdd vss ramp_rst cal_en cmp trim0 trim1 trim2 trim3 trim4 trim5
 + ratio0_0 ratio0_1 ratio1_0 ratio1_1 ratio2_0 ratio2_1 ratio3_0 ratio3_1
-+ iout0 iout1 iout2 iout3
++ iout0 iout1 iout2 iout3 pd
 
 * ----------------------------------------------------------------------------
 * Reference and unit array
