@@ -16,6 +16,9 @@
 .csparam half      = {vdd / 2}
 .csparam tstop_run = {tstop}
 
+* The figures after calibration are read before a deck's sleep, if it has one.
+.csparam tawake_run = {min(tstop, tsleep)}
+
 
 * 1 fF on every node, as no drawn net has less
 .option cshunt=1e-15
@@ -26,7 +29,7 @@
 * ----------------------------------------------------------------------------
 
 .control
-save v(vdd) v(rst_n) v(clk) v(ready) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
+save v(vdd) v(rst_n) v(clk) v(sleep) v(xdut.pd) v(ready) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 + v(xdut.xcore.ramp) v(xdut.xcore.xcmp.tap) v(xdut.ramp_rst) v(xdut.cal_en) v(xdut.cmp)
 + v(xdut.xcore.vbp_ref) v(xdut.xcore.vbp_t) v(xdut.xcore.vbc)
 + i(vsupply) i(vout0) i(vout1) i(vout2) i(vout3)
@@ -52,11 +55,11 @@ let vth_mv  = tap_cross * 1e3
 
 * ready and output settling
 meas tran t_ready when v(ready)=half rise=1
-let t_final = tstop_run - 0.3u
-meas tran i0_final avg i(vout0) from=$&t_final to=$&tstop_run
-meas tran i1_final avg i(vout1) from=$&t_final to=$&tstop_run
-meas tran i2_final avg i(vout2) from=$&t_final to=$&tstop_run
-meas tran i3_final avg i(vout3) from=$&t_final to=$&tstop_run
+let t_final = tawake_run - 0.3u
+meas tran i0_final avg i(vout0) from=$&t_final to=$&tawake_run
+meas tran i1_final avg i(vout1) from=$&t_final to=$&tawake_run
+meas tran i2_final avg i(vout2) from=$&t_final to=$&tawake_run
+meas tran i3_final avg i(vout3) from=$&t_final to=$&tawake_run
 let error0 = abs(i(vout0) / i0_final - 1)
 let error1 = abs(i(vout1) / i1_final - 1)
 let error2 = abs(i(vout2) / i2_final - 1)
@@ -82,12 +85,12 @@ let ready_us = (t_done - t_reset) * 1e6
 
 * supply current after calibration, less the delivered currents
 let t_idle = t_ready + 0.2u
-meas tran i_supply avg i(vsupply) from=$&t_idle to=$&tstop_run
+meas tran i_supply avg i(vsupply) from=$&t_idle to=$&tawake_run
 let idd_ua = (-i_supply - i0_final - i1_final - i2_final - i3_final) * 1e6
 let iout0_na = i0_final * 1e9
 
 * held code
-let t_code = tstop_run - 10n
+let t_code = tawake_run - 10n
 meas tran bit0 find v(trim0) at=$&t_code
 meas tran bit1 find v(trim1) at=$&t_code
 meas tran bit2 find v(trim2) at=$&t_code

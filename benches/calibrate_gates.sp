@@ -13,9 +13,46 @@ mulref calibrate_gates: whole circuit with the SAR as standard cells
 * takes 1.35 us and about 5% off the run that sets the wall time of CI.
 .param tsupply = 0.5u
 
+* ----------------------------------------------------------------------------
+* Sleep after calibration
+* ----------------------------------------------------------------------------
+
+* Sleep rises once the figures after calibration are read. The clock runs on
+* for 0.6 us of sleep and then stops, as the tag's may.
+.param tsleep       = {trelease + 22.4u}
+.param tclock_stop  = {tsleep + 0.6u}
+.param clock_pulses = {floor((tclock_stop - 50n) / 100n)}
+.param tstop        = {tclock_stop + 1.2u}
+
+.csparam tsleep_run      = {tsleep}
+.csparam tclock_stop_run = {tclock_stop}
+
 * KLU factors the 7075 equations in a third of SPARSE's time, with the same
 * time steps (failure note calibrate-gates-time-step).
 .option klu
 
 xdut vdd 0 clk rst_n sleep ratio0_0 ratio0_1 ratio1_0 ratio1_1 ratio2_0 ratio2_1 ratio3_0 ratio3_1
 +    iout0 iout1 iout2 iout3 ready trim0 trim1 trim2 trim3 trim4 trim5 mulref
+
+* ----------------------------------------------------------------------------
+* Sleep current
+* ----------------------------------------------------------------------------
+
+* The whole supply current in sleep, outputs included, over the last 0.3 us
+* with the clock running and the last 0.4 us with it stopped
+.control
+let t_clocked = tclock_stop_run - 0.3u
+meas tran i_sleep_clocked avg i(vsupply) from=$&t_clocked to=$&tclock_stop_run
+let t_stopped = tstop_run - 0.4u
+meas tran i_sleep avg i(vsupply) from=$&t_stopped to=$&tstop_run
+let sleep_clocked_na = -i_sleep_clocked * 1e9
+let sleep_na = -i_sleep * 1e9
+
+* ready held and the core down through sleep
+meas tran ready_sleep find v(ready) at=$&tstop_run
+meas tran pd_sleep find v(xdut.pd) at=$&tstop_run
+meas tran cal_en_sleep find v(xdut.cal_en) at=$&tstop_run
+let sleep_state_ok = (ready_sleep gt half) and (pd_sleep gt half) and (cal_en_sleep lt half)
+
+print sleep_na sleep_clocked_na sleep_state_ok
+.endc
