@@ -96,6 +96,9 @@ module mulref_sar (
   // Sequencer
   // --------------------------------------------------------------------------
 
+  // Yosys would recode the state one-hot, in seven flip-flops here. It stays
+  // binary in three, because every flip-flop leaks in sleep.
+  (* fsm_encoding = "none" *)
   state_t     state;
   logic [5:0] count;
   logic [2:0] bit_index;
@@ -166,25 +169,30 @@ module mulref_sar (
   // Sleep
   // --------------------------------------------------------------------------
 
-  // woken is cleared by a reset and set on the first clock edge after SYNC,
-  // the edge on which WAIT starts. Until then a sleep holds the core down, so
-  // that a reset during sleep with the clock stopped leaves nothing drawing.
-  logic woken;
+  // idle is high from a reset to the first clock edge after SYNC, the edge on
+  // which WAIT starts, and again from the edge that sets ready. A sleep holds
+  // the core down only while idle is high, so a reset during sleep with the
+  // clock stopped leaves nothing drawing, and a sleep that rises during the
+  // search waits for ready.
+  //
+  // pd depends on this one flip-flop alone. Built from ready and a flag that
+  // the reset clears, it could pulse low, and cal_en high, when a reset during
+  // sleep cleared both at once.
+  logic idle;
 
   always_ff @(posedge gclk or negedge run_n) begin
-    if (!run_n) woken <= 1'b0;
-    else        woken <= 1'b1;
+    if (!run_n) idle <= 1'b1;
+    else        idle <= state == StateDone || (state == StateHold && count == 6'd0);
   end
 
-  // The core powers down only while the code is held (ready) or before the
-  // first clocked edge after a reset. Both terms come from flip-flops and
-  // sleep itself is not sampled, so entering and leaving sleep after ready
-  // need no clock edge. A sleep that rises during the search waits for ready.
-  assign pd = sleep & (ready | !woken);
+  // Neither term is sampled by the clock, so entering and leaving sleep after
+  // ready need no clock edge.
+  assign pd = sleep & idle;
 
   // The replica, comparator and threshold stay off while the core is down,
-  // reset included; cal_en then rises with the core on the edge that sets
-  // woken.
+  // reset included; cal_en then rises with the core on the edge that clears
+  // idle. A reset in HOLD with sleep high sets cal_en_q and idle together, so
+  // cal_en may pulse high there for the skew between the two.
   assign cal_en = cal_en_q & !pd;
 
 endmodule
