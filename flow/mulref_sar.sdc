@@ -51,7 +51,13 @@ set_input_delay -max 90 {*}$outside [get_ports rst_n]
 set_input_delay -min 0 {*}$outside [get_ports {cmp rst_n}]
 set_false_path -hold -from [get_ports {cmp rst_n}]
 
-# The code, cal_en and ready act on levels that are used a clock or more
+# The code, cal_en, pd and ready act on levels that are used a clock or more
 # later, so half a period is left to the switches.
-set_output_delay -max 50 {*}$outside [get_ports {cal_en ready trim[*]}]
+set_output_delay -max 50 {*}$outside [get_ports {cal_en pd ready trim[*]}]
 set_output_delay -min 0  {*}$outside [all_outputs]
+
+# sleep is asynchronous to clk and reaches no flip-flop, only pd and cal_en
+# through two gates. Their delay of about a nanosecond is nothing against the
+# core's microseconds of wake, and the clock may be stopped, so no clocked
+# check applies to its paths.
+set_false_path -from [get_ports sleep]
