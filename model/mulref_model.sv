@@ -7,10 +7,11 @@
 module mulref_model (
   input  logic       clk,
   input  logic       rst_n,
+  input  logic       sleep,
   input  logic [1:0] ratio0, ratio1, ratio2, ratio3,
   output real        iout0, iout1, iout2, iout3,
   output real        ramp_v,
-  output logic       cmp, ramp_rst, cal_en, ready,
+  output logic       cmp, ramp_rst, cal_en, pd, ready,
   output logic [5:0] trim
 );
 
@@ -18,7 +19,7 @@ module mulref_model (
   // Parameters from the block runs
   // --------------------------------------------------------------------------
 
-  localparam int Count = 16;
+  localparam int Count = 17;
 
   localparam int DacLine        = 0;
   localparam int DacUnitGain    = 1;
@@ -31,6 +32,7 @@ module mulref_model (
   localparam int Threshold      = 13;
   localparam int CmpDelay       = 14;
   localparam int CmpSlope       = 15;
+  localparam int WakeTime       = 16;
 
   string names [Count];
   real   values[Count];
@@ -49,6 +51,7 @@ module mulref_model (
     names[Threshold]      = "threshold_v";
     names[CmpDelay]       = "cmp_delay_s";
     names[CmpSlope]       = "cmp_slope_v_per_s";
+    names[WakeTime]       = "wake_s";
   end
 
   // Plain decimal or exponent form only, so that "0.5x" or "1-2" is refused
@@ -130,12 +133,42 @@ module mulref_model (
   mulref_sar sar (
     .clk      (clk),
     .rst_n    (rst_n),
+    .sleep    (sleep),
     .cmp      (cmp),
     .ramp_rst (ramp_rst),
     .cal_en   (cal_en),
+    .pd       (pd),
     .ready    (ready),
     .trim     (trim)
   );
+
+  // --------------------------------------------------------------------------
+  // Power-down and wake
+  // --------------------------------------------------------------------------
+
+  // The outputs return as a step delayed by the wake time, not as a
+  // first-order curve, because the sleep bench gives only the time by which
+  // every output is within 1% of its pre-sleep value. A step at that time
+  // also gives a block downstream no current before the core is usable.
+  // The ramp and comparator need nothing here, since ramp_rst is high and
+  // cal_en low whenever pd is high.
+  bit awake = 1'b1;
+  int wakes = 0;
+
+  task automatic wake(input int mine);
+    #(values[WakeTime] * 1.0e9);
+    if (mine == wakes) awake = 1'b1;
+  endtask
+
+  always @(pd) begin
+    wakes++;
+    if (pd === 1'b1) awake = 1'b0;
+    else if (pd === 1'b0 && !awake) begin
+      fork
+        wake(wakes);
+      join_none
+    end
+  end
 
   // --------------------------------------------------------------------------
   // DAC, mirror and outputs
@@ -156,10 +189,10 @@ module mulref_model (
     slope           = loaded ? replica_current / values[RampCap] : 0.0;
   end
 
-  assign iout0 = unit_current * (1.0 + ratio0);
-  assign iout1 = unit_current * (1.0 + ratio1);
-  assign iout2 = unit_current * (1.0 + ratio2);
-  assign iout3 = unit_current * (1.0 + ratio3);
+  assign iout0 = awake ? unit_current * (1.0 + ratio0) : 0.0;
+  assign iout1 = awake ? unit_current * (1.0 + ratio1) : 0.0;
+  assign iout2 = awake ? unit_current * (1.0 + ratio2) : 0.0;
+  assign iout3 = awake ? unit_current * (1.0 + ratio3) : 0.0;
 
   // --------------------------------------------------------------------------
   // Ramp

@@ -32,7 +32,11 @@ CELL_SOURCES = ("sg13g2_udp.v", "sg13g2_stdcell.v")
 PARAMETERS = ("dac_line_a", "dac_unit_gain", "dac_fixed_units",
               *(f"dac_bit{bit}_units" for bit in range(6)),
               "mirror_gain", "replica_gain", "output_unit_gain", "ramp_cap_f",
-              "threshold_v", "cmp_delay_s", "cmp_slope_v_per_s")
+              "threshold_v", "cmp_delay_s", "cmp_slope_v_per_s", "wake_s")
+
+# The sleep bench as the trim searches run it, in a folder of its own. A deck
+# would be given here as its text.
+SLEEP_BENCH = ("python3", "scripts/trim_search.py", "sleep")
 
 
 class BenchError(Exception):
@@ -180,8 +184,8 @@ def positive(values, name):
     return value
 
 
-def parameters(blocks, comparator):
-    """Model parameters from the values printed by the two characterisation runs."""
+def parameters(blocks, comparator, wake_us):
+    """Model parameters from the values printed by the characterisation runs and the sleep bench."""
     fixed = sum(positive(blocks, f"fixed_{code}") for code in DAC_CODES) / len(DAC_CODES)
     bits = []
     for bit in range(6):
@@ -214,6 +218,7 @@ def parameters(blocks, comparator):
         "threshold_v": threshold,
         "cmp_delay_s": delay,
         "cmp_slope_v_per_s": CMP_SLOPE,
+        "wake_s": wake_us * 1e-6,
     }
     return found
 
@@ -233,10 +238,72 @@ def write_parameters(path, values):
 
 
 # ----------------------------------------------------------------------------
+# Wake time
+# ----------------------------------------------------------------------------
+
+WAKE_LINE = re.compile(rf"(?m)^\s*wake_us\s*=\s*(\S+)\s*$")
+
+# Below 1 ns the figure is taken for seconds printed under the name in us.
+WAKE_LEAST_US = 1e-3
+
+
+def wake_figure(text):
+    """The one wake_us figure of a sleep bench run, in us; none, two or a bad value fails."""
+    values = WAKE_LINE.findall(text)
+    if len(values) != 1:
+        raise BenchError(f"the sleep bench printed wake_us {len(values)} times, not once")
+    if not re.fullmatch(NUMBER, values[0]):
+        raise BenchError(f"the sleep bench printed wake_us = {values[0]}, not a number")
+    wake_us = float(values[0])
+    if not math.isfinite(wake_us) or wake_us < WAKE_LEAST_US:
+        raise BenchError(f"wake_us = {values[0]} is not a wake time in us")
+    return wake_us
+
+
+def sleep_deck(text, header, netlist):
+    """A deck's text with the sign-off header and netlist after its title line.
+
+    Relative includes are taken from benches/, where every deck of the
+    project lives, and $ROOT is the project's root, as for a deck that
+    signoff runs itself.
+    """
+    title, _, body = text.partition("\n")
+
+    def absolute(match):
+        path = Path(match["path"].replace("$ROOT", str(ROOT)))
+        return f"{match['card']}{path if path.is_absolute() else (ROOT / 'benches' / path).resolve()}"
+
+    body = re.sub(r"(?im)^(?P<card>\.(?:include|inc|lib)\s+)(?P<path>\S+)", absolute, body)
+    return f"{title}\n.include {header}\n.include {netlist}\n{body.replace('$ROOT', str(ROOT))}"
+
+
+def sleep_wake_us(bench, folder, header, netlist):
+    """wake_us from one run of the sleep bench at this corner.
+
+    bench is a command, as a sequence of words run from the project's root
+    with the sign-off environment, or a deck's text, run in ngspice.
+    """
+    folder.mkdir(exist_ok=True)
+    log = folder / "sleep.log"
+    if isinstance(bench, str):
+        deck = folder / "sleep.sp"
+        deck.write_text(sleep_deck(bench, header, netlist))
+        return wake_figure(run_ngspice(deck, folder, log))
+
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=header, SIGNOFF_NETLIST=netlist)
+    done = subprocess.run(list(bench), cwd=ROOT, env=environment, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True, timeout=1800)
+    log.write_text(done.stdout)
+    if done.returncode != 0:
+        raise BenchError(f"the sleep bench '{' '.join(bench)}' failed (exit {done.returncode}); see {log}")
+    return wake_figure(done.stdout)
+
+
+# ----------------------------------------------------------------------------
 # Model run
 # ----------------------------------------------------------------------------
 
-MODEL_FIGURES = ("model_code", "model_ramp_us", "model_cmp_delay_ns", "model_ready_us")
+MODEL_FIGURES = ("model_code", "model_ramp_us", "model_cmp_delay_ns", "model_ready_us", "model_wake_us")
 
 
 def model_figures(text, code):
@@ -305,16 +372,17 @@ def main():
         print(f"model_bench: the sign-off environment is incomplete ({error})", file=sys.stderr)
         return 2
 
-    # The search is the longest run, so it goes alongside the block runs.
+    # The search is the longest run, so it goes alongside the other runs.
     try:
         with ThreadPoolExecutor(max_workers=2) as pool:
             search = pool.submit(ngspice, folder, "search", search_deck(header, netlist, vdd), ["code", "code_ramp_v"])
             blocks = ngspice(folder, "blocks", blocks_deck(header, netlist, vdd), block_names())
             comparator = ngspice(folder, "comparator", comparator_deck(header, netlist, vdd), ["cmp_delay"])
+            wake_us = sleep_wake_us(SLEEP_BENCH, folder / "sleep", header, netlist)
             searched = search.result()
             ramp_alive(searched["code_ramp_v"])
             transistor_code = searched["code"]
-        found = parameters(blocks, comparator)
+        found = parameters(blocks, comparator, wake_us)
         params = folder / "mulref_params.txt"
         write_parameters(params, found)
         model = run_model(folder, params)
@@ -331,6 +399,8 @@ def main():
         "model_ramp_us": model["model_ramp_us"],
         "model_cmp_delay_ns": model["model_cmp_delay_ns"],
         "model_ready_us": model["model_ready_us"],
+        "model_wake_us": model["model_wake_us"],
+        "wake_us": wake_us,
         **found,
     }
     for name, value in figures.items():

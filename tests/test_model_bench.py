@@ -2,6 +2,7 @@
 # test_model_bench.py  -  model bench parsing and parameter file
 # ============================================================================
 
+import os
 import subprocess
 import sys
 import tempfile
@@ -13,6 +14,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import model_bench  # noqa: E402
 from model_bench import BenchError  # noqa: E402
 from trim_search import SearchError, read_values  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases" / "model"
+WAKE_US = 2.2
 
 
 # Block values of a nominal design: 9 nA units on a 0.25 uA DAC line, a 1:2
@@ -37,7 +41,7 @@ def nominal_blocks():
 class Parameters(unittest.TestCase):
 
     def test_known_answer(self):
-        found = model_bench.parameters(nominal_blocks(), {"cmp_delay": 15e-9})
+        found = model_bench.parameters(nominal_blocks(), {"cmp_delay": 15e-9}, WAKE_US)
         self.assertAlmostEqual(found["dac_line_a"], 0.25e-6)
         self.assertAlmostEqual(found["dac_unit_gain"], 0.036)
         self.assertAlmostEqual(found["dac_fixed_units"], 30.0)
@@ -50,11 +54,12 @@ class Parameters(unittest.TestCase):
         self.assertAlmostEqual(found["threshold_v"], 0.5)
         self.assertAlmostEqual(found["cmp_delay_s"] / 15e-9, 1.0)
         self.assertAlmostEqual(found["cmp_slope_v_per_s"], 312500.0)
+        self.assertAlmostEqual(found["wake_s"] / 2.2e-6, 1.0)
 
     def test_bit_weights_keep_their_error(self):
         blocks = nominal_blocks()
         blocks["bit5_42"] *= 1.03
-        found = model_bench.parameters(blocks, {"cmp_delay": 15e-9})
+        found = model_bench.parameters(blocks, {"cmp_delay": 15e-9}, WAKE_US)
         self.assertGreater(found["dac_bit5_units"], 32.5)
         self.assertLess(found["dac_bit4_units"], 16.0)
 
@@ -62,23 +67,23 @@ class Parameters(unittest.TestCase):
         blocks = nominal_blocks()
         blocks["t_release"], blocks["t_cross"] = blocks["t_cross"], blocks["t_release"]
         with self.assertRaises(BenchError):
-            model_bench.parameters(blocks, {"cmp_delay": 15e-9})
+            model_bench.parameters(blocks, {"cmp_delay": 15e-9}, WAKE_US)
 
     def test_negative_delay_fails(self):
         with self.assertRaises(BenchError):
-            model_bench.parameters(nominal_blocks(), {"cmp_delay": -2e-9})
+            model_bench.parameters(nominal_blocks(), {"cmp_delay": -2e-9}, WAKE_US)
 
     def test_dead_block_fails(self):
         blocks = nominal_blocks()
         blocks["rep2_held"] = 0.0
         with self.assertRaises(BenchError):
-            model_bench.parameters(blocks, {"cmp_delay": 15e-9})
+            model_bench.parameters(blocks, {"cmp_delay": 15e-9}, WAKE_US)
 
     def test_missing_value_fails(self):
         blocks = nominal_blocks()
         del blocks["bit3_42"]
         with self.assertRaises(KeyError):
-            model_bench.parameters(blocks, {"cmp_delay": 15e-9})
+            model_bench.parameters(blocks, {"cmp_delay": 15e-9}, WAKE_US)
 
 
 class BlockLog(unittest.TestCase):
@@ -102,7 +107,7 @@ class BlockLog(unittest.TestCase):
 class ParameterFile(unittest.TestCase):
 
     def test_every_name_once_in_order(self):
-        found = model_bench.parameters(nominal_blocks(), {"cmp_delay": 15e-9})
+        found = model_bench.parameters(nominal_blocks(), {"cmp_delay": 15e-9}, WAKE_US)
         with tempfile.TemporaryDirectory() as folder:
             path = Path(folder) / "params.txt"
             model_bench.write_parameters(path, found)
@@ -111,10 +116,11 @@ class ParameterFile(unittest.TestCase):
         self.assertAlmostEqual(float(dict(lines)["ramp_cap_f"]) / 3.2e-12, 1.0, places=8)
 
     def test_missing_or_bad_value_fails(self):
-        found = model_bench.parameters(nominal_blocks(), {"cmp_delay": 15e-9})
+        found = model_bench.parameters(nominal_blocks(), {"cmp_delay": 15e-9}, WAKE_US)
         with tempfile.TemporaryDirectory() as folder:
             path = Path(folder) / "params.txt"
-            for name, value in (("mirror_gain", None), ("threshold_v", 0.0), ("ramp_cap_f", float("nan"))):
+            for name, value in (("mirror_gain", None), ("threshold_v", 0.0), ("ramp_cap_f", float("nan")),
+                                ("wake_s", None), ("wake_s", -1e-6)):
                 values = dict(found)
                 if value is None:
                     del values[name]
@@ -125,7 +131,7 @@ class ParameterFile(unittest.TestCase):
 
     def test_model_reads_the_file(self):
         # The nominal design trims to code 26, where its ramp lasts 1.605 us.
-        found = model_bench.parameters(nominal_blocks(), {"cmp_delay": 15e-9})
+        found = model_bench.parameters(nominal_blocks(), {"cmp_delay": 15e-9}, WAKE_US)
         with tempfile.TemporaryDirectory() as folder:
             path = Path(folder) / "params.txt"
             model_bench.write_parameters(path, found)
@@ -134,21 +140,33 @@ class ParameterFile(unittest.TestCase):
         self.assertEqual(figures["model_code"], 26)
         self.assertAlmostEqual(figures["model_ramp_us"], 0.5 / slope * 1e6, places=5)
         self.assertAlmostEqual(figures["model_cmp_delay_ns"], 15 * (312500 / slope) ** 0.5, places=2)
+        self.assertAlmostEqual(figures["model_wake_us"], WAKE_US, places=3)
 
-    def test_model_refuses_a_missing_name(self):
-        found = model_bench.parameters(nominal_blocks(), {"cmp_delay": 15e-9})
+    def test_model_wake_follows_the_parameter(self):
+        found = model_bench.parameters(nominal_blocks(), {"cmp_delay": 15e-9}, 4.7)
         with tempfile.TemporaryDirectory() as folder:
             path = Path(folder) / "params.txt"
             model_bench.write_parameters(path, found)
-            path.write_text("".join(line + "\n" for line in path.read_text().splitlines()
-                                    if not line.startswith("replica_gain")))
-            with self.assertRaises(BenchError):
-                model_bench.run_model(Path(folder), path)
+            figures = model_bench.run_model(Path(folder), path)
+        self.assertAlmostEqual(figures["model_wake_us"], 4.7, places=3)
+        self.assertEqual(figures["model_code"], 26)
+
+    def test_model_refuses_a_missing_name(self):
+        found = model_bench.parameters(nominal_blocks(), {"cmp_delay": 15e-9}, WAKE_US)
+        for name in ("replica_gain", "wake_s"):
+            with tempfile.TemporaryDirectory() as folder:
+                path = Path(folder) / "params.txt"
+                model_bench.write_parameters(path, found)
+                path.write_text("".join(line + "\n" for line in path.read_text().splitlines()
+                                        if not line.startswith(name)))
+                with self.assertRaises(BenchError, msg=name):
+                    model_bench.run_model(Path(folder), path)
 
 
 class ModelLog(unittest.TestCase):
 
-    GOOD = "model_code = 27\nmodel_ramp_us = 1.598825\nmodel_cmp_delay_ns = 14.4059\nmodel_ready_us = 21.3500\n"
+    GOOD = ("model_code = 27\nmodel_ramp_us = 1.598825\nmodel_cmp_delay_ns = 14.4059\nmodel_ready_us = 21.3500\n"
+            "model_wake_us = 2.2000\n")
 
     def test_known_answer(self):
         figures = model_bench.model_figures(self.GOOD, 0)
@@ -168,6 +186,56 @@ class ModelLog(unittest.TestCase):
             model_bench.model_figures(self.GOOD.replace("= 14.4059", "= 14.4o59"), 0)
         with self.assertRaises(BenchError):
             model_bench.model_figures(self.GOOD.replace("= 27", "= 64"), 0)
+        with self.assertRaises(BenchError):
+            model_bench.model_figures(self.GOOD.replace("model_wake_us = 2.2000\n", ""), 0)
+
+
+class WakeFigure(unittest.TestCase):
+
+    LOG = (CASES / "sleep_rc.log").read_text()
+    DECK = (CASES / "sleep_rc.sp").read_text()
+
+    def test_recorded_log(self):
+        # 1 MOhm and 1 pF settle within 1% in ln(100) us.
+        self.assertAlmostEqual(model_bench.wake_figure(self.LOG), 4.605, places=2)
+
+    def test_missing_repeated_or_garbled_figure_fails(self):
+        line = "wake_us = 4.605153e+00\n"
+        self.assertIn(line, self.LOG)
+        for text in (self.LOG.replace(line, ""),
+                     self.LOG + line,
+                     self.LOG.replace(line, "wake_us = 4.6o5153e+00\n"),
+                     self.LOG.replace(line, "wake_us = 4.605153e-06\n"),
+                     self.LOG.replace(line, "wake_us = -4.605153e+00\n"),
+                     self.LOG.replace(line, "wake_us = nan\n")):
+            with self.assertRaises(BenchError):
+                model_bench.wake_figure(text)
+
+    def test_deck_gets_the_header_and_absolute_includes(self):
+        deck = model_bench.sleep_deck("title\n.include ../spice/mulref.spice\n.include /abs/x.spice\n"
+                                      ".model m d_cosim sim_args=[\"$ROOT/build/a.vvp\"]\n", "h.spice", "n.spice")
+        lines = deck.splitlines()
+        self.assertEqual(lines[:3], ["title", ".include h.spice", ".include n.spice"])
+        self.assertEqual(lines[3], f".include {model_bench.ROOT / 'spice' / 'mulref.spice'}")
+        self.assertEqual(lines[4], ".include /abs/x.spice")
+        self.assertIn(f"{model_bench.ROOT}/build/a.vvp", lines[5])
+
+    def test_deck_run(self):
+        with tempfile.TemporaryDirectory() as folder:
+            empty = Path(folder) / "empty.spice"
+            empty.write_text("* nothing\n")
+            wake_us = model_bench.sleep_wake_us(self.DECK, Path(folder) / "sleep", str(empty), str(empty))
+        self.assertAlmostEqual(wake_us, 4.605, places=2)
+
+    def test_command_run(self):
+        with tempfile.TemporaryDirectory() as folder:
+            run = Path(folder) / "sleep"
+            script = f"import os; print('other_us = 9'); print('wake_us = 1.75' if os.environ['SIGNOFF_DIR'] == {str(run)!r} else '')"
+            wake_us = model_bench.sleep_wake_us((sys.executable, "-c", script), run, "h.spice", "n.spice")
+            self.assertEqual(wake_us, 1.75)
+            for script in ("print('wake_us = 1.75'); raise SystemExit(1)", "print('wake = 1.75')"):
+                with self.assertRaises(BenchError, msg=script):
+                    model_bench.sleep_wake_us((sys.executable, "-c", script), run, "h.spice", "n.spice")
 
 
 class Decks(unittest.TestCase):
