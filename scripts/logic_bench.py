@@ -28,6 +28,17 @@ RESET_RUNS = (
     ("fast_code07",           210),   # HOLD
 )
 
+# Sleep runs, by case and sleep case of the testbench
+SLEEP_RUNS = (
+    ("typical_code27",        "before_ready"),    # held off until ready
+    ("slow_code47",           "after_ready"),     # sleep and wake, code held
+    ("fast_code07",           "clock_stopped"),   # sleep and wake with no clock
+    ("typical_code63",        "reset_running"),   # reset in sleep, clock running
+    ("slow_code27",           "reset_stopped"),   # reset in sleep, clock stopped
+    ("typical_code07",        "short_pulse"),     # 40 ns sleep, in the search and after ready
+    ("edge16_before_trial28", "toggle_search"),   # sleep toggling through the search
+)
+
 CASE_LINE = re.compile(
     r"CASE (?P<name>\S+) checks = (?P<checks>\d+) failures = (?P<failures>\d+) "
     r"unknown_outputs = (?P<unknown>\d+) code = (?P<code>-?\d+) ideal = (?P<ideal>\d+) "
@@ -129,10 +140,12 @@ def compile_bench(folder):
     return image
 
 
-def run_case(image, folder, log, name, params, reset_clock=0):
+def run_case(image, folder, log, name, params, reset_clock=0, sleep=None):
     command = ["vvp", "-n", str(image), f"+mulref_params={params}", f"+case={name}", f"+clock_limit={CLOCK_LIMIT}"]
     if reset_clock:
         command.append(f"+reset_clock={reset_clock}")
+    if sleep:
+        command.append(f"+sleep={sleep}")
     done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     log.write(f"# {' '.join(command)}\n{done.stdout}{done.stderr}")
     return parse_run(name, done.stdout, done.stderr, done.returncode)
@@ -149,9 +162,9 @@ def main():
         if not cases:
             raise BenchError(f"no case in {CASES}")
         names = {path.stem for path in cases}
-        for case, _ in RESET_RUNS:
+        for case, _ in RESET_RUNS + SLEEP_RUNS:
             if case not in names:
-                raise BenchError(f"reset run on {case}, which has no case file")
+                raise BenchError(f"reset or sleep run on {case}, which has no case file")
 
         image = compile_bench(folder)
         results = []
@@ -160,6 +173,9 @@ def main():
                 results.append(run_case(image, folder, log, path.stem, path))
             for case, clock in RESET_RUNS:
                 results.append(run_case(image, folder, log, f"{case}_reset{clock}", CASES / f"{case}.params", clock))
+            for case, sleep in SLEEP_RUNS:
+                results.append(run_case(image, folder, log, f"{case}_sleep_{sleep}", CASES / f"{case}.params",
+                                        sleep=sleep))
         figures = totals(results)
     except (BenchError, OSError) as error:
         print(f"logic_bench: {error}", file=sys.stderr)

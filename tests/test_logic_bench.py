@@ -2,7 +2,9 @@
 # test_logic_bench.py  -  logic bench log parsing and counts
 # ============================================================================
 
+import io
 import sys
+import tempfile
 import unittest
 from pathlib import Path
 
@@ -88,6 +90,33 @@ class ParseRun(unittest.TestCase):
             run("typical_code27", "FAIL typical_code27: final code 8, ideal code 7\n" + CLEAN)
         with self.assertRaises(BenchError):
             run("typical_code07", UNKNOWN.splitlines(keepends=True)[1])
+
+
+class SleepRuns(unittest.TestCase):
+
+    SLEEP_CASES = {"before_ready", "after_ready", "clock_stopped", "reset_running", "reset_stopped",
+                   "short_pulse", "toggle_search"}
+
+    def test_every_sleep_case_runs_once_on_a_case_file(self):
+        names = {path.stem for path in logic_bench.CASES.glob("*.params")}
+        self.assertEqual([sleep for _, sleep in logic_bench.SLEEP_RUNS].count("after_ready"), 1)
+        self.assertEqual({sleep for _, sleep in logic_bench.SLEEP_RUNS}, self.SLEEP_CASES)
+        self.assertEqual(len(logic_bench.SLEEP_RUNS), len(self.SLEEP_CASES))
+        for case, _ in logic_bench.SLEEP_RUNS + logic_bench.RESET_RUNS:
+            self.assertIn(case, names)
+
+    def test_sleep_run_on_the_testbench(self):
+        params = logic_bench.CASES / "typical_code27.params"
+        with tempfile.TemporaryDirectory() as folder:
+            image = logic_bench.compile_bench(Path(folder))
+            log = io.StringIO()
+            plain = logic_bench.run_case(image, Path(folder), log, "typical_code27", params)
+            slept = logic_bench.run_case(image, Path(folder), log, "typical_code27", params, sleep="after_ready")
+            self.assertIn("+sleep=after_ready", log.getvalue())
+            with self.assertRaises(BenchError):
+                logic_bench.run_case(image, Path(folder), log, "typical_code27", params, sleep="nap")
+        self.assertEqual((slept.failures, slept.unknown_outputs, slept.code), (0, 0, 27))
+        self.assertGreater(slept.checks, plain.checks)
 
 
 class Totals(unittest.TestCase):

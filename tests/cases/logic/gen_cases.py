@@ -24,7 +24,9 @@ MIN_MARGIN_NS = 0.05
 # Model corners
 # ----------------------------------------------------------------------------
 
-# Bit weights as a measured DAC would give them, kept monotonic.
+# Bit weights as a measured DAC would give them, kept monotonic. The wake
+# times lie within the wake row's 5 us and end in an odd nanosecond, so that
+# the end of a wake falls on no clock edge or sample of the logic bench.
 CORNERS = {
     "typical": {
         "dac_line_a":        0.23e-6,
@@ -37,6 +39,7 @@ CORNERS = {
         "threshold_v":       0.5,
         "cmp_delay_s":       17e-9,
         "cmp_slope_v_per_s": 3.125e5,
+        "wake_s":            2.137e-6,
     },
     "slow": {
         "dac_line_a":        0.21e-6,
@@ -49,6 +52,7 @@ CORNERS = {
         "threshold_v":       0.497,
         "cmp_delay_s":       25e-9,
         "cmp_slope_v_per_s": 2.8e5,
+        "wake_s":            3.863e-6,
     },
     "fast": {
         "dac_line_a":        0.26e-6,
@@ -61,6 +65,7 @@ CORNERS = {
         "threshold_v":       0.503,
         "cmp_delay_s":       12e-9,
         "cmp_slope_v_per_s": 3.4e5,
+        "wake_s":            1.371e-6,
     },
 }
 
@@ -203,6 +208,7 @@ def case_text(name, corner, kind, value, cap, code):
         ("threshold_v",       corner["threshold_v"]),
         ("cmp_delay_s",       corner["cmp_delay_s"]),
         ("cmp_slope_v_per_s", corner["cmp_slope_v_per_s"]),
+        ("wake_s",            corner["wake_s"]),
     ]
     lines = [
         "# " + "=" * 76,
