@@ -147,11 +147,10 @@ module mulref_model (
   // --------------------------------------------------------------------------
 
   // The outputs return as a step delayed by the wake time, not as a
-  // first-order curve, because the sleep bench gives only the time by which
-  // every output is within 1% of its pre-sleep value. A step at that time
-  // also gives a block downstream no current before the core is usable.
-  // The ramp and comparator need nothing here, since ramp_rst is high and
-  // cal_en low whenever pd is high.
+  // first-order curve. The sleep bench gives only the time to within 1% of
+  // the pre-sleep value, and a step gives no block current before then.
+  // ramp_rst is high and cal_en low whenever pd is high, so the ramp and
+  // comparator need no gating here.
   bit awake = 1'b1;
   int wakes = 0;
 
