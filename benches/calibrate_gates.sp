@@ -49,9 +49,10 @@ let sleep_clocked_na = -i_sleep_clocked * 1e9
 let sleep_na = -i_sleep * 1e9
 
 * ready held and the core down through sleep
-meas tran ready_sleep find v(ready) at=$&tstop_run
-meas tran pd_sleep find v(xdut.pd) at=$&tstop_run
-meas tran cal_en_sleep find v(xdut.cal_en) at=$&tstop_run
+let t_state = tstop_run - 10n
+meas tran ready_sleep find v(ready) at=$&t_state
+meas tran pd_sleep find v(xdut.pd) at=$&t_state
+meas tran cal_en_sleep find v(xdut.cal_en) at=$&t_state
 let sleep_state_ok = (ready_sleep gt half) and (pd_sleep gt half) and (cal_en_sleep lt half)
 
 print sleep_na sleep_clocked_na sleep_state_ok

@@ -77,9 +77,10 @@ meas tran i_out0 avg i(vout0) from=$&t_read to=$&tstop_run
 meas tran i_out1 avg i(vout1) from=$&t_read to=$&tstop_run
 meas tran i_out2 avg i(vout2) from=$&t_read to=$&tstop_run
 meas tran i_out3 avg i(vout3) from=$&t_read to=$&tstop_run
-meas tran pd_held find v(xdut.pd) at=$&tstop_run
-meas tran cal_en_held find v(xdut.cal_en) at=$&tstop_run
-meas tran ready_held find v(ready) at=$&tstop_run
+let t_state = tstop_run - 10n
+meas tran pd_held find v(xdut.pd) at=$&t_state
+meas tran cal_en_held find v(xdut.cal_en) at=$&t_state
+meas tran ready_held find v(ready) at=$&t_state
 
 let reset_sleep_na = -i_sleep * 1e9
 let iout_sum_na = (i_out0 + i_out1 + i_out2 + i_out3) * 1e9
