@@ -28,8 +28,11 @@ mulref calibrate_gates: whole circuit with the SAR as standard cells
 .csparam tclock_stop_run = {tclock_stop}
 
 * KLU factors the 7075 equations in a third of SPARSE's time, with the same
-* time steps (failure note calibrate-gates-time-step).
-.option klu
+* time steps (failure note calibrate-gates-time-step). chgtol 2e-14 doubles the
+* charge floor of the truncation error, which only the standard cells' small
+* nodes reach, and takes a sixth of the time points off the run (failure note
+* calibrate-gates-charge-tolerance).
+.option klu chgtol=2e-14
 
 xdut vdd 0 clk rst_n sleep ratio0_0 ratio0_1 ratio1_0 ratio1_1 ratio2_0 ratio2_1 ratio3_0 ratio3_1
 +    iout0 iout1 iout2 iout3 ready trim0 trim1 trim2 trim3 trim4 trim5 mulref
