@@ -5,9 +5,11 @@ mulref sleep_gates: whole circuit held in reset during sleep, SAR as standard ce
 
 * A reset that comes while sleep is high and the clock is stopped must leave
 * the core down, since the SAR wakes it only on a clocked edge after SYNC. The
-* supply is up from the operating point, rst_n and sleep are held, and the
-* clock stays low. With no edge in the run, the figures are the leakage of the
-* whole circuit in that state.
+* run starts from the operating point with the supply up, rst_n low and the
+* core awake, because the lines that the core holds in sleep float at an
+* operating point in sleep. sleep then rises with the clock stopped low, and
+* with no clock edge in the run the figures are the leakage of the whole
+* circuit in that state.
 
 .include ../spice/mulref.spice
 
@@ -15,13 +17,15 @@ mulref sleep_gates: whole circuit held in reset during sleep, SAR as standard ce
 * Supply, pins and loads
 * ----------------------------------------------------------------------------
 
-.param tstop = 3u
+.param tsleep = 0.5u
+.param tstop  = {tsleep + 6u}
 
 vsupply vdd 0 {vdd}
 
-* Reset low, sleep high and the clock stopped low, each through 1 kOhm
+* Reset low, the clock stopped low and sleep rising, each through 1 kOhm
 rreset rst_n 0 1k
-rsleep vdd sleep 1k
+vsleep sleep_source 0 pwl(0 0 {tsleep} 0 {tsleep + 2n} {vdd})
+rsleep sleep_source sleep 1k
 rclock clk 0 1k
 cclock clk   0 100f
 creset rst_n 0 100f
@@ -56,8 +60,10 @@ xdut vdd 0 clk rst_n sleep ratio0_0 ratio0_1 ratio1_0 ratio1_1 ratio2_0 ratio2_1
 * Simulator settings
 * ----------------------------------------------------------------------------
 
-* 1 fF on every node, as in calibrate_gates
-.option cshunt=1e-15 klu
+* 1 fF on every node, as in calibrate_gates. The branches of a core that is
+* down carry picoamperes, so the current tolerance is 10 pA, as in the sleep
+* bench's sleep run.
+.option cshunt=1e-15 klu abstol=1e-11
 .tran 10n {tstop} 0 200n
 
 * ----------------------------------------------------------------------------

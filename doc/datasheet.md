@@ -77,6 +77,7 @@ The top cell mulref has the ports below.
 | vdd, vss | supply | 1.08 to 1.32 V |
 | clk | input | 10 MHz clock |
 | rst_n | input | Active-low reset, released once the supply reaches 1.08 V |
+| sleep | input | Active high and asynchronous. Powers the analog core down while ready is high and wakes it with the code held, with no clock edge |
 | ratio0_0 .. ratio3_1 | input | Ratio of each output, 00 is 1x and 11 is 4x, bit 0 first |
 | iout0 .. iout3 | output | Sourced bias current, 250 nA unit, compliance 0 to 0.55 V |
 | ready | output | High once the trim is done and checked |
@@ -174,8 +175,30 @@ vbp_ref through the threshold's mirrors, and ready_time is taken as the later
 of the two. Since the threshold does not follow VDD, calibration may run while
 the supply is still rising, and the held code serves at any supply in range.
 A reset asserted at any time clears ready, holds the ramp in reset and sets
-code 100000 with cal_en high, and the search starts again from SYNC on
-release.
+code 100000 with cal_en high, or low with the core down while sleep is high,
+and the search starts again from SYNC on release.
+
+### 4.4 Sleep
+
+The tag sleeps between transmissions, and sleep then powers the analog core
+down to its leakage while the SAR holds the code. The SAR drives the core's
+power-down line pd as sleep AND idle, where idle is one flip-flop that a
+reset sets, the first clock edge after SYNC clears and the edge that sets
+ready sets again. Neither term is sampled by the clock, so the core goes down
+and comes back with no clock edge once ready is high, and the clock may stop
+in sleep. The behaviour in each case is given below.
+
+| Case | Core (pd) | cal_en | ready and code |
+|------|-----------|--------|----------------|
+| Sleep rises before ready | On until the edge that sets ready, then down | As in the search | Search unchanged |
+| Sleep after ready | Down at once, clock may stop | Low | ready high, code held |
+| Sleep falls after ready | On at once | Low | ready high, code held |
+| Reset while sleep is high | Down through reset and SYNC, on at the first clock edge after SYNC | Rises on that edge | Cleared to 100000 and low, then a full search, down again at ready |
+| Reset in sleep, clock stopped | Down until the clock runs | Low | Cleared |
+
+A reset during the eight HOLD clocks with sleep already high sets cal_en's
+register and idle on the same edge, so cal_en may pulse high for the skew
+between the two flip-flops (failure note sar-sleep-reset-pulse).
 
 ## 5. Electrical characteristics
 
