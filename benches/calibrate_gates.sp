@@ -17,15 +17,18 @@ mulref calibrate_gates: whole circuit with the SAR as standard cells
 * Sleep after calibration
 * ----------------------------------------------------------------------------
 
-* Sleep rises once the figures after calibration are read. The clock runs on
-* for 0.6 us of sleep and then stops, as the tag's may.
-.param tsleep       = {trelease + 22.4u}
-.param tclock_stop  = {tsleep + 0.6u}
-.param clock_pulses = {floor((tclock_stop - 50n) / 100n)}
-.param tstop        = {tclock_stop + 1.2u}
+* Sleep rises once the figures after calibration are read, and the clock stops
+* 0.2 us later, as the tag's may. The core's lines settle to their leakage for
+* 6 us, and then the clock runs again for 0.6 us, still in sleep.
+.param tsleep        = {trelease + 22.4u}
+.param tclock_stop   = {tsleep + 0.2u}
+.param clock_pulses  = {floor((tclock_stop - 50n) / 100n)}
+.param tresume       = {50n + 100n * floor((tclock_stop + 6u) / 100n)}
+.param resume_pulses = 6
+.param tstop         = {tresume + 0.6u}
 
 .csparam tsleep_run      = {tsleep}
-.csparam tclock_stop_run = {tclock_stop}
+.csparam tresume_run     = {tresume}
 
 * KLU factors the 7075 equations in a third of SPARSE's time, with the same
 * time steps (failure note calibrate-gates-time-step). chgtol 2e-14 doubles the
@@ -41,13 +44,13 @@ xdut vdd 0 clk rst_n sleep ratio0_0 ratio0_1 ratio1_0 ratio1_1 ratio2_0 ratio2_1
 * Sleep current
 * ----------------------------------------------------------------------------
 
-* The whole supply current in sleep, outputs included, over the last 0.3 us
-* with the clock running and the last 0.4 us with it stopped
+* The whole supply current in sleep, outputs included, over the last
+* microsecond with the clock stopped and the last 0.4 us with it running
 .control
-let t_clocked = tclock_stop_run - 0.3u
-meas tran i_sleep_clocked avg i(vsupply) from=$&t_clocked to=$&tclock_stop_run
-let t_stopped = tstop_run - 0.4u
-meas tran i_sleep avg i(vsupply) from=$&t_stopped to=$&tstop_run
+let t_stopped = tresume_run - 1u
+meas tran i_sleep avg i(vsupply) from=$&t_stopped to=$&tresume_run
+let t_clocked = tstop_run - 0.4u
+meas tran i_sleep_clocked avg i(vsupply) from=$&t_clocked to=$&tstop_run
 let sleep_clocked_na = -i_sleep_clocked * 1e9
 let sleep_na = -i_sleep * 1e9
 

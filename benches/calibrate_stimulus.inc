@@ -24,10 +24,14 @@ vsupply vdd 0 pwl(0 0 {tsupply} {vdd})
 vreset  reset_source 0 pwl(0 0 {trelease} 0 {trelease + 2n} {vdd * (trelease + 2n) / tsupply} {tsupply} {vdd})
 rreset  reset_source rst_n 1k
 
-* clock_pulses stops the clock after that many periods, for a deck that sleeps
-* with the clock stopped.
-.param clock_pulses = 1e9
-vclock  clock_source 0 pulse(0 {vdd} 50n 2n 2n 48n 100n {clock_pulses})
+* clock_pulses stops the clock after that many periods, and the clock runs
+* again from tresume for resume_pulses periods, for a deck that sleeps with the
+* clock stopped.
+.param clock_pulses  = 1e9
+.param tresume       = 1
+.param resume_pulses = 1
+vclock  clock_source clock_resume pulse(0 {vdd} 50n 2n 2n 48n 100n {clock_pulses})
+vresume clock_resume 0 pulse(0 {vdd} {tresume} 2n 2n 48n 100n {resume_pulses})
 rclock  clock_source clk 1k
 
 * Pin and routing capacitance of the driving side. Without it the PSP models of
