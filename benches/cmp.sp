@@ -32,7 +32,8 @@ mulref ramp comparator threshold, delay, offset and supply current
 vdd    vdd 0 pwl(0 0 {t_supply} {vdd})
 vi_cmp vdd vdd_cmp 0
 
-xref   vdd 0 vbp_ref started mulref_ref
+xref   vdd 0 vbp_ref started pd mulref_ref
+rpd    pd 0 1k
 xdut   vdd_cmp 0 vbp_ref ramp cal_en cmp mulref_cmp
 
 * Load: the first synchroniser flip-flop of the SAR

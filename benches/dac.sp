@@ -9,25 +9,26 @@ mulref trim DAC span
 
 vdd vdd 0 {vdd}
 
-xref   vdd 0 vbp_ref started mulref_ref
-xctat  vdd 0 vbp_ref started vbp_dac mulref_ctat
+xref   vdd 0 vbp_ref started pd mulref_ref
+xctat  vdd 0 vbp_ref started vbp_dac pd mulref_ctat
 
 xarray vdd vbp_dac vbp_t dfix d0 d1 d2 d3 d4 d5 rep
 +      u0_0 u0_1 u0_2 u0_3 u1_0 u1_1 u1_2 u1_3 u2_0 u2_1 u2_2 u2_3 u3_0 u3_1 u3_2 u3_3
 +      vbp_s0 vbp_s1 vbp_s2 vbp_s3 mulref_array
 xdac   vdd 0 trim0 trim1 trim2 trim3 trim4 trim5 dfix d0 d1 d2 d3 d4 d5 vbp_t vbc
-+      mulref_dac
++      pd mulref_dac
 
 * Outputs at 1x into 0.55 V
-xout0  vdd 0 vbc ratio_low ratio_low u0_0 u0_1 u0_2 u0_3 iout0 vbp_t vbp_s0 ratio_low mulref_out
-xout1  vdd 0 vbc ratio_low ratio_low u1_0 u1_1 u1_2 u1_3 iout1 vbp_t vbp_s1 ratio_low mulref_out
-xout2  vdd 0 vbc ratio_low ratio_low u2_0 u2_1 u2_2 u2_3 iout2 vbp_t vbp_s2 ratio_low mulref_out
-xout3  vdd 0 vbc ratio_low ratio_low u3_0 u3_1 u3_2 u3_3 iout3 vbp_t vbp_s3 ratio_low mulref_out
+xout0  vdd 0 vbc ratio_low ratio_low u0_0 u0_1 u0_2 u0_3 iout0 vbp_t vbp_s0 ratio_low pd mulref_out
+xout1  vdd 0 vbc ratio_low ratio_low u1_0 u1_1 u1_2 u1_3 iout1 vbp_t vbp_s1 ratio_low pd mulref_out
+xout2  vdd 0 vbc ratio_low ratio_low u2_0 u2_1 u2_2 u2_3 iout2 vbp_t vbp_s2 ratio_low pd mulref_out
+xout3  vdd 0 vbc ratio_low ratio_low u3_0 u3_1 u3_2 u3_3 iout3 vbp_t vbp_s3 ratio_low pd mulref_out
 vload0 iout0 0 0.55
 vload1 iout1 0 0.55
 vload2 iout2 0 0.55
 vload3 iout3 0 0.55
 rratio ratio_src ratio_low 1k
+rpd    pd 0 1k
 vratio ratio_src 0 0
 
 * The replica stays cut, as after calibration, so rep has no load. cal_en is

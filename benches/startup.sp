@@ -21,8 +21,11 @@ vmeter vdd vdd_ref 0
 * Reference, CTAT loop and their loads
 * -----------------------------------------------------------------------------
 
-xref   vdd_ref 0 vbp_ref started mulref_ref
-xctat  vdd 0 vbp_ref started vbp_dac mulref_ctat
+xref   vdd_ref 0 vbp_ref started pd mulref_ref
+xctat  vdd 0 vbp_ref started vbp_dac pd mulref_ctat
+
+* Power-down line held low (awake) through 1 kOhm
+rpd    pd 0 1k
 
 * Every DAC unit conducts into the sum diode's voltage, with its gate pin on
 * vbp_dac as in the top cell. The output and replica units are held off with

@@ -100,8 +100,9 @@ wrdata step.txt v(x)
 {copy}
 vdd vdd 0 {vdd:g}
 
-xref   vdd 0 vbp_ref started mulref_ref
-xctat  vdd 0 vbp_ref started vbp_dac x loop_in {OPEN_CELL}
+xref   vdd 0 vbp_ref started pd mulref_ref
+xctat  vdd 0 vbp_ref started vbp_dac pd x loop_in {OPEN_CELL}
+rpd    pd 0 1k
 xarray vdd vbp_dac vdd dfix sum sum sum sum sum sum sum
 +      sum sum sum sum sum sum sum sum sum sum sum sum sum sum sum sum
 +      vdd vdd vdd vdd mulref_array

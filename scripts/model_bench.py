@@ -140,7 +140,8 @@ def comparator_deck(header, netlist, vdd):
 
 vsupply vdd 0 pwl(0 0 1u {vdd})
 
-xref vdd 0 vbp_ref started mulref_ref
+xref vdd 0 vbp_ref started pd mulref_ref
+rpd pd 0 1k
 xdut vdd 0 vbp_ref ramp cal_en cmp mulref_cmp
 
 xsync sync_q sync_qn sync_clk cmp sync_rb vdd 0 sg13g2_dfrbp_1

@@ -32,6 +32,18 @@ DRIFT_TEMPS = (0.0, 85.0)
 TRIM_TEMP = 27.0
 RAMP_US = 1.6
 
+# Sleep run, in us: awake from the operating point, then pd high for the sleep
+SLEEP_START_US = 2.0
+SLEEP_LEN_US = 50.0
+WAKE_RUN_US = 12.0
+WAKE_BAND = 0.01
+WAKE_CHECK_US = 10.0
+# The sleep current is averaged over this last share of the sleep.
+SLEEP_TAIL = 0.2
+HELD_LINES = ("vbp_dac", "vbc", "vcn")
+SLEEP_VECTORS = (["i(vout0)", "i(vout1)", "i(vout2)", "i(vout3)", "i(vmeter)", "v(pd)"]
+                 + ["v(xcore.vbp_dac)", "v(xcore.vbc)", "v(xcore.xdac.vcn)"])
+
 # Search and check ramp timing from the operating point, in us
 RELEASE_US = 0.1
 TRIAL_US = RELEASE_US + 1.7
@@ -94,6 +106,107 @@ def ramp_alive(least_volts):
     """The lowest ramp level at the sample over a search's trials must show a running reference."""
     if not math.isfinite(least_volts) or least_volts < RAMP_ALIVE_V:
         raise SearchError(f"the replica ramp reached only {least_volts:g} V at a sample; the reference did not start")
+
+
+def pre_sleep(times, currents, start, stop):
+    """Mean of each output over start to stop, from time points and one current list per output."""
+    means = []
+    for values in currents:
+        window = [value for time, value in zip(times, values) if start <= time <= stop]
+        if not window:
+            raise SearchError(f"no time point between {start:g} and {stop:g} s")
+        means.append(sum(window) / len(window))
+    if any(mean <= 0 for mean in means):
+        raise SearchError("an output delivers no current before sleep")
+    return means
+
+
+def worst_error(values, reference):
+    """Worst relative error of any output against its reference, as a fraction."""
+    return max(abs(value / held - 1) for value, held in zip(values, reference))
+
+
+def wake_time(times, currents, reference, wake, band=WAKE_BAND):
+    """Time from wake to the last point at which any output is outside band of its reference, in s.
+
+    An output still outside at the end of the run gives the whole run after wake.
+    """
+    if len(currents) != len(reference):
+        raise SearchError(f"{len(currents)} outputs against {len(reference)} references")
+    after = [index for index, time in enumerate(times) if time >= wake]
+    if len(after) < 2:
+        raise SearchError("the run ends before the wake")
+    last = wake
+    for index in after:
+        if worst_error([values[index] for values in currents], reference) > band:
+            last = times[index]
+    return last - wake
+
+
+def value_at(times, values, when):
+    """A waveform's value at a time, linearly between the points around it."""
+    if not times or when < times[0] or when > times[-1]:
+        raise SearchError(f"no time point around {when:g} s")
+    for index in range(1, len(times)):
+        if times[index] >= when:
+            t0, t1 = times[index - 1], times[index]
+            share = (when - t0) / (t1 - t0) if t1 > t0 else 1.0
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    return values[-1]
+
+
+def window_mean(times, values, start, stop):
+    """Time-weighted mean of a waveform over start to stop."""
+    if stop <= start:
+        raise SearchError("an empty averaging window")
+    area, points = 0.0, [start] + [time for time in times if start < time < stop] + [stop]
+    for t0, t1 in zip(points, points[1:]):
+        area += (value_at(times, values, t0) + value_at(times, values, t1)) / 2 * (t1 - t0)
+    return area / (stop - start)
+
+
+def read_table(path, columns):
+    """wrdata output with one time column: rows of time and the given number of values."""
+    rows = []
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if not fields or not re.match(NUMBER, fields[0]):
+            continue
+        if len(fields) != columns + 1:
+            raise SearchError(f"{path}: a row of {len(fields)} fields, not {columns + 1}")
+        rows.append([float(field) for field in fields])
+    if len(rows) < 2:
+        raise SearchError(f"{path} holds no waveform")
+    return [list(column) for column in zip(*rows)]
+
+
+def falling_edge(times, values, after):
+    """First time after a given time at which a waveform falls through half of its peak."""
+    half = max(values) / 2
+    for index in range(len(times) - 1):
+        if times[index] >= after and values[index] >= half > values[index + 1]:
+            share = (values[index] - half) / (values[index] - values[index + 1])
+            return times[index] + share * (times[index + 1] - times[index])
+    raise SearchError("pd never fell")
+
+
+def sleep_figures(table, sleep_start, sleep_len):
+    """Outputs before sleep, sleep current, wake time and error, held-line droop, from the sleep run."""
+    times, outputs, meter, pd = table[0], table[1:5], table[5], table[6]
+    if max(pd) < 0.5:
+        raise SearchError("pd never rose")
+    wake = sleep_start + sleep_len
+    wake_at = falling_edge(times, pd, wake - 1e-9)
+    reference = pre_sleep(times, outputs, sleep_start - 0.5e-6, sleep_start)
+    found = {f"iout{output}_na": value * 1e9 for output, value in enumerate(reference)}
+    found["sleep_core_na"] = -window_mean(times, meter, wake - SLEEP_TAIL * sleep_len, wake) * 1e9
+    found["wake_us"] = wake_time(times, outputs, reference, wake_at) * 1e6
+    check = wake_at + WAKE_CHECK_US * 1e-6
+    found["wake_error_pct"] = worst_error([value_at(times, values, check) for values in outputs], reference) * 100
+    settled = sleep_start + min(1e-6, sleep_len / 10)
+    for name, values in zip(HELD_LINES, table[7:]):
+        found[f"droop_{name}_mv"] = (value_at(times, values, wake) - value_at(times, values, settled)) * 1e3
+    return found
 
 
 def ramp_drift(times_us):
@@ -190,12 +303,14 @@ vout3 iout3 0 0.55
 xload cmp_seen cmp vdd 0 sg13g2_buf_1
 cload cmp_seen 0 5f
 
-xcore vdd 0 ramp_rst cal_en cmp trim0 trim1 trim2 trim3 trim4 trim5
+* The core's own supply branch, so that its sleep current can be read
+vmeter vdd vdd_core 0
+xcore vdd_core 0 ramp_rst cal_en cmp trim0 trim1 trim2 trim3 trim4 trim5
 + ratio0_0 ratio0_1 ratio1_0 ratio1_1 ratio2_0 ratio2_1 ratio3_0 ratio3_1
 + iout0 iout1 iout2 iout3 pd mulref_core
 
-* The core's power-down line held low (awake) through 1 kOhm
-rpd pd 0 1k
+* The core's power-down line, driven through 1 kOhm and low but in a sleep run
+rpd pd_source pd 1k
 """
 
 
@@ -211,17 +326,20 @@ def circuit(header, netlist, trim_volts):
 .param trim_volts = {trim_volts}
 .param phase = 0
 .param b0 = 0 b1 = 0 b2 = 0 b3 = 0 b4 = 0 b5 = 0
+.param sleep_start = {SLEEP_START_US:g}u
+.param sleep_len = {SLEEP_LEN_US:g}u
 
-* Supply steps: phase 0 trims, 1 sweeps 1.08 to 1.32 V, 2 steps straight to 1.32 V
-.param step1 = {{phase > 1.5 ? 1.32 : (phase > 0.5 ? 1.08 : trim_volts)}}
-.param step2 = {{phase > 1.5 ? 1.32 : (phase > 0.5 ? 1.14 : trim_volts)}}
-.param step3 = {{phase > 1.5 ? 1.32 : (phase > 0.5 ? 1.26 : trim_volts)}}
-.param step4 = {{phase > 0.5 ? 1.32 : trim_volts}}
+* Supply steps: phase 0 trims, 1 sweeps 1.08 to 1.32 V, 2 steps straight to
+* 1.32 V, 3 holds the supply for the sleep run
+.param step1 = {{phase > 2.5 ? trim_volts : (phase > 1.5 ? 1.32 : (phase > 0.5 ? 1.08 : trim_volts))}}
+.param step2 = {{phase > 2.5 ? trim_volts : (phase > 1.5 ? 1.32 : (phase > 0.5 ? 1.14 : trim_volts))}}
+.param step3 = {{phase > 2.5 ? trim_volts : (phase > 1.5 ? 1.32 : (phase > 0.5 ? 1.26 : trim_volts))}}
+.param step4 = {{phase > 2.5 ? trim_volts : (phase > 0.5 ? 1.32 : trim_volts)}}
 
 * The search starts from the operating point with the supply up and releases
 * the ramp at {RELEASE_US:g} us. The held runs keep a 1 us supply ramp from zero
 * supply, because the outputs are still settling a few us after it.
-.param supply_start = {{phase > 0.5 ? 0 : trim_volts}}
+.param supply_start = {{phase > 0.5 && phase < 2.5 ? 0 : trim_volts}}
 .param supply_up = {{phase > 0.5 ? 1e-6 : {RELEASE_US / 2:g}e-6}}
 .param release = {{phase > 0.5 ? 4e-6 : {RELEASE_US:g}e-6}}
 .param reset_end = {{phase > 0.5 ? trim_volts : 0}}
@@ -237,6 +355,12 @@ vreset reset_source 0 pwl(0 {{supply_start}} {{supply_up}} {{trim_volts}} {{rele
 + {{release + 2e-9}} {{reset_end}})
 rreset reset_source ramp_rst 1k
 creset ramp_rst 0 100f
+
+* Power-down line, high for the sleep of phase 3 alone
+.param pd_high = {{phase > 2.5 ? trim_volts : 0}}
+vpd pd_source 0 pwl(0 0 {{sleep_start}} 0 {{sleep_start + 2e-9}} {{pd_high}}
++ {{sleep_start + sleep_len}} {{pd_high}} {{sleep_start + sleep_len + 2e-9}} 0)
+cpd pd_source 0 100f
 
 {CORE}"""
 
@@ -337,9 +461,25 @@ def outputs_control():
     return "\n" + "\n".join(lines) + "\n"
 
 
-def build_deck(kind, header, netlist, corner_vdd):
+def sleep_control(sleep_len_us, step_us):
+    """Code held, supply up, cal_en low and the ramp in reset, then pd high for the sleep and low again."""
+    stop = SLEEP_START_US + sleep_len_us + WAKE_RUN_US
+    return f"""
+echo {SEARCH_MARK}
+alterparam phase = 3
+alterparam sleep_len = {sleep_len_us:g}u
+reset
+tran 10n {stop:g}u 0 {step_us:g}u
+set wr_singlescale
+wrdata sleep.txt {' '.join(SLEEP_VECTORS)}
+"""
+
+
+def build_deck(kind, header, netlist, corner_vdd, sleep_len_us=SLEEP_LEN_US, step_us=0.2):
     # Vectors made before the first tran live in the constant plot and outlast every later run.
     probes = "v(vdd) v(cmp) v(ramp_rst) v(xcore.ramp)" + ("" if kind == "drift" else " i(vout0) i(vout1) i(vout2) i(vout3)")
+    if kind == "sleep":
+        probes = "v(vdd) v(cmp) v(ramp_rst) v(xcore.ramp) " + " ".join(SLEEP_VECTORS)
     start = (f"\n.control\nsave {probes}\n"
              "let code = 0\nlet code_rise = 0\nlet code_ramp_v = 1e3\nlet code_rise_ramp_v = 1e3\nlet weight = 64\n")
     if kind == "supply":
@@ -351,6 +491,10 @@ def build_deck(kind, header, netlist, corner_vdd):
     if kind == "mismatch":
         return (circuit(header, netlist, corner_vdd) + start
                 + search_control(corner_vdd) + ramp_control("trim", corner_vdd) + outputs_control()
+                + ".endc\n.end\n")
+    if kind == "sleep":
+        return (circuit(header, netlist, corner_vdd) + start
+                + search_control(corner_vdd) + sleep_control(sleep_len_us, step_us)
                 + ".endc\n.end\n")
     if kind == "drift":
         text = (circuit(header, netlist, corner_vdd) + start
@@ -371,6 +515,8 @@ def figures(kind, text):
     ramp_alive(searched["code_ramp_v"])
     code = searched["code"]
     found = {"code": code, "saturated": float(code in (0, 63))}
+    if kind == "sleep":
+        return found
     found["ramp_us"] = read_values(text, ["ramp_trim_us"])["ramp_trim_us"]
     if kind == "supply":
         names = [f"i{output}_v{round(volts * 100):d}" for volts in SWEEP_VOLTS for output in range(4)]
@@ -400,20 +546,24 @@ def figures(kind, text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("kind", choices=("supply", "mismatch", "drift"))
+    parser.add_argument("kind", choices=("supply", "mismatch", "drift", "sleep"))
     args = parser.parse_args(argv)
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         corner_vdd = float(os.environ["SIGNOFF_VDD"])
+        sleep_len_us = float(os.environ.get("SIGNOFF_SLEEP_US", SLEEP_LEN_US))
     except (KeyError, ValueError) as error:
         print(f"trim_search: the sign-off environment is incomplete ({error})", file=sys.stderr)
         return 2
     try:
         deck = folder / f"{args.kind}.sp"
-        deck.write_text(build_deck(args.kind, header, netlist, corner_vdd))
+        deck.write_text(build_deck(args.kind, header, netlist, corner_vdd, sleep_len_us))
         output = run_ngspice(deck, folder, folder / f"{args.kind}.log")
         found = figures(args.kind, output)
+        if args.kind == "sleep":
+            table = read_table(folder / "sleep.txt", len(SLEEP_VECTORS))
+            found.update(sleep_figures(table, SLEEP_START_US * 1e-6, sleep_len_us * 1e-6))
     except (SearchError, OSError, subprocess.TimeoutExpired) as error:
         print(f"trim_search: {error}", file=sys.stderr)
         return 1

@@ -52,8 +52,8 @@ xw_trim5    trim5    vss cparasitic c=15f
 * Reference and unit array
 * ----------------------------------------------------------------------------
 
-xref   vdd vss vbp_ref started mulref_ref
-xctat  vdd vss vbp_ref started vbp_dac mulref_ctat
+xref   vdd vss vbp_ref started pd mulref_ref
+xctat  vdd vss vbp_ref started vbp_dac pd mulref_ctat
 
 * Gate lines of units 1 to 3 tied to vbp_t
 xarray vdd vbp_dac vbp_t dfix d0 d1 d2 d3 d4 d5 rep
@@ -65,12 +65,12 @@ xarray vdd vbp_dac vbp_t dfix d0 d1 d2 d3 d4 d5 rep
 * Trim DAC and outputs
 * ----------------------------------------------------------------------------
 
-xdac   vdd vss trim0 trim1 trim2 trim3 trim4 trim5 dfix d0 d1 d2 d3 d4 d5 vbp_t vbc mulref_dac
+xdac   vdd vss trim0 trim1 trim2 trim3 trim4 trim5 dfix d0 d1 d2 d3 d4 d5 vbp_t vbc pd mulref_dac
 
-xout0  vdd vss vbc ratio0_0 ratio0_1 u0_0 u0_1 u0_2 u0_3 iout0 vbp_t vbp_s0 cal_en mulref_out
-xout1  vdd vss vbc ratio1_0 ratio1_1 u1_0 u1_1 u1_2 u1_3 iout1 vbp_t vbp_s1 cal_en mulref_out
-xout2  vdd vss vbc ratio2_0 ratio2_1 u2_0 u2_1 u2_2 u2_3 iout2 vbp_t vbp_s2 cal_en mulref_out
-xout3  vdd vss vbc ratio3_0 ratio3_1 u3_0 u3_1 u3_2 u3_3 iout3 vbp_t vbp_s3 cal_en mulref_out
+xout0  vdd vss vbc ratio0_0 ratio0_1 u0_0 u0_1 u0_2 u0_3 iout0 vbp_t vbp_s0 cal_en pd mulref_out
+xout1  vdd vss vbc ratio1_0 ratio1_1 u1_0 u1_1 u1_2 u1_3 iout1 vbp_t vbp_s1 cal_en pd mulref_out
+xout2  vdd vss vbc ratio2_0 ratio2_1 u2_0 u2_1 u2_2 u2_3 iout2 vbp_t vbp_s2 cal_en pd mulref_out
+xout3  vdd vss vbc ratio3_0 ratio3_1 u3_0 u3_1 u3_2 u3_3 iout3 vbp_t vbp_s3 cal_en pd mulref_out
 
 * ----------------------------------------------------------------------------
 * Replica ramp and comparator

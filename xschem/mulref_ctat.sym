@@ -5,7 +5,7 @@ template="name=x1"
 }
 T {@symname} -63 -6 0 0 0.3 0.3 {}
 T {@name} 135 -42 0 0 0.2 0.2 {}
-P 4 5 130 -40 -130 -40 -130 40 130 40 130 -40 {}
+P 4 5 130 -40 -130 -40 -130 60 130 60 130 -40 {}
 B 5 147.5 -32.5 152.5 -27.5 {name=vdd dir=inout}
 L 7 130 -30 150 -30 {}
 T {vdd} 125 -34 0 1 0.2 0.2 {}
@@ -21,3 +21,6 @@ T {started} -125 6 0 0 0.2 0.2 {}
 B 5 147.5 27.5 152.5 32.5 {name=vbp_dac dir=out}
 L 4 130 30 150 30 {}
 T {vbp_dac} 125 26 0 1 0.2 0.2 {}
+B 5 -152.5 27.5 -147.5 32.5 {name=pd dir=in}
+L 4 -150 30 -130 30 {}
+T {pd} -125 26 0 0 0.2 0.2 {}

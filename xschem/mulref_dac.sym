@@ -57,3 +57,6 @@ T {vbp_t} 125 76 0 1 0.2 0.2 {}
 B 5 147.5 97.5 152.5 102.5 {name=vbc dir=out}
 L 4 130 100 150 100 {}
 T {vbc} 125 96 0 1 0.2 0.2 {}
+B 5 -152.5 17.5 -147.5 22.5 {name=pd dir=in}
+L 4 -150 20 -130 20 {}
+T {pd} -125 16 0 0 0.2 0.2 {}

@@ -45,3 +45,6 @@ T {vbp_s} 125 76 0 1 0.2 0.2 {}
 B 5 -152.5 17.5 -147.5 22.5 {name=cal_en dir=in}
 L 4 -150 20 -130 20 {}
 T {cal_en} -125 16 0 0 0.2 0.2 {}
+B 5 -152.5 37.5 -147.5 42.5 {name=pd dir=in}
+L 4 -150 40 -130 40 {}
+T {pd} -125 36 0 0 0.2 0.2 {}

@@ -142,7 +142,7 @@ T {as Mwide0} -160 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=Mkick l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 920 -30 0 1 {name=l57 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 -30 0 1 {name=l57 sig_type=std_logic lab=kick_s}
 C {lab_pin.sym} 920 30 0 1 {name=l58 sig_type=std_logic lab=na}
 C {lab_pin.sym} 880 0 0 0 {name=l59 sig_type=std_logic lab=started}
 C {lab_pin.sym} 920 0 0 1 {name=l60 sig_type=std_logic lab=vdd}
@@ -151,7 +151,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1250 0 0 0 {name=Mpull l=1u w=1u ng=1 m=1 model=s
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 1270 -30 0 1 {name=l61 sig_type=std_logic lab=vbp_ref}
-C {lab_pin.sym} 1270 30 0 1 {name=l62 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1270 30 0 1 {name=l62 sig_type=std_logic lab=pull_d}
 C {lab_pin.sym} 1230 0 0 0 {name=l63 sig_type=std_logic lab=started}
 C {lab_pin.sym} 1270 0 0 1 {name=l64 sig_type=std_logic lab=vdd}
 T {pulls vbp_ref down while started is low} 1290 40 0 0 0.2 0.2 {}
@@ -189,3 +189,74 @@ C {lab_pin.sym} 1600 220 0 1 {name=l81 sig_type=std_logic lab=started}
 C {lab_pin.sym} 1600 280 0 1 {name=l82 sig_type=std_logic lab=vss}
 T {24 fF holds started low while vdd ramps,
 small so that Msense lifts started as soon as the loop runs} 1640 290 0 0 0.2 0.2 {}
+C {ipin.sym} -1600 -240 0 0 {name=p_pd lab=pd}
+T {----------------------------------------
+Power-down
+----------------------------------------} 2100 -200 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 0 0 0 {name=Mpd_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+C {lab_pin.sym} 2220 -30 0 1 {name=l9001 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2220 30 0 1 {name=l9002 sig_type=std_logic lab=pd_b}
+C {lab_pin.sym} 2180 0 0 0 {name=l9003 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 2220 0 0 1 {name=l9004 sig_type=std_logic lab=vdd}
+T {local inverse of pd, minimum size} 2240 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 200 0 0 {name=Mpd_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 2220 170 0 1 {name=l9005 sig_type=std_logic lab=pd_b}
+C {lab_pin.sym} 2220 230 0 1 {name=l9006 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2180 200 0 0 {name=l9007 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 2220 200 0 1 {name=l9008 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2550 0 0 0 {name=Mkick_on l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 2570 -30 0 1 {name=l9009 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2570 30 0 1 {name=l9010 sig_type=std_logic lab=kick_s}
+C {lab_pin.sym} 2530 0 0 0 {name=l9011 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 2570 0 0 1 {name=l9012 sig_type=std_logic lab=vdd}
+T {PMOS in series with Mkick, off in sleep;
+short, so that it adds nothing to the kick} 2590 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2550 200 0 0 {name=Mpull_on l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 2570 170 0 1 {name=l9013 sig_type=std_logic lab=pull_d}
+C {lab_pin.sym} 2570 230 0 1 {name=l9014 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2530 200 0 0 {name=l9015 sig_type=std_logic lab=pd_b}
+C {lab_pin.sym} 2570 200 0 1 {name=l9016 sig_type=std_logic lab=vss}
+T {NMOS below Mpull, off in sleep, on from vdd
+when awake since its source is on vss} 2590 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 0 0 0 {name=Mref_off l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 2920 -30 0 1 {name=l9017 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2920 30 0 1 {name=l9018 sig_type=std_logic lab=vbp_ref}
+C {lab_pin.sym} 2880 0 0 0 {name=l9019 sig_type=std_logic lab=pd_b}
+C {lab_pin.sym} 2920 0 0 1 {name=l9020 sig_type=std_logic lab=vdd}
+T {pulls vbp_ref to vdd in sleep; L 0.5u keeps
+its leakage into the diode low when awake} 2940 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 200 0 0 {name=Mna_off l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 2920 170 0 1 {name=l9021 sig_type=std_logic lab=na}
+C {lab_pin.sym} 2920 230 0 1 {name=l9022 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2880 200 0 0 {name=l9023 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 2920 200 0 1 {name=l9024 sig_type=std_logic lab=vss}
+T {holds na and the NMOS gates at vss in sleep} 2940 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3250 200 0 0 {name=Mga_off l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 3270 170 0 1 {name=l9025 sig_type=std_logic lab=ga}
+C {lab_pin.sym} 3270 230 0 1 {name=l9026 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3230 200 0 0 {name=l9027 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 3270 200 0 1 {name=l9028 sig_type=std_logic lab=vss}
+T {as Mna_off} 3290 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3250 0 0 0 {name=Mstart_clear l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 3270 -30 0 1 {name=l9029 sig_type=std_logic lab=started}
+C {lab_pin.sym} 3270 30 0 1 {name=l9030 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3230 0 0 0 {name=l9031 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 3270 0 0 1 {name=l9032 sig_type=std_logic lab=vss}
+T {empties Chold in sleep, so that the
+start-up branch fires again on wake} 3290 40 0 0 0.2 0.2 {}
