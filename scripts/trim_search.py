@@ -42,7 +42,7 @@ WAKE_CHECK_US = 10.0
 SLEEP_TAIL = 0.2
 HELD_LINES = ("vbp_dac", "vbc", "vcn")
 SLEEP_VECTORS = (["i(vout0)", "i(vout1)", "i(vout2)", "i(vout3)", "i(vmeter)", "v(pd)"]
-                 + ["v(xcore.vbp_dac)", "v(xcore.vbc)", "v(xcore.xdac.vcn)"])
+                 + ["v(xcore.vbp_dac)", "v(xcore.vbc)", "v(xcore.xdac.vcn)", "v(xcore.xctat.linked)"])
 
 # Search and check ramp timing from the operating point, in us
 RELEASE_US = 0.1
@@ -180,14 +180,14 @@ def read_table(path, columns):
     return [list(column) for column in zip(*rows)]
 
 
-def falling_edge(times, values, after):
-    """First time after a given time at which a waveform falls through half of its peak."""
-    half = max(values) / 2
+def crossing(times, values, after, half, rising):
+    """First time after a given time at which a waveform crosses a level, or None."""
     for index in range(len(times) - 1):
-        if times[index] >= after and values[index] >= half > values[index + 1]:
-            share = (values[index] - half) / (values[index] - values[index + 1])
+        v0, v1 = values[index], values[index + 1]
+        if times[index] >= after and ((v0 < half <= v1) if rising else (v0 >= half > v1)):
+            share = (v0 - half) / (v0 - v1)
             return times[index] + share * (times[index + 1] - times[index])
-    raise SearchError("pd never fell")
+    return None
 
 
 def sleep_figures(table, sleep_start, sleep_len):
@@ -196,16 +196,24 @@ def sleep_figures(table, sleep_start, sleep_len):
     if max(pd) < 0.5:
         raise SearchError("pd never rose")
     wake = sleep_start + sleep_len
-    wake_at = falling_edge(times, pd, wake - 1e-9)
-    reference = pre_sleep(times, outputs, sleep_start - 0.5e-6, sleep_start)
+    wake_at = crossing(times, pd, sleep_start + sleep_len / 2, max(pd) / 2, rising=False)
+    if wake_at is None:
+        raise SearchError("pd never fell")
+    reference = pre_sleep(times, outputs, sleep_start - 0.5e-6, sleep_start - 0.1e-6)
     found = {f"iout{output}_na": value * 1e9 for output, value in enumerate(reference)}
-    found["sleep_core_na"] = -window_mean(times, meter, wake - SLEEP_TAIL * sleep_len, wake) * 1e9
-    found["wake_us"] = wake_time(times, outputs, reference, wake_at) * 1e6
+    found["sleep_core_na"] = -window_mean(times, meter, wake - SLEEP_TAIL * sleep_len, wake - 0.1e-6) * 1e9
+    # The held DAC line alone brings the outputs back for a while, even with the
+    # reference dead, so the wake also waits for the line's diode to be linked again.
+    settle = wake_time(times, outputs, reference, wake_at)
+    linked = table[7 + len(HELD_LINES)]
+    relinked = crossing(times, linked, wake_at, max(pd) / 2, rising=True)
+    found["relink_us"] = ((relinked if relinked is not None else times[-1]) - wake_at) * 1e6
+    found["wake_us"] = max(settle * 1e6, found["relink_us"])
     check = wake_at + WAKE_CHECK_US * 1e-6
     found["wake_error_pct"] = worst_error([value_at(times, values, check) for values in outputs], reference) * 100
     settled = sleep_start + min(1e-6, sleep_len / 10)
-    for name, values in zip(HELD_LINES, table[7:]):
-        found[f"droop_{name}_mv"] = (value_at(times, values, wake) - value_at(times, values, settled)) * 1e3
+    for name, values in zip(HELD_LINES, table[7:7 + len(HELD_LINES)]):
+        found[f"droop_{name}_mv"] = (value_at(times, values, wake - 0.1e-6) - value_at(times, values, settled)) * 1e3
     return found
 
 

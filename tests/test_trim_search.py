@@ -118,7 +118,7 @@ class Deck(unittest.TestCase):
         self.assertNotIn("reset", search)
         self.assertIn(f"tran 10n {trim_search.CHECK_US:g}u 0 10n\n", deck)
         self.assertIn(f"tran 10n {trim_search.TRIAL_US:g}u", search)
-        self.assertIn(".param supply_start = {phase > 0.5 ? 0 : trim_volts}", deck)
+        self.assertIn(".param supply_start = {phase > 0.5 && phase < 2.5 ? 0 : trim_volts}", deck)
 
     def test_trial_code_reaches_the_tie_resistors(self):
         deck = trim_search.build_deck("supply", "header.spice", "cells.spice", 1.2)
@@ -203,6 +203,87 @@ class Log(unittest.TestCase):
         with self.assertRaises(SearchError):
             trim_search.check_log(f"{held}\ni0_held = 2.5e-07\n{search}\n{note}", 0)
         trim_search.check_log("all fine\n", 0)
+
+
+class Sleep(unittest.TestCase):
+
+    @staticmethod
+    def table(wake_values, relink_at=3e-6, pd_fall=6e-6):
+        """Four outputs at 100 nA, 0 in sleep from 2 to 6 us, then wake_values(t) after the fall of pd."""
+        times = [index * 0.1e-6 for index in range(201)]
+        columns = [times]
+        for output in range(4):
+            values = []
+            for time in times:
+                if time < 2e-6:
+                    values.append(100e-9 * (1 + output / 10))
+                elif time < pd_fall:
+                    values.append(0.0)
+                else:
+                    values.append(wake_values(time - pd_fall, output) * (1 + output / 10))
+            columns.append(values)
+        columns.append([-1e-6 if time < 2e-6 or time >= pd_fall else -20e-9 for time in times])
+        columns.append([1.2 if 2e-6 <= time < pd_fall else 0.0 for time in times])
+        for line in range(3):
+            columns.append([0.9 + (0.001 * (time - 2e-6) / 4e-6 if 2e-6 <= time < pd_fall else 0) for time in times])
+        columns.append([1.2 if time < 2e-6 or (relink_at is not None and time >= pd_fall + relink_at) else 0.0
+                        for time in times])
+        return columns
+
+    def test_known_answer(self):
+        def back(delay, output):
+            return 100e-9 if delay >= 3.95e-6 else 50e-9
+        found = trim_search.sleep_figures(self.table(back), 2e-6, 4e-6)
+        self.assertAlmostEqual(found["iout0_na"], 100.0)
+        self.assertAlmostEqual(found["iout3_na"], 130.0)
+        self.assertAlmostEqual(found["sleep_core_na"], 20.0, places=3)
+        self.assertAlmostEqual(found["wake_us"], 3.95, places=2)
+        self.assertAlmostEqual(found["wake_error_pct"], 0.0)
+        self.assertAlmostEqual(found["relink_us"], 3.0, places=2)
+        self.assertGreater(found["droop_vbp_dac_mv"], 0.7)
+        self.assertLess(found["droop_vbp_dac_mv"], 1.0)
+
+    def test_late_relink_sets_the_wake(self):
+        found = trim_search.sleep_figures(self.table(lambda delay, output: 100e-9, relink_at=5e-6), 2e-6, 4e-6)
+        self.assertAlmostEqual(found["wake_us"], 5.0, places=2)
+
+    def test_outputs_that_never_return_fail_the_wake(self):
+        found = trim_search.sleep_figures(self.table(lambda delay, output: 50e-9), 2e-6, 4e-6)
+        self.assertGreater(found["wake_us"], 13.9)
+        self.assertAlmostEqual(found["wake_error_pct"], 50.0)
+        found = trim_search.sleep_figures(self.table(lambda delay, output: 100e-9, relink_at=None), 2e-6, 4e-6)
+        self.assertGreater(found["wake_us"], 13.9)
+
+    def test_worst_output_in_either_order(self):
+        self.assertAlmostEqual(trim_search.worst_error([99.0, 102.0], [100.0, 100.0]), 0.02)
+        self.assertAlmostEqual(trim_search.worst_error([102.0, 99.0], [100.0, 100.0]), 0.02)
+        self.assertAlmostEqual(trim_search.worst_error([97.0, 100.0], [100.0, 100.0]), 0.03)
+
+    def test_missing_or_garbled_run_fails(self):
+        table = self.table(lambda delay, output: 100e-9)
+        with self.assertRaises(SearchError):
+            trim_search.sleep_figures([column[:40] for column in table], 2e-6, 4e-6)
+        flat = list(table)
+        flat[6] = [0.0] * len(table[0])
+        with self.assertRaises(SearchError):
+            trim_search.sleep_figures(flat, 2e-6, 4e-6)
+        with self.assertRaises(SearchError):
+            trim_search.wake_time([0.0, 1.0], [[1.0, 1.0]], [1.0, 1.0], 0.0)
+
+    def test_table_reader(self):
+        folder = Path(__file__).resolve().parent / "cases"
+        path = folder / "sleep_table.txt"
+        path.write_text("time a b\n0 1 2\n1e-6 3 4\n")
+        try:
+            self.assertEqual(trim_search.read_table(path, 2), [[0.0, 1e-6], [1.0, 3.0], [2.0, 4.0]])
+            path.write_text("0 1 2\n1e-6 3\n")
+            with self.assertRaises(SearchError):
+                trim_search.read_table(path, 2)
+            path.write_text("")
+            with self.assertRaises(SearchError):
+                trim_search.read_table(path, 2)
+        finally:
+            path.unlink()
 
 
 if __name__ == "__main__":
