@@ -34,13 +34,17 @@ RAMP_US = 1.6
 
 # Sleep run, in us: awake from the operating point, then pd high for the sleep
 SLEEP_START_US = 2.0
-SLEEP_LEN_US = 50.0
+SLEEP_LEN_US = 10.0
 WAKE_RUN_US = 12.0
 WAKE_BAND = 0.01
 WAKE_CHECK_US = 10.0
 # The sleep current is averaged over this last share of the sleep.
 SLEEP_TAIL = 0.2
 HELD_LINES = ("vbp_dac", "vbc", "vcn")
+# In sleep the core's branches carry picoamperes, and at the default 1 pA current
+# tolerance ngspice held its step near 8 ns with 29 Newton iterations a point.
+# 100 pA changed the sleep current and the held lines by under 1% in a hand run.
+SLEEP_ABSTOL = 1e-10
 SLEEP_VECTORS = (["i(vout0)", "i(vout1)", "i(vout2)", "i(vout3)", "i(vmeter)", "v(pd)"]
                  + ["v(xcore.vbp_dac)", "v(xcore.vbc)", "v(xcore.xdac.vcn)", "v(xcore.xctat.linked)"])
 
@@ -201,7 +205,7 @@ def sleep_figures(table, sleep_start, sleep_len):
         raise SearchError("pd never fell")
     reference = pre_sleep(times, outputs, sleep_start - 0.5e-6, sleep_start - 0.1e-6)
     found = {f"iout{output}_na": value * 1e9 for output, value in enumerate(reference)}
-    found["sleep_core_na"] = -window_mean(times, meter, wake - SLEEP_TAIL * sleep_len, wake - 0.1e-6) * 1e9
+    found["sleep_core_na"] = window_mean(times, meter, wake - SLEEP_TAIL * sleep_len, wake - 0.1e-6) * 1e9
     # The held DAC line alone brings the outputs back for a while, even with the
     # reference dead, so the wake also waits for the line's diode to be linked again.
     settle = wake_time(times, outputs, reference, wake_at)
@@ -477,13 +481,14 @@ echo {SEARCH_MARK}
 alterparam phase = 3
 alterparam sleep_len = {sleep_len_us:g}u
 reset
+option abstol={SLEEP_ABSTOL:g}
 tran 10n {stop:g}u 0 {step_us:g}u
 set wr_singlescale
 wrdata sleep.txt {' '.join(SLEEP_VECTORS)}
 """
 
 
-def build_deck(kind, header, netlist, corner_vdd, sleep_len_us=SLEEP_LEN_US, step_us=0.2):
+def build_deck(kind, header, netlist, corner_vdd, sleep_len_us=SLEEP_LEN_US, step_us=1.0):
     # Vectors made before the first tran live in the constant plot and outlast every later run.
     probes = "v(vdd) v(cmp) v(ramp_rst) v(xcore.ramp)" + ("" if kind == "drift" else " i(vout0) i(vout1) i(vout2) i(vout3)")
     if kind == "sleep":

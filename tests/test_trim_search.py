@@ -222,7 +222,7 @@ class Sleep(unittest.TestCase):
                 else:
                     values.append(wake_values(time - pd_fall, output) * (1 + output / 10))
             columns.append(values)
-        columns.append([-1e-6 if time < 2e-6 or time >= pd_fall else -20e-9 for time in times])
+        columns.append([1e-6 if time < 2e-6 or time >= pd_fall else 20e-9 for time in times])
         columns.append([1.2 if 2e-6 <= time < pd_fall else 0.0 for time in times])
         for line in range(3):
             columns.append([0.9 + (0.001 * (time - 2e-6) / 4e-6 if 2e-6 <= time < pd_fall else 0) for time in times])
