@@ -42,9 +42,9 @@ WAKE_CHECK_US = 10.0
 SLEEP_TAIL = 0.2
 HELD_LINES = ("vbp_dac", "vbc", "vcn")
 # In sleep the core's branches carry picoamperes, and at the default 1 pA current
-# tolerance ngspice held its step near 8 ns with 29 Newton iterations a point.
-# 100 pA changed the sleep current and the held lines by under 1% in a hand run.
-SLEEP_ABSTOL = 1e-10
+# tolerance ngspice took 29 Newton iterations a point. 100 pA was faster still,
+# but stopped with a too-small time step as the CTAT PNP woke at the slow corner.
+SLEEP_ABSTOL = 1e-11
 SLEEP_VECTORS = (["i(vout0)", "i(vout1)", "i(vout2)", "i(vout3)", "i(vmeter)", "v(pd)"]
                  + ["v(xcore.vbp_dac)", "v(xcore.vbc)", "v(xcore.xdac.vcn)", "v(xcore.xctat.linked)"])
 
