@@ -33,7 +33,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} -380 -930 2 0 {name=l1 sig_type=std_logic lab=u0}
 C {lab_pin.sym} -380 -870 2 0 {name=l2 sig_type=std_logic lab=iout}
-C {lab_pin.sym} -420 -900 0 0 {name=l3 sig_type=std_logic lab=gate0}
+C {lab_pin.sym} -420 -900 0 0 {name=l3 sig_type=std_logic lab=vbc_local}
 C {lab_pin.sym} -380 -900 2 0 {name=l4 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -900 0 0 {name=Mcas1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -389,216 +389,108 @@ T {8 x 62.5 kOhm and 0.1 pF, about 85 ns with the cascode gates: their swing on 
 reaches the other outputs' cascodes slowly, not as a nanosecond step} -440 2680 0 0 0.18 0.18 {}
 C {ipin.sym} -900 -910 0 0 {name=p_pd lab=pd}
 T {----------------------------------------
-Power-down: gate0 follows pd, r0 and r1 are gated by pd
+Power-down: r0 and r1 are gated by pd
 ----------------------------------------} 3400 -1100 0 0 0.25 0.25 {}
-T {Break-before-make for gate0, as for gate1 with pd_b as the enable:
-in sleep every cascode gate goes to vdd and the output carries no current} 3400 -1000 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3400 -700 0 0 {name=Mnor_pa_g0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 3420 -730 0 1 {name=l9001 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3420 -670 0 1 {name=l9002 sig_type=std_logic lab=gate0_nor_x}
-C {lab_pin.sym} 3380 -700 0 0 {name=l9003 sig_type=std_logic lab=pd_b}
-C {lab_pin.sym} 3420 -700 0 1 {name=l9004 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -700 0 0 {name=Mnor_pb_g0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 3720 -730 0 1 {name=l9005 sig_type=std_logic lab=gate0_nor_x}
-C {lab_pin.sym} 3720 -670 0 1 {name=l9006 sig_type=std_logic lab=gate0_release_b}
-C {lab_pin.sym} 3680 -700 0 0 {name=l9007 sig_type=std_logic lab=gate0_close}
-C {lab_pin.sym} 3720 -700 0 1 {name=l9008 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4000 -400 0 0 {name=Mnor_na_g0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 4020 -430 0 1 {name=l9009 sig_type=std_logic lab=gate0_release_b}
-C {lab_pin.sym} 4020 -370 0 1 {name=l9010 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3980 -400 0 0 {name=l9011 sig_type=std_logic lab=pd_b}
-C {lab_pin.sym} 4020 -400 0 1 {name=l9012 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4300 -400 0 0 {name=Mnor_nb_g0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 4320 -430 0 1 {name=l9013 sig_type=std_logic lab=gate0_release_b}
-C {lab_pin.sym} 4320 -370 0 1 {name=l9014 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4280 -400 0 0 {name=l9015 sig_type=std_logic lab=gate0_close}
-C {lab_pin.sym} 4320 -400 0 1 {name=l9016 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4600 -700 0 0 {name=Mrelease_p_g0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 4620 -730 0 1 {name=l9017 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 4620 -670 0 1 {name=l9018 sig_type=std_logic lab=gate0_release}
-C {lab_pin.sym} 4580 -700 0 0 {name=l9019 sig_type=std_logic lab=gate0_release_b}
-C {lab_pin.sym} 4620 -700 0 1 {name=l9020 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4900 -400 0 0 {name=Mrelease_n_g0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 4920 -430 0 1 {name=l9021 sig_type=std_logic lab=gate0_release}
-C {lab_pin.sym} 4920 -370 0 1 {name=l9022 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4880 -400 0 0 {name=l9023 sig_type=std_logic lab=gate0_release_b}
-C {lab_pin.sym} 4920 -400 0 1 {name=l9024 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5200 -700 0 0 {name=Mnand_pa_g0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 5220 -730 0 1 {name=l9025 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 5220 -670 0 1 {name=l9026 sig_type=std_logic lab=gate0_close_b}
-C {lab_pin.sym} 5180 -700 0 0 {name=l9027 sig_type=std_logic lab=pd_b}
-C {lab_pin.sym} 5220 -700 0 1 {name=l9028 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5500 -700 0 0 {name=Mnand_pb_g0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 5520 -730 0 1 {name=l9029 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 5520 -670 0 1 {name=l9030 sig_type=std_logic lab=gate0_close_b}
-C {lab_pin.sym} 5480 -700 0 0 {name=l9031 sig_type=std_logic lab=gate0_release}
-C {lab_pin.sym} 5520 -700 0 1 {name=l9032 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5800 -400 0 0 {name=Mnand_na_g0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 5820 -430 0 1 {name=l9033 sig_type=std_logic lab=gate0_close_b}
-C {lab_pin.sym} 5820 -370 0 1 {name=l9034 sig_type=std_logic lab=gate0_nand_x}
-C {lab_pin.sym} 5780 -400 0 0 {name=l9035 sig_type=std_logic lab=pd_b}
-C {lab_pin.sym} 5820 -400 0 1 {name=l9036 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6100 -400 0 0 {name=Mnand_nb_g0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 6120 -430 0 1 {name=l9037 sig_type=std_logic lab=gate0_nand_x}
-C {lab_pin.sym} 6120 -370 0 1 {name=l9038 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 6080 -400 0 0 {name=l9039 sig_type=std_logic lab=gate0_release}
-C {lab_pin.sym} 6120 -400 0 1 {name=l9040 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6400 -700 0 0 {name=Mclose_p_g0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 6420 -730 0 1 {name=l9041 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 6420 -670 0 1 {name=l9042 sig_type=std_logic lab=gate0_close}
-C {lab_pin.sym} 6380 -700 0 0 {name=l9043 sig_type=std_logic lab=gate0_close_b}
-C {lab_pin.sym} 6420 -700 0 1 {name=l9044 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6700 -400 0 0 {name=Mclose_n_g0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 6720 -430 0 1 {name=l9045 sig_type=std_logic lab=gate0_close}
-C {lab_pin.sym} 6720 -370 0 1 {name=l9046 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 6680 -400 0 0 {name=l9047 sig_type=std_logic lab=gate0_close_b}
-C {lab_pin.sym} 6720 -400 0 1 {name=l9048 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7000 -700 0 0 {name=Mpullup_g0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 7020 -730 0 1 {name=l9049 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 7020 -670 0 1 {name=l9050 sig_type=std_logic lab=gate0}
-C {lab_pin.sym} 6980 -700 0 0 {name=l9051 sig_type=std_logic lab=gate0_release}
-C {lab_pin.sym} 7020 -700 0 1 {name=l9052 sig_type=std_logic lab=vdd}
-T {pulls gate0 to vdd in sleep, cuts unit 0} 7040 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7300 -400 0 0 {name=Mpass_g0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 7320 -430 0 1 {name=l9053 sig_type=std_logic lab=gate0}
-C {lab_pin.sym} 7320 -370 0 1 {name=l9054 sig_type=std_logic lab=vbc_local}
-C {lab_pin.sym} 7280 -400 0 0 {name=l9055 sig_type=std_logic lab=gate0_close}
-C {lab_pin.sym} 7320 -400 0 1 {name=l9056 sig_type=std_logic lab=vss}
-T {passes vbc_local to unit 0 when awake;
-no DC current, so no headroom is lost} 7340 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7600 -700 0 0 {name=Mclamp0 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 7620 -730 0 1 {name=l9057 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 7620 -670 0 1 {name=l9058 sig_type=std_logic lab=u0}
-C {lab_pin.sym} 7580 -700 0 0 {name=l9059 sig_type=std_logic lab=gate0_close}
-C {lab_pin.sym} 7620 -700 0 1 {name=l9060 sig_type=std_logic lab=vdd}
-T {holds unit 0 drain at vdd in sleep, as Mclamp1} 7640 -660 0 0 0.2 0.2 {}
+T {In sleep every ratio switch releases, so units 1 to 3 are cut by their cascode gates.
+Unit 0 is cut by vbp_t, which the DAC pulls to vdd; a switch in its cascode gate
+took ten times the Newton iterations in the trim searches' held runs} 3400 -1000 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3400 0 0 0 {name=Mratio_pa0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 3420 -30 0 1 {name=l9061 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3420 30 0 1 {name=l9062 sig_type=std_logic lab=r0_off}
-C {lab_pin.sym} 3380 0 0 0 {name=l9063 sig_type=std_logic lab=r0}
-C {lab_pin.sym} 3420 0 0 1 {name=l9064 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3420 -30 0 1 {name=l9001 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3420 30 0 1 {name=l9002 sig_type=std_logic lab=r0_off}
+C {lab_pin.sym} 3380 0 0 0 {name=l9003 sig_type=std_logic lab=r0}
+C {lab_pin.sym} 3420 0 0 1 {name=l9004 sig_type=std_logic lab=vdd}
 T {r0_on = r0 and not pd, minimum size} 3440 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3700 0 0 0 {name=Mratio_pb0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 3720 -30 0 1 {name=l9065 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3720 30 0 1 {name=l9066 sig_type=std_logic lab=r0_off}
-C {lab_pin.sym} 3680 0 0 0 {name=l9067 sig_type=std_logic lab=pd_b}
-C {lab_pin.sym} 3720 0 0 1 {name=l9068 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3720 -30 0 1 {name=l9005 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3720 30 0 1 {name=l9006 sig_type=std_logic lab=r0_off}
+C {lab_pin.sym} 3680 0 0 0 {name=l9007 sig_type=std_logic lab=pd_b}
+C {lab_pin.sym} 3720 0 0 1 {name=l9008 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3400 300 0 0 {name=Mratio_na0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 3420 270 0 1 {name=l9069 sig_type=std_logic lab=r0_off}
-C {lab_pin.sym} 3420 330 0 1 {name=l9070 sig_type=std_logic lab=ratio_x0}
-C {lab_pin.sym} 3380 300 0 0 {name=l9071 sig_type=std_logic lab=r0}
-C {lab_pin.sym} 3420 300 0 1 {name=l9072 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3420 270 0 1 {name=l9009 sig_type=std_logic lab=r0_off}
+C {lab_pin.sym} 3420 330 0 1 {name=l9010 sig_type=std_logic lab=ratio_x0}
+C {lab_pin.sym} 3380 300 0 0 {name=l9011 sig_type=std_logic lab=r0}
+C {lab_pin.sym} 3420 300 0 1 {name=l9012 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3700 300 0 0 {name=Mratio_nb0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 3720 270 0 1 {name=l9073 sig_type=std_logic lab=ratio_x0}
-C {lab_pin.sym} 3720 330 0 1 {name=l9074 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3680 300 0 0 {name=l9075 sig_type=std_logic lab=pd_b}
-C {lab_pin.sym} 3720 300 0 1 {name=l9076 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3720 270 0 1 {name=l9013 sig_type=std_logic lab=ratio_x0}
+C {lab_pin.sym} 3720 330 0 1 {name=l9014 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3680 300 0 0 {name=l9015 sig_type=std_logic lab=pd_b}
+C {lab_pin.sym} 3720 300 0 1 {name=l9016 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4000 0 0 0 {name=Mratio_p0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 4020 -30 0 1 {name=l9077 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 4020 30 0 1 {name=l9078 sig_type=std_logic lab=r0_on}
-C {lab_pin.sym} 3980 0 0 0 {name=l9079 sig_type=std_logic lab=r0_off}
-C {lab_pin.sym} 4020 0 0 1 {name=l9080 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4020 -30 0 1 {name=l9017 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4020 30 0 1 {name=l9018 sig_type=std_logic lab=r0_on}
+C {lab_pin.sym} 3980 0 0 0 {name=l9019 sig_type=std_logic lab=r0_off}
+C {lab_pin.sym} 4020 0 0 1 {name=l9020 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4000 300 0 0 {name=Mratio_n0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 4020 270 0 1 {name=l9081 sig_type=std_logic lab=r0_on}
-C {lab_pin.sym} 4020 330 0 1 {name=l9082 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3980 300 0 0 {name=l9083 sig_type=std_logic lab=r0_off}
-C {lab_pin.sym} 4020 300 0 1 {name=l9084 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4020 270 0 1 {name=l9021 sig_type=std_logic lab=r0_on}
+C {lab_pin.sym} 4020 330 0 1 {name=l9022 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3980 300 0 0 {name=l9023 sig_type=std_logic lab=r0_off}
+C {lab_pin.sym} 4020 300 0 1 {name=l9024 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4400 0 0 0 {name=Mratio_pa1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 4420 -30 0 1 {name=l9085 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 4420 30 0 1 {name=l9086 sig_type=std_logic lab=r1_off}
-C {lab_pin.sym} 4380 0 0 0 {name=l9087 sig_type=std_logic lab=r1}
-C {lab_pin.sym} 4420 0 0 1 {name=l9088 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4420 -30 0 1 {name=l9025 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4420 30 0 1 {name=l9026 sig_type=std_logic lab=r1_off}
+C {lab_pin.sym} 4380 0 0 0 {name=l9027 sig_type=std_logic lab=r1}
+C {lab_pin.sym} 4420 0 0 1 {name=l9028 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4700 0 0 0 {name=Mratio_pb1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 4720 -30 0 1 {name=l9089 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 4720 30 0 1 {name=l9090 sig_type=std_logic lab=r1_off}
-C {lab_pin.sym} 4680 0 0 0 {name=l9091 sig_type=std_logic lab=pd_b}
-C {lab_pin.sym} 4720 0 0 1 {name=l9092 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4720 -30 0 1 {name=l9029 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4720 30 0 1 {name=l9030 sig_type=std_logic lab=r1_off}
+C {lab_pin.sym} 4680 0 0 0 {name=l9031 sig_type=std_logic lab=pd_b}
+C {lab_pin.sym} 4720 0 0 1 {name=l9032 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4400 300 0 0 {name=Mratio_na1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 4420 270 0 1 {name=l9093 sig_type=std_logic lab=r1_off}
-C {lab_pin.sym} 4420 330 0 1 {name=l9094 sig_type=std_logic lab=ratio_x1}
-C {lab_pin.sym} 4380 300 0 0 {name=l9095 sig_type=std_logic lab=r1}
-C {lab_pin.sym} 4420 300 0 1 {name=l9096 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4420 270 0 1 {name=l9033 sig_type=std_logic lab=r1_off}
+C {lab_pin.sym} 4420 330 0 1 {name=l9034 sig_type=std_logic lab=ratio_x1}
+C {lab_pin.sym} 4380 300 0 0 {name=l9035 sig_type=std_logic lab=r1}
+C {lab_pin.sym} 4420 300 0 1 {name=l9036 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4700 300 0 0 {name=Mratio_nb1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 4720 270 0 1 {name=l9097 sig_type=std_logic lab=ratio_x1}
-C {lab_pin.sym} 4720 330 0 1 {name=l9098 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4680 300 0 0 {name=l9099 sig_type=std_logic lab=pd_b}
-C {lab_pin.sym} 4720 300 0 1 {name=l9100 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4720 270 0 1 {name=l9037 sig_type=std_logic lab=ratio_x1}
+C {lab_pin.sym} 4720 330 0 1 {name=l9038 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4680 300 0 0 {name=l9039 sig_type=std_logic lab=pd_b}
+C {lab_pin.sym} 4720 300 0 1 {name=l9040 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5000 0 0 0 {name=Mratio_p1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 5020 -30 0 1 {name=l9101 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 5020 30 0 1 {name=l9102 sig_type=std_logic lab=r1_on}
-C {lab_pin.sym} 4980 0 0 0 {name=l9103 sig_type=std_logic lab=r1_off}
-C {lab_pin.sym} 5020 0 0 1 {name=l9104 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5020 -30 0 1 {name=l9041 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5020 30 0 1 {name=l9042 sig_type=std_logic lab=r1_on}
+C {lab_pin.sym} 4980 0 0 0 {name=l9043 sig_type=std_logic lab=r1_off}
+C {lab_pin.sym} 5020 0 0 1 {name=l9044 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5000 300 0 0 {name=Mratio_n1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 5020 270 0 1 {name=l9105 sig_type=std_logic lab=r1_on}
-C {lab_pin.sym} 5020 330 0 1 {name=l9106 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4980 300 0 0 {name=l9107 sig_type=std_logic lab=r1_off}
-C {lab_pin.sym} 5020 300 0 1 {name=l9108 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5020 270 0 1 {name=l9045 sig_type=std_logic lab=r1_on}
+C {lab_pin.sym} 5020 330 0 1 {name=l9046 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4980 300 0 0 {name=l9047 sig_type=std_logic lab=r1_off}
+C {lab_pin.sym} 5020 300 0 1 {name=l9048 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5400 0 0 0 {name=Mpd_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 5420 -30 0 1 {name=l9109 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 5420 30 0 1 {name=l9110 sig_type=std_logic lab=pd_b}
-C {lab_pin.sym} 5380 0 0 0 {name=l9111 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 5420 0 0 1 {name=l9112 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5420 -30 0 1 {name=l9049 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5420 30 0 1 {name=l9050 sig_type=std_logic lab=pd_b}
+C {lab_pin.sym} 5380 0 0 0 {name=l9051 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 5420 0 0 1 {name=l9052 sig_type=std_logic lab=vdd}
 T {local inverse of pd, minimum size} 5440 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5400 300 0 0 {name=Mpd_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 5420 270 0 1 {name=l9113 sig_type=std_logic lab=pd_b}
-C {lab_pin.sym} 5420 330 0 1 {name=l9114 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 5380 300 0 0 {name=l9115 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 5420 300 0 1 {name=l9116 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5420 270 0 1 {name=l9053 sig_type=std_logic lab=pd_b}
+C {lab_pin.sym} 5420 330 0 1 {name=l9054 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5380 300 0 0 {name=l9055 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 5420 300 0 1 {name=l9056 sig_type=std_logic lab=vss}
