@@ -41,10 +41,6 @@ WAKE_CHECK_US = 10.0
 # The sleep current is averaged over this last share of the sleep.
 SLEEP_TAIL = 0.2
 HELD_LINES = ("vbp_dac", "vbc", "vcn")
-# In sleep the core's branches carry picoamperes, and at the default 1 pA current
-# tolerance ngspice took 29 Newton iterations a point. 100 pA was faster still,
-# but stopped with a too-small time step as the CTAT PNP woke at the slow corner.
-SLEEP_ABSTOL = 1e-11
 SLEEP_VECTORS = (["i(vout0)", "i(vout1)", "i(vout2)", "i(vout3)", "i(vmeter)", "v(pd)"]
                  + ["v(xcore.vbp_dac)", "v(xcore.vbc)", "v(xcore.xdac.vcn)", "v(xcore.xctat.linked)"])
 
@@ -481,7 +477,6 @@ echo {SEARCH_MARK}
 alterparam phase = 3
 alterparam sleep_len = {sleep_len_us:g}u
 reset
-option abstol={SLEEP_ABSTOL:g}
 tran 10n {stop:g}u 0 {step_us:g}u
 set wr_singlescale
 wrdata sleep.txt {' '.join(SLEEP_VECTORS)}

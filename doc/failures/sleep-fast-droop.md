@@ -1,7 +1,7 @@
-# The held lines drift at the fast corner
+# The held lines do not hold through a long sleep at the fast corner
 
-The sleep bench holds vbp_dac, vbc and vcn on their own capacitance while pd is high. In `signoff sim signoff/mulref.toml sleep --corner fast --at sleep_us=10` on commit e823df5, the lines moved over the 9 us between 1 us into the sleep and its end by +5.2 mV (vbp_dac), +19.1 mV (vbc) and −12.8 mV (vcn), against +0.31, +0.64 and −0.52 mV at tt. The core drew 349 nA in sleep at fast against 12.2 nA at tt. The wake still met its rows (2.22 us, 0.0035% after 10 us), because the timer links the DAC line to its diode again 0.56 us after wake at fast, before the drift shows.
+While pd is high, vbp_dac, vbc and vcn are held on their own capacitance. At tt they moved by +0.31, +0.53 and −0.52 mV over a 10 us sleep (from 1 us into the sleep to its end). At the fast corner (ff, 85 C) they moved by +5.2, +18.9 and −12.9 mV over the same sleep, and by +107, +587 and −246 mV over a 1 ms sleep, so vbc had almost reached vdd. The core then drew 290 nA in sleep against 11.8 nA at tt. The leakage into the lines at 85 C comes from the junctions of the link switches and the cut diode nodes, and from the off channels that face each line.
 
-At 0.58 mV/us, vbp_dac would reach vdd well within a 1 ms sleep, so a long sleep at fast wakes from a line near its off rail and no faster than without holding. The leakage into the lines at fast and 85 C (about 1.2 nA into the 2 pF of vbp_dac) comes from the junctions of the link switches and the cut diode nodes, and from the off channels that face each line.
+The wake rows still held at fast, at 2.21 us after 10 us and 2.97 us after 1 ms, with the outputs within 0.005% of their pre-sleep values 10 us after wake. The reference and the timer are fastest at that corner, so the DAC line is linked to its diode again 0.56 us after wake, and vbc and vcn are driven again as soon as pd falls. After a long sleep at fast the wake is therefore a start from near the off rails, not a return to held values.
 
-Not yet mended. The 1 ms case at fast has not been run, and its row stays pending.
+Not mended. Holding through 1 ms at fast would need the lines' leakage cut by about a hundred times, or a refresh, and the rows do not ask for it. The figures come from `signoff sim signoff/mulref.toml sleep --corner fast --at sleep_us=10` and `--at sleep_us=1000` on commit 9db1a57 (the 1 ms case with the current tolerance set to its default value in the deck, as the bench now leaves it).
