@@ -123,6 +123,9 @@ vreset reset_source 0 pwl(0 0 1u {vdd} {times['release']}u {vdd} {times['release
 rreset reset_source ramp_rst 1k
 creset ramp_rst 0 100f
 
+* Core awake
+vpd pd_source 0 0
+
 {CORE}
 .control
 save v(ramp_rst) v(xcore.ramp) v(xcore.xcmp.tap) i(vout0) i(vout1) i(vout2) i(vout3)

@@ -40,9 +40,9 @@ WAKE_BAND = 0.01
 WAKE_CHECK_US = 10.0
 # The sleep current is averaged over this last share of the sleep.
 SLEEP_TAIL = 0.2
-HELD_LINES = ("vbp_dac", "vbc", "vcn")
+HELD_LINES = ("vbc", "vcn")
 SLEEP_VECTORS = (["i(vout0)", "i(vout1)", "i(vout2)", "i(vout3)", "i(vmeter)", "v(pd)"]
-                 + ["v(xcore.vbp_dac)", "v(xcore.vbc)", "v(xcore.xdac.vcn)", "v(xcore.xctat.linked)"])
+                 + ["v(xcore.vbc)", "v(xcore.xdac.vcn)"])
 
 # Search and check ramp timing from the operating point, in us
 RELEASE_US = 0.1
@@ -202,13 +202,7 @@ def sleep_figures(table, sleep_start, sleep_len):
     reference = pre_sleep(times, outputs, sleep_start - 0.5e-6, sleep_start - 0.1e-6)
     found = {f"iout{output}_na": value * 1e9 for output, value in enumerate(reference)}
     found["sleep_core_na"] = window_mean(times, meter, wake - SLEEP_TAIL * sleep_len, wake - 0.1e-6) * 1e9
-    # The held DAC line alone brings the outputs back for a while, even with the
-    # reference dead, so the wake also waits for the line's diode to be linked again.
-    settle = wake_time(times, outputs, reference, wake_at)
-    linked = table[7 + len(HELD_LINES)]
-    relinked = crossing(times, linked, wake_at, max(pd) / 2, rising=True)
-    found["relink_us"] = ((relinked if relinked is not None else times[-1]) - wake_at) * 1e6
-    found["wake_us"] = max(settle * 1e6, found["relink_us"])
+    found["wake_us"] = wake_time(times, outputs, reference, wake_at) * 1e6
     check = wake_at + WAKE_CHECK_US * 1e-6
     found["wake_error_pct"] = worst_error([value_at(times, values, check) for values in outputs], reference) * 100
     settled = sleep_start + min(1e-6, sleep_len / 10)
@@ -327,7 +321,9 @@ def circuit(header, netlist, trim_volts):
     return f"""mulref trim search
 .include {header}
 * KLU carried the PSP models through the comparator flip where the default solver stopped.
-.option klu
+* At the slow corner a ramp release stopped on the CTAT leaf's PNP with the
+* default 1 pA current tolerance, and 10 pA is 0.1% of a DAC unit.
+.option klu abstol=1e-11
 .include {netlist}
 .include {ROOT}/spice/mulref.spice
 

@@ -208,7 +208,7 @@ class Log(unittest.TestCase):
 class Sleep(unittest.TestCase):
 
     @staticmethod
-    def table(wake_values, relink_at=3e-6, pd_fall=6e-6):
+    def table(wake_values, pd_fall=6e-6):
         """Four outputs at 100 nA, 0 in sleep from 2 to 6 us, then wake_values(t) after the fall of pd."""
         times = [index * 0.1e-6 for index in range(201)]
         columns = [times]
@@ -224,10 +224,8 @@ class Sleep(unittest.TestCase):
             columns.append(values)
         columns.append([1e-6 if time < 2e-6 or time >= pd_fall else 20e-9 for time in times])
         columns.append([1.2 if 2e-6 <= time < pd_fall else 0.0 for time in times])
-        for line in range(3):
+        for line in range(2):
             columns.append([0.9 + (0.001 * (time - 2e-6) / 4e-6 if 2e-6 <= time < pd_fall else 0) for time in times])
-        columns.append([1.2 if time < 2e-6 or (relink_at is not None and time >= pd_fall + relink_at) else 0.0
-                        for time in times])
         return columns
 
     def test_known_answer(self):
@@ -239,20 +237,13 @@ class Sleep(unittest.TestCase):
         self.assertAlmostEqual(found["sleep_core_na"], 20.0, places=3)
         self.assertAlmostEqual(found["wake_us"], 3.95, places=2)
         self.assertAlmostEqual(found["wake_error_pct"], 0.0)
-        self.assertAlmostEqual(found["relink_us"], 3.0, places=2)
-        self.assertGreater(found["droop_vbp_dac_mv"], 0.7)
-        self.assertLess(found["droop_vbp_dac_mv"], 1.0)
-
-    def test_late_relink_sets_the_wake(self):
-        found = trim_search.sleep_figures(self.table(lambda delay, output: 100e-9, relink_at=5e-6), 2e-6, 4e-6)
-        self.assertAlmostEqual(found["wake_us"], 5.0, places=2)
+        self.assertGreater(found["droop_vbc_mv"], 0.7)
+        self.assertLess(found["droop_vbc_mv"], 1.0)
 
     def test_outputs_that_never_return_fail_the_wake(self):
         found = trim_search.sleep_figures(self.table(lambda delay, output: 50e-9), 2e-6, 4e-6)
         self.assertGreater(found["wake_us"], 13.9)
         self.assertAlmostEqual(found["wake_error_pct"], 50.0)
-        found = trim_search.sleep_figures(self.table(lambda delay, output: 100e-9, relink_at=None), 2e-6, 4e-6)
-        self.assertGreater(found["wake_us"], 13.9)
 
     def test_worst_output_in_either_order(self):
         self.assertAlmostEqual(trim_search.worst_error([99.0, 102.0], [100.0, 100.0]), 0.02)

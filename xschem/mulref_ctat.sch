@@ -168,7 +168,7 @@ T {as Msum} 1040 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=Mkd l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 1020 170 0 1 {name=l72 sig_type=std_logic lab=dsense}
+C {lab_pin.sym} 1020 170 0 1 {name=l72 sig_type=std_logic lab=vbp_dac}
 C {lab_pin.sym} 1020 230 0 1 {name=l73 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 980 200 0 0 {name=l74 sig_type=std_logic lab=sumc}
 C {lab_pin.sym} 1020 200 0 1 {name=l75 sig_type=std_logic lab=vss}
@@ -177,7 +177,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=Mdac l=4u w=13u ng=26 m=1 model=
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.38p ad=2.21p ps=23.52u pd=21.84u}
 C {lab_pin.sym} 1220 -30 0 1 {name=l76 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1220 30 0 1 {name=l77 sig_type=std_logic lab=dsense}
+C {lab_pin.sym} 1220 30 0 1 {name=l77 sig_type=std_logic lab=vbp_dac}
 C {lab_pin.sym} 1180 0 0 0 {name=l78 sig_type=std_logic lab=vbp_dac}
 C {lab_pin.sym} 1220 0 0 1 {name=l79 sig_type=std_logic lab=vdd}
 T {26 fingers of the DAC unit, 8.8 nA each at tt} 1240 40 0 0 0.2 0.2 {}
@@ -192,7 +192,7 @@ T {pulls vbp_dac down while the reference starts,
 so the line settles from below, where Mdac is strong} 1440 40 0 0 0.2 0.2 {}
 C {ipin.sym} -1600 -200 0 0 {name=p_pd lab=pd}
 T {----------------------------------------
-Power-down and held DAC line
+Power-down
 ----------------------------------------} 1500 -200 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=Mpd_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -218,88 +218,21 @@ C {lab_pin.sym} 1930 0 0 0 {name=l9011 sig_type=std_logic lab=pd_b}
 C {lab_pin.sym} 1970 0 0 1 {name=l9012 sig_type=std_logic lab=vdd}
 T {pulls vbp_c to vdd in sleep, since the OTA
 has no tail there and Mc would feed R_2} 1990 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 0 0 0 {name=Mtimer l=4u w=1.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.51p ad=0.51p ps=3.68u pd=3.68u}
-C {lab_pin.sym} 2320 -30 0 1 {name=l9013 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2320 30 0 1 {name=l9014 sig_type=std_logic lab=settled}
-C {lab_pin.sym} 2280 0 0 0 {name=l9015 sig_type=std_logic lab=vbp_ref}
-C {lab_pin.sym} 2320 0 0 1 {name=l9016 sig_type=std_logic lab=vdd}
-T {3 reference fingers charge Ctimer once the
-reference runs again, about 3 us to mid-supply} 2340 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2300 250 0 0 {name=Ctimer model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2300 220 0 1 {name=l9017 sig_type=std_logic lab=settled}
-C {lab_pin.sym} 2300 280 0 1 {name=l9018 sig_type=std_logic lab=vss}
-T {0.2 pF} 2340 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2650 200 0 0 {name=Mtimer_clear l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 2670 170 0 1 {name=l9019 sig_type=std_logic lab=settled}
-C {lab_pin.sym} 2670 230 0 1 {name=l9020 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2630 200 0 0 {name=l9021 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 2670 200 0 1 {name=l9022 sig_type=std_logic lab=vss}
-T {empties Ctimer in sleep} 2690 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2650 0 0 0 {name=Masleep_set l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 2650 0 0 0 {name=Mdac_off l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {lab_pin.sym} 2670 -30 0 1 {name=l9023 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2670 30 0 1 {name=l9024 sig_type=std_logic lab=asleep}
+C {lab_pin.sym} 2670 30 0 1 {name=l9024 sig_type=std_logic lab=vbp_dac}
 C {lab_pin.sym} 2630 0 0 0 {name=l9025 sig_type=std_logic lab=pd_b}
 C {lab_pin.sym} 2670 0 0 1 {name=l9026 sig_type=std_logic lab=vdd}
-T {sets asleep in sleep; asleep then holds
-through the wake until the timer clears it} 2690 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 200 0 0 {name=Masleep_clear l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 3020 170 0 1 {name=l9027 sig_type=std_logic lab=asleep}
-C {lab_pin.sym} 3020 230 0 1 {name=l9028 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2980 200 0 0 {name=l9029 sig_type=std_logic lab=settled}
-C {lab_pin.sym} 3020 200 0 1 {name=l9030 sig_type=std_logic lab=vss}
-T {clears asleep once settled passes Vth,
-and holds it low while awake} 3040 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3000 450 0 0 {name=Casleep model=cap_cmim w=4.0e-6 l=4.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3000 420 0 1 {name=l9031 sig_type=std_logic lab=asleep}
-C {lab_pin.sym} 3000 480 0 1 {name=l9032 sig_type=std_logic lab=vss}
-T {24 fF, asleep floats for a few us on wake} 3040 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 0 0 0 {name=Mlinked_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 3020 -30 0 1 {name=l9033 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3020 30 0 1 {name=l9034 sig_type=std_logic lab=linked}
-C {lab_pin.sym} 2980 0 0 0 {name=l9035 sig_type=std_logic lab=asleep}
-C {lab_pin.sym} 3020 0 0 1 {name=l9036 sig_type=std_logic lab=vdd}
-T {linked = not asleep, minimum size} 3040 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3350 200 0 0 {name=Mlinked_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 3370 170 0 1 {name=l9037 sig_type=std_logic lab=linked}
-C {lab_pin.sym} 3370 230 0 1 {name=l9038 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3330 200 0 0 {name=l9039 sig_type=std_logic lab=asleep}
-C {lab_pin.sym} 3370 200 0 1 {name=l9040 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3350 0 0 0 {name=Mlink_n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 3370 -30 0 1 {name=l9041 sig_type=std_logic lab=vbp_dac}
-C {lab_pin.sym} 3370 30 0 1 {name=l9042 sig_type=std_logic lab=dsense}
-C {lab_pin.sym} 3330 0 0 0 {name=l9043 sig_type=std_logic lab=linked}
-C {lab_pin.sym} 3370 0 0 1 {name=l9044 sig_type=std_logic lab=vss}
-T {ties the diode Mdac to the DAC line; carries no DC current,
-so only its resistance against the 2 pF of the line counts} 3390 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3700 0 0 0 {name=Mlink_p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 3720 -30 0 1 {name=l9045 sig_type=std_logic lab=dsense}
-C {lab_pin.sym} 3720 30 0 1 {name=l9046 sig_type=std_logic lab=vbp_dac}
-C {lab_pin.sym} 3680 0 0 0 {name=l9047 sig_type=std_logic lab=asleep}
-C {lab_pin.sym} 3720 0 0 1 {name=l9048 sig_type=std_logic lab=vdd}
-T {PMOS half of the link, since vbp_dac sits
-only 0.5 V below vdd and 0.6 V above vss} 3740 40 0 0 0.2 0.2 {}
+T {pulls vbp_dac to vdd in sleep; the line
+carries no current there, so minimum size} 2690 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3700 200 0 0 {name=Mpull_on l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 3720 170 0 1 {name=l9049 sig_type=std_logic lab=pull_d}
 C {lab_pin.sym} 3720 230 0 1 {name=l9050 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3680 200 0 0 {name=l9051 sig_type=std_logic lab=linked}
+C {lab_pin.sym} 3680 200 0 0 {name=l9051 sig_type=std_logic lab=pd_b}
 C {lab_pin.sym} 3720 200 0 1 {name=l9052 sig_type=std_logic lab=vss}
-T {Mpull acts only while linked, at power-up,
-and never on the held line on wake} 3740 240 0 0 0.2 0.2 {}
+T {Mpull acts only while awake, at power-up and on
+every wake, and never against Mdac_off in sleep} 3740 240 0 0 0.2 0.2 {}
