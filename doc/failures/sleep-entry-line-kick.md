@@ -5,3 +5,6 @@ While pd is high, vbp_dac is held on the gate capacitance of the 93 DAC units, a
 Two things move the line. The steering switches open as soon as pd_b falls, while asleep reaches the link's threshold only about 2 ns later, so the diode still drives the line while the sum current collapses. Then the unit drains, freed by the open steering switches, are charged to vdd by the units themselves over about 0.2 us. The units go from saturation to zero Vds, which changes the channel charge under the held gates, and the floating line follows. That part should reverse on wake, when the drains return, but the first does not, and the held value then starts from the wrong place.
 
 Not yet mended. The link should open before the steering switches (asleep set straight from pd, and the steering gated by asleep in place of pd_b), and the drains should be held near their awake voltage in sleep, or the coupling cancelled by the order of the edges on wake.
+
+The DAC line is no longer held (failure note sleep-search-from-sleep), so this
+kick is gone with it. vbc and vcn are still held.
