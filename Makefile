@@ -88,6 +88,7 @@ plots: layout-png
 	python3 scripts/plot_curves.py matching $(RUN)/spec doc/img/matching.png
 	python3 scripts/plot_curves.py drift $(RUN)/spec doc/img/drift.png --before doc/drift_ptat.csv
 	python3 scripts/plot_curves.py loop $(RUN)/spec doc/img/ctat_loop.png
+	python3 scripts/plot_curves.py wake $(RUN)/spec doc/img/wake.png
 
 # ----------------------------------------------------------------------------
 # SAR through the OpenROAD flow

@@ -14,8 +14,7 @@ had no part in it. They worked concrete cases through it by hand, and nothing
 was simulated at that stage (rows 1 to 11). A second round read the first
 landing's netlists, benches, waveform and results and the changed plan (rows 12
 to 21). A third round read the landing of the whole specification and the
-plan's next steps (rows 22, 25 and 26; rows 23, 24 and 27 come with the sleep
-mode).
+plan's next steps (rows 22 to 27).
 Each row below names the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. A row whose cover is a
 pending item stays open until that item is built.
@@ -212,6 +211,31 @@ pending item stays open until that item is built.
      - ``time bash .ci/run`` on a clean clone of commit 0982a1e, 27.7 minutes
        of wall time and 65.7 CPU minutes, recorded with each bench's CPU
        minutes in the README (section 5).
+   * - 23
+     - The 20 nA sleep limit cannot close, since the SAR keeps its flip-flops
+       powered to hold the code (about 25 nA at tt), and a bench of the core
+       alone would miss the SAR.
+     - Serious
+     - The limit is 50 nA at tt on the whole circuit with the SAR as standard
+       cells and the clock stopped. The SAR keeps its state in three
+       flip-flops in place of a one-hot seven, 26 flip-flops in all (failure
+       note sar-sleep-reset-pulse).
+     - Project row sleep_current on calibrate_gates, after calibration with
+       the clock stopped; project row sleep_reset_current on sleep_gates; the
+       core alone is printed by the sleep bench at every corner.
+   * - 24
+     - A 3 us wake does not close at the slow corner, where the chain from off
+       rails takes about 4 us without the CTAT loop and 6 us with it, and a
+       reset during sleep meets the same chain inside SYNC and WAIT.
+     - Serious
+     - The wake row is 5 us with a goal of 2 us. vbc and vcn are held through
+       sleep with their diodes cut. A held DAC line with a relink timer
+       relinked too late at slow, so vbp_dac now goes to vdd in sleep and
+       the start-up pull restores it on wake (failure note
+       sleep-search-from-sleep).
+     - Project rows wake_time and wake_error at every corner and
+       wake_time_long_sleep after 1 ms at fast (sleep bench); project row
+       wait_settle_sleep at slow, open in signoff/pending.
    * - 25
      - The CTAT loop's start-up must end before the last microsecond of WAIT,
        2.4 to 3.4 us after reset release, not within 3 us. A 0.1 uA tail that
@@ -234,6 +258,19 @@ pending item stays open until that item is built.
        mismatch meets its row with the temperature-flat current.
      - Project row ramp_mismatch (mismatch bench, 30 samples at tt, 3 sigma
        about the mean within 1.52 to 1.68 us).
+
+   * - 27
+     - A reset during sleep with the clock stopped would leave the comparator,
+       the threshold, the replica and the core drawing about 20 uA, because
+       cal_en was set asynchronously in reset and SYNC needs clock edges.
+     - Serious for a harvested supply
+     - pd is sleep AND idle, where idle is a flip-flop that a reset sets and
+       the first clock edge after SYNC clears, and cal_en is gated by pd, so
+       the core stays down through a reset in sleep until the clock runs.
+     - Logic bench cases reset_running and reset_stopped, the SAR sequence
+       test on the RTL and the gate netlist, and project rows
+       sleep_reset_down and sleep_reset_current on sleep_gates (whole
+       circuit, SAR as standard cells, clock stopped).
 
 2. Changes not yet reviewed
 ===========================
@@ -304,3 +341,22 @@ architecture and have not had a review of their own.
        calibrate_gates (failure note ctat-transient-cost).
      - Rows calibrated_tt and supply_current; CI time in the README
        (section 5).
+   * - The sleep port and the core's power-down line pd. In sleep the
+       reference, the CTAT loop, the DAC's sum diode and mirror, vbp_ref,
+       vbp_dac and vbp_t go to their off rails, the ratio pins are gated so
+       that every cascode is cut, and vbc and vcn are held with their diodes
+       cut. The start-up node is emptied in sleep, so the start-up fires on
+       every wake. vbp_t is not held, because its diode is drawn in the unit
+       array. The SAR's state stays binary in three flip-flops.
+     - The mulref architecture (section 5.12) asks for a sleep mode with a
+       wake of at most 5 us, and the held DAC line relinked too late at slow
+       (failure note sleep-search-from-sleep).
+     - Project rows wake_time, wake_error, wake_time_long_sleep,
+       sleep_current, sleep_reset_down, sleep_reset_current and
+       wait_settle_sleep (open); planted fault sleep_startup_stuck.
+   * - calibrate_gates sets chgtol to 2e-14, and the trim searches set the
+       current tolerance to 10 pA.
+     - calibrate_gates set the wall time of CI near its aim, and a trim search
+       at slow stopped on the CTAT leaf's PNP at the default 1 pA (failure
+       note calibrate-gates-charge-tolerance).
+     - Every row of those benches, with the same codes as before.

@@ -2,7 +2,7 @@
 # ============================================================================
 # plot_curves.py  -  datasheet curves from sign-off run folders
 # ============================================================================
-"""Draw the trim, supply, compliance, matching, drift and CTAT loop curves of the datasheet."""
+"""Draw the trim, supply, compliance, matching, drift, CTAT loop and wake curves of the datasheet."""
 
 import argparse
 import csv
@@ -13,6 +13,7 @@ import sys
 from pathlib import Path
 
 import ctat_loop
+import trim_search
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 CORNERS = ("tt", "slow", "fast")
@@ -237,9 +238,51 @@ def plot_loop(spec, png, plt):
     figure.savefig(png, dpi=80)
 
 
+def wake_curve(path):
+    """Time from the fall of pd in us, output 0 over its value before sleep, and pd over vdd."""
+    if not path.is_file():
+        raise RunError(f"{path} is missing")
+    try:
+        table = trim_search.read_table(path, len(trim_search.SLEEP_VECTORS))
+    except trim_search.SearchError as error:
+        raise RunError(str(error)) from error
+    times, output, pd = table[0], table[1], table[6]
+    high = max(pd)
+    falls = [index for index in range(1, len(times)) if pd[index - 1] >= high / 2 > pd[index]]
+    if high < 0.5 or not falls:
+        raise RunError(f"{path}: pd does not rise and fall")
+    wake = times[falls[-1]]
+    before = [value for time, value in zip(times, output) if time < trim_search.SLEEP_START_US * 1e-6 - 0.1e-6]
+    reference = sum(before[-20:]) / len(before[-20:])
+    return ([(time - wake) * 1e6 for time in times], [value / reference for value in output],
+            [value / high for value in pd])
+
+
+def plot_wake(spec, png, plt):
+    colours = {"tt": "tab:blue", "slow": "tab:red", "fast": "tab:green"}
+    figure, axis = plt.subplots(figsize=(5.5, 3.4))
+    highest = 1.1
+    for corner in CORNERS:
+        time, output, pd = wake_curve(spec / "sleep" / corner / "sleep.txt")
+        highest = max(highest, max(output))
+        axis.plot(time, output, color=colours[corner], label=f"iout0, {corner}")
+        if corner == "tt":
+            axis.plot(time, pd, color="0.5", linewidth=0.8, label="pd / vdd")
+    axis.axhspan(0.99, 1.01, color="0.85")
+    axis.set_xlim(-2, 8)
+    axis.set_ylim(-0.05, highest * 1.05)
+    axis.set_xlabel("time from the fall of pd (us)")
+    axis.set_ylabel("output over its value before sleep")
+    axis.set_title("Wake after a 10 us sleep, code held, output 0 at 1x", fontsize=9)
+    axis.legend(fontsize=7)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(png, dpi=80)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("plot", choices=("trim", "supply", "compliance", "matching", "drift", "loop"))
+    parser.add_argument("plot", choices=("trim", "supply", "compliance", "matching", "drift", "loop", "wake"))
     parser.add_argument("spec", help="the spec folder of a sign-off run of signoff/mulref.toml")
     parser.add_argument("png")
     parser.add_argument("--crossings", default="doc/crossings/codes.csv")
@@ -262,6 +305,8 @@ def main(argv=None):
             plot_drift(spec, Path(args.before), args.png, plt)
         elif args.plot == "loop":
             plot_loop(spec, args.png, plt)
+        elif args.plot == "wake":
+            plot_wake(spec, args.png, plt)
         else:
             plot_matching(spec, args.png, plt)
     except RunError as error:

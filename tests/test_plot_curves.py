@@ -68,5 +68,40 @@ class LoopGain(unittest.TestCase):
             plot_curves.loop_gain(path)
 
 
+class WakeCurve(unittest.TestCase):
+
+    @staticmethod
+    def write(folder, pd_falls=True):
+        rows = []
+        for index in range(200):
+            time = index * 0.1e-6
+            asleep = 2e-6 <= time < 12e-6 or (not pd_falls and time >= 12e-6)
+            output = 0.0 if asleep else 200e-9
+            rows.append(" ".join(f"{value:e}" for value in
+                                 (time, output, output, output, output, 1e-8, 1.2 if asleep else 0.0, 0.9, 0.3)))
+        path = Path(folder) / "sleep.txt"
+        path.write_text("\n".join(rows) + "\n")
+        return path
+
+    def test_known_wake(self):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        time, output, pd = plot_curves.wake_curve(self.write(folder.name))
+        self.assertAlmostEqual(time[120], 0.0, places=6)
+        self.assertAlmostEqual(output[0], 1.0)
+        self.assertAlmostEqual(output[60], 0.0)
+        self.assertAlmostEqual(pd[60], 1.0)
+
+    def test_no_wake_fails(self):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        with self.assertRaises(RunError):
+            plot_curves.wake_curve(self.write(folder.name, pd_falls=False))
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(RunError):
+            plot_curves.wake_curve(Path("/nonexistent/sleep.txt"))
+
+
 if __name__ == "__main__":
     unittest.main()
