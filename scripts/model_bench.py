@@ -108,7 +108,8 @@ def blocks_deck(header, netlist, vdd):
 
     return f"""mulref model characterisation
 .include {header}
-.option klu
+* gmin as in the trim search, for the CTAT leaf's PNP in a run from 0 V
+.option klu gmin=1e-11
 .include {netlist}
 .include {ROOT}/spice/mulref.spice
 
@@ -144,6 +145,9 @@ def comparator_deck(header, netlist, vdd):
     return f"""mulref model comparator delay
 .include {header}
 .include {netlist}
+* gmin as in the trim search; with the comparator's tail ten times weaker the
+* run stopped at the slow corner at the default.
+.option gmin=1e-11
 
 vsupply vdd 0 pwl(0 0 1u {vdd})
 

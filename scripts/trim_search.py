@@ -321,9 +321,10 @@ def circuit(header, netlist, trim_volts):
     return f"""mulref trim search
 .include {header}
 * KLU carried the PSP models through the comparator flip where the default solver stopped.
-* At the slow corner a ramp release stopped on the CTAT leaf's PNP with the
-* default 1 pA current tolerance, and 10 pA is 0.1% of a DAC unit.
-.option klu abstol=1e-11
+* At the slow corner a ramp release stopped on the CTAT leaf's PNP at the
+* default current tolerance and gmin. 10 pA is 0.1% of a DAC unit, and 10 pS
+* across each junction is 5 pA at 0.5 V.
+.option klu abstol=1e-11 gmin=1e-11
 .include {netlist}
 .include {ROOT}/spice/mulref.spice
 

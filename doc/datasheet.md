@@ -200,6 +200,19 @@ A reset during the eight HOLD clocks with sleep already high sets cal_en's
 register and idle on the same edge, so cal_en may pulse high for the skew
 between the two flip-flops (failure note sar-sleep-reset-pulse).
 
+While pd is high the core draws only leakage. The reference's gate lines go
+to their off rails and its start-up node is emptied, so the start-up branch
+fires again on every wake. The CTAT leaf pulls Mc's gate and vbp_dac to vdd,
+the DAC opens both steering switches of every bit and pulls its sum diode to
+vss and vbp_t to vdd, and the ratio pins are gated so that every cascode gate
+goes to vdd and no output carries current. The cascode biases vbc and vcn are
+held on their own capacitance with their diodes cut, and are taken back by
+pd alone. On wake the start-up pull brings vbp_dac down from below as at
+power-up, and the outputs return to their value before sleep within the wake
+time of section 5.6. vbp_t is not held, because its diode is drawn in the unit
+array, and a held DAC line, linked back by a timer, relinked too late at the
+slow corner (failure note sleep-search-from-sleep).
+
 ## 5. Electrical characteristics
 
 ### 5.1 Conditions
