@@ -316,15 +316,14 @@ rpd pd_source pd 1k
 """
 
 
-def circuit(header, netlist, trim_volts):
+def circuit(header, netlist, trim_volts, extra_options=""):
     ties = "".join(tie(f"trim{bit}", f"b{bit} > 0.5") for bit in range(6))
     return f"""mulref trim search
 .include {header}
 * KLU carried the PSP models through the comparator flip where the default solver stopped.
 * At the slow corner a ramp release stopped on the CTAT leaf's PNP at the
-* default current tolerance and gmin. 10 pA is 0.1% of a DAC unit, and 10 pS
-* across each junction is 5 pA at 0.5 V.
-.option klu abstol=1e-11 gmin=1e-11
+* default 1 pA current tolerance, and 10 pA is 0.1% of a DAC unit.
+.option klu abstol=1e-11{extra_options}
 .include {netlist}
 .include {ROOT}/spice/mulref.spice
 
@@ -502,7 +501,11 @@ def build_deck(kind, header, netlist, corner_vdd, sleep_len_us=SLEEP_LEN_US, ste
                 + search_control(corner_vdd) + sleep_control(sleep_len_us, step_us)
                 + ".endc\n.end\n")
     if kind == "drift":
-        text = (circuit(header, netlist, corner_vdd) + start
+        # The slow corner's process trimmed at 27 C stopped on the CTAT leaf's
+        # PNP at the first ramp release with the default gmin. 10 pS across a
+        # junction is 5 pA at 0.5 V. The same gmin failed the operating point
+        # of a mismatch sample, so it is set here alone.
+        text = (circuit(header, netlist, corner_vdd, " gmin=1e-11") + start
                 + search_control(corner_vdd, trim_temp=TRIM_TEMP) + ramp_control("trim", corner_vdd))
         for temp in DRIFT_TEMPS:
             text += ramp_control(f"t{temp:g}", corner_vdd, temp)
