@@ -16,16 +16,19 @@ The generator is meant for the delay cells of an energy-harvested temperature
 tag, whose pulse-width and pulse-position delays are set by the same capacitor
 type and the same 0.5 V threshold. Calibration starts when reset is released at
 1.08 V, takes 21.4 us, and then the replica, the comparator and the threshold
-are switched off and the code is held until the next reset.
+are switched off and the code is held until the next reset. A sleep input
+powers the analog core down to its leakage between transmissions and wakes it
+with the code held.
 
 The main features are listed below.
 
 - Ramp time after trim 1.6 us ±5% at every corner, on transistors
-- Held ramp within 1.01% of 1.6 us over 0 to 85 C at every corner, from a temperature-flat DAC current
+- Held ramp within 1.48% of 1.6 us over 0 to 85 C at every corner, from a temperature-flat DAC current
 - Trimmed bias ready within 25 us of reset release
-- 4.71 uA supply current after calibration at the typical corner, outputs excluded
+- 4.70 uA supply current after calibration at the typical corner, outputs excluded
+- Sleep with the code held, 35 nA at the typical corner with the clock stopped, wake within 2.9 us
 - Four outputs, 250 nA unit, 1x to 4x each, compliance 0 to 0.55 V
-- Output matching of 0.84% (1 sigma) against the four-output mean, extracted array
+- Output matching of 0.74% (1 sigma) against the four-output mean, extracted array
 - Threshold from the kit's vertical PNP, independent of VDD, so calibration may run on a rising supply
 - Every device is sg13_lv, and every resistor and capacitor is the kit's rppd and cap_cmim
 
@@ -218,13 +221,13 @@ slow corner (failure note sleep-search-from-sleep).
 ### 5.1 Conditions
 
 The corners are given below. Every figure of this section comes from the
-clean-clone CI run of 2026-12-23 on commit 5c80fbd (`bash .ci/run`, which ends
-in `signoff run` on signoff/mulref.toml and signoff/mulref_array.toml, both
-SIGNOFF PASS), unless its row names another run. Every bench that holds the
+clean-clone CI run of 2026-12-23 on commit 914ecc8 (`bash .ci/run`, which ends
+in `signoff run` on signoff/mulref.toml, SIGNOFF OPEN with wait_settle_sleep
+its only open item, and on signoff/mulref_array.toml, SIGNOFF PASS), unless its row names another run. Every bench that holds the
 unit array simulates its C-only extraction, and every other block is a
 schematic on transistors with junction areas and estimated wire loads. In
 calibrate the SAR runs as its RTL in d_cosim behind kit buffers, and in
-calibrate_gates as 116 synthesised sg13g2 standard cells. Every ramp time runs
+calibrate_gates as 118 synthesised sg13g2 standard cells. Every ramp time runs
 from the release of the reset switch to the ramp crossing a fixed 0.5 V.
 
 | Corner | Process | R, C and bipolar | Temperature | Supply |
@@ -251,21 +254,21 @@ corners that it names.
 | Row | Limit | Worst figure | Corner | Source | Status |
 |-----|-------|--------------|--------|--------|--------|
 | Ramp time after trim, typical corner (calibrated_tt) | 1.52 to 1.68 us | 1.576 us, code 28 | tt | calibrate_gates, extracted array | met |
-| Ramp time after trim (ramp_time) | 1.52 to 1.68 us | 1.576 us, code 28 | tt | calibrate, extracted array | met, 1.591 us at slow (code 41), 1.605 us at fast (code 15) |
+| Ramp time after trim (ramp_time) | 1.52 to 1.68 us | 1.576 us, code 28 | tt | calibrate, extracted array | met, 1.591 us at slow (code 41), 1.589 us at fast (code 16) |
 | Trimmed bias ready after reset release (ready_time) | at most 25 us | 22.08 us | fast | calibrate, extracted array | met, 21.99 us at tt, 21.88 us at slow |
-| Supply current after calibration, outputs excluded (supply_current) | at most 6 uA | 4.71 uA | tt | calibrate_gates, extracted array | met |
-| Output change over 1.08 to 1.32 V at 1x, code held from 1.2 V (supply_shift) | at most 3% | 0.96% | slow | supply, extracted array | met, 0.73% at tt, 0.63% at fast |
-| Output deviation from the four-output mean at 1x, sigma (match0 to match3) | at most 1.5% | 0.84% (output 1) | tt, 30 samples | mismatch, extracted array | met, 0.68%, 0.74% and 0.58% for outputs 0, 2 and 3 |
-| DAC span below the mid code (dac_span_down) | at least 35% | 51.1% | fast | dac, extracted array | met |
-| DAC span above the mid code (dac_span_up) | at least 35% | 49.5% | fast | dac, extracted array | met |
-| Reference and CTAT loop start-up, DAC line within 1%, 1 us and 50 us supply ramps (startup) | at most 3 us | 1.22 us | slow, 1 us ramp | startup, schematic | met, 1.04 us at tt and 0.85 us at fast, 0 on every 50 us ramp |
-| Model's trim code against the transistors' (model_agreement) | at most 1 LSB | 1 LSB | fast | model, model and transistors with the extracted array | met, codes 27, 41 and 16 against 27, 41 and 15 |
-| Logic bench around the model (logic_bench) | 0 failures | 0 failures | | logic, model | met, 30 runs and 1874 checks |
+| Supply current after calibration, outputs excluded (supply_current) | at most 6 uA | 4.70 uA | tt | calibrate_gates, extracted array | met |
+| Output change over 1.08 to 1.32 V at 1x, code held from 1.2 V (supply_shift) | at most 3% | 1.04% | slow | supply, extracted array | met, 0.71% at tt, 0.61% at fast |
+| Output deviation from the four-output mean at 1x, sigma (match0 to match3) | at most 1.5% | 0.74% (output 3) | tt, 30 samples | mismatch, extracted array | met, 0.70%, 0.67% and 0.60% for outputs 0, 1 and 2 |
+| DAC span below the mid code (dac_span_down) | at least 35% | 51.3% | fast | dac, extracted array | met |
+| DAC span above the mid code (dac_span_up) | at least 35% | 49.8% | fast | dac, extracted array | met |
+| Reference and CTAT loop start-up, DAC line within 1%, 1 us and 50 us supply ramps (startup) | at most 3 us | 1.24 us | slow, 1 us ramp | startup, schematic | met, 1.03 us at tt and 1.04 us at fast, 0 on every 50 us ramp |
+| Model's trim code against the transistors' (model_agreement) | at most 1 LSB | 0 LSB | every corner | model, model and transistors with the extracted array | met, codes 27, 41 and 16 against 27, 41 and 16 |
+| Logic bench around the model (logic_bench) | 0 failures | 0 failures | | logic, model | met, 37 runs and 2561 checks |
 | Reset test (logic_reset) | 0 unknown outputs | 0 | | logic, model | met |
 | SAR routed by the OpenROAD flow (flow_route) | 0 violations | 0 | | flow, routed layout | met |
-| Setup and hold slack, slow corner (flow_setup_slow, flow_hold_slow) | at least 0 ns | 0.067 ns, 0.368 ns | ss, 1.08 V, 125 C | flow, routed layout | met |
-| Setup and hold slack, fast corner (flow_setup_fast, flow_hold_fast) | at least 0 ns | 0.381 ns, 0.123 ns | ff, 1.32 V, −40 C | flow, routed layout | met |
-| Ramp time over 0 to 85 C, code held from 27 C (ramp_drift, stretch) | at most 5% | 0.04% | tt | drift, extracted array | met |
+| Setup and hold slack, slow corner (flow_setup_slow, flow_hold_slow) | at least 0 ns | 0.078 ns, 0.374 ns | ss, 1.08 V, 125 C | flow, routed layout | met |
+| Setup and hold slack, fast corner (flow_setup_fast, flow_hold_fast) | at least 0 ns | 0.385 ns, 0.124 ns | ff, 1.32 V, −40 C | flow, routed layout | met |
+| Ramp time over 0 to 85 C, code held from 27 C (ramp_drift, stretch) | at most 5% | 0.17% | tt | drift, extracted array | met |
 
 The start-up row's text in the locked limits still reads "reference within
 2%". The bench now takes the DAC line, which follows both the reference and
@@ -289,19 +292,19 @@ that the specification's rows would not show.
 
 | Row | Limit | Worst figure | Corner | Source | Status |
 |-----|-------|--------------|--------|--------|--------|
-| Comparator threshold (cmp_threshold) | 492.5 to 507.5 mV | 504.4 mV | fast | cmp, schematic | met, 498.7 mV at slow, 500.6 mV at tt |
-| Comparator threshold at 0 C and 85 C (cmp_threshold_temp) | 492.5 to 507.5 mV | 504.4 mV | fast, 85 C | cmp, schematic | met, 498.7 to 504.4 mV over the six cases |
+| Comparator threshold (cmp_threshold) | 492.5 to 507.5 mV | 503.0 mV | fast | cmp, schematic | met, 498.7 mV at slow, 500.6 mV at tt |
+| Comparator threshold at 0 C and 85 C (cmp_threshold_temp) | 492.5 to 507.5 mV | 503.0 mV | fast, 85 C | cmp, schematic | met, 498.7 to 503.0 mV over the six cases |
 | Comparator delay on the trimmed ramp (cmp_delay) | at most 25 ns | 17.3 ns | slow | cmp, schematic | met |
 | Model's comparator delay (model_cmp_delay) | at most 25 ns | 17.3 ns | slow | model, schematic | met |
-| Output drift over the last microsecond of WAIT (wait_settle) | at most 0.3% | 0.053% | slow | wait_drift, extracted array | met, 0.006% at tt, 0.017% at fast |
-| Output drift over the last microsecond of WAIT, 17 C, 1 us supply ramp (wait_settle_17c) | at most 0.3% | 0.007% | tt, 17 C | wait_drift, extracted array | met |
-| Output change, code trimmed at 1.08 V and held at 1.32 V (supply_rise) | at most 3% | 1.86% | slow | supply, extracted array | met |
-| Other outputs during a 1x to 4x ratio step, at any instant (ratio_others) | at most 1% | 0.50% | fast | ratio_step, extracted array | met |
-| Switched output within 1% after a ratio step (ratio_settle) | at most 2 us | 0.073 us | fast | ratio_step, extracted array | met |
+| Output drift over the last microsecond of WAIT (wait_settle) | at most 0.3% | 0.021% | slow | wait_drift, extracted array | met, 0.008% at tt, 0.017% at fast |
+| Output drift over the last microsecond of WAIT, 17 C, 1 us supply ramp (wait_settle_17c) | at most 0.3% | 0.009% | tt, 17 C | wait_drift, extracted array | met |
+| Output change, code trimmed at 1.08 V and held at 1.32 V (supply_rise) | at most 3% | 1.99% | slow | supply, extracted array | met |
+| Other outputs during a 1x to 4x ratio step, at any instant (ratio_others) | at most 1% | 0.51% | fast | ratio_step, extracted array | met |
+| Switched output within 1% after a ratio step (ratio_settle) | at most 2 us | 0.074 us | fast | ratio_step, extracted array | met |
 | Output change over 0 to 0.55 V, 1x and 4x, code 63 (compliance) | at most 1% | 0.026% | fast | compliance, extracted array | met |
-| Check ramp after trim, 3 sigma about the mean of 30 mismatch samples (ramp_mismatch) | 1.52 to 1.68 us | 1.549 to 1.635 us | tt, 30 samples | mismatch, extracted array | met, mean 1.592 us, sigma 14.3 ns, codes 22 to 33 |
-| DAC line within 1% after the CTAT loop starts from zero current, reference running (startup_ctat_zero) | at most 3 us | 2.71 us | slow | startup, schematic | met, 2.09 us at tt, 1.60 us at fast |
-| Ramp time over 0 to 85 C, code held from 27 C, slow and fast corners (drift_corners) | at most 5% | 1.01% | slow | drift, extracted array | met, 0.56% at fast |
+| Check ramp after trim, 3 sigma about the mean of 30 mismatch samples (ramp_mismatch) | 1.52 to 1.68 us | 1.544 to 1.639 us | tt, 30 samples | mismatch, extracted array | met |
+| DAC line within 1% after the CTAT loop starts from zero current, reference running (startup_ctat_zero) | at most 3 us | 2.71 us | slow | startup, schematic | met, 2.09 us at tt, 1.61 us at fast |
+| Ramp time over 0 to 85 C, code held from 27 C, slow and fast corners (drift_corners) | at most 5% | 1.48% | fast | drift, extracted array | met, 0.98% at slow |
 | Phase margin of the CTAT loop at 0, 27 and 85 C (ctat_phase_margin) | at least 60° | 71.0° | fast, 85 C | ctat_loop, schematic | met, 71.0° to 93.5° over the nine cases |
 
 The drift rows take the worst of the three ramps against 1.6 us, so they hold
@@ -310,9 +313,9 @@ given below.
 
 | Corner | Code | 0 C (us) | 27 C (us) | 85 C (us) | Spread over 0 to 85 C |
 |--------|------|----------|-----------|-----------|-----------------------|
-| tt | 27 | 1.6004 | 1.6027 | 1.5993 | 0.21% |
-| slow | 41 | 1.5887 | 1.5888 | 1.5839 | 0.31% |
-| fast | 15 | 1.6089 | 1.6132 | 1.6020 | 0.70% |
+| tt | 27 | 1.6004 | 1.6029 | 1.6028 | 0.16% |
+| slow | 41 | 1.5887 | 1.5888 | 1.5844 | 0.28% |
+| fast | 15 | 1.6094 | 1.6155 | 1.6237 | 0.89% |
 
 The PTAT design before the CTAT leaf gave 1.7615, 1.5946 and 1.3163 us at tt
 (drift bench in the CI run on commit 3a0ee67), 17.7% over the range, and the
@@ -325,22 +328,22 @@ the source names another.
 
 | Characteristic | tt | slow | fast | Source |
 |----------------|----|------|------|--------|
-| Trim code | 28 | 41 | 15 | calibrate, extracted array |
-| Output unit at 1x, 1.2 V, 0.55 V (nA) | 252 | 276 | 233 | supply, extracted array |
-| Supply current after calibration, outputs and SAR excluded (uA) | 4.65 | 4.32 | 5.58 | calibrate, extracted array |
-| Threshold at the check crossing (mV) | 502.2 | 500.4 | 505.9 | calibrate, extracted array |
-| Comparator tail current while deciding (uA) | 9.36 | 6.43 | 15.0 | cmp, schematic |
-| Comparator tail V_SD at the crossing (mV) | 304 | 136 | 487 | cmp, schematic |
-| Comparator and threshold supply current while deciding (uA) | 15.1 | 10.3 | 23.3 | cmp, schematic |
+| Trim code | 28 | 41 | 16 | calibrate, extracted array |
+| Output unit at 1x, 1.2 V, 0.55 V (nA) | 252 | 276 | 230 | supply, extracted array |
+| Supply current after calibration, outputs and SAR excluded (uA) | 4.65 | 4.32 | 5.65 | calibrate, extracted array |
+| Threshold at the check crossing (mV) | 502.2 | 500.4 | 504.5 | calibrate, extracted array |
+| Comparator tail current while deciding (uA) | 9.36 | 6.43 | 14.9 | cmp, schematic |
+| Comparator tail V_SD at the crossing (mV) | 304 | 136 | 489 | cmp, schematic |
+| Comparator and threshold supply current while deciding (uA) | 15.1 | 10.3 | 23.2 | cmp, schematic |
 | Comparator and threshold supply current after cal_en falls (nA) | 0.27 | 0.04 | 28.6 | cmp, schematic |
-| Reference supply current (uA) | 0.946 | 0.783 | 1.274 | startup, schematic |
+| Reference supply current (uA) | 0.946 | 0.783 | 1.267 | startup, schematic |
 | CTAT current in Mc (nA) | 285.4 | 277.1 | 268.7 | startup, schematic |
-| DAC line current in Mdac (nA) | 228.9 | 205.3 | 258.8 | startup, schematic |
-| DAC unit current into 0.45 V (nA) | 8.88 | 7.94 | 10.07 | startup, schematic |
+| DAC line current in Mdac (nA) | 228.9 | 205.3 | 257.1 | startup, schematic |
+| DAC unit current into 0.45 V (nA) | 8.88 | 7.94 | 10.01 | startup, schematic |
 | CTAT loop gain at 1 Hz, 27 C (dB) | 53.3 | 51.9 | 54.7 | ctat_loop, schematic |
 | CTAT loop unity-gain frequency, 27 C (MHz) | 2.48 | 2.01 | 3.02 | ctat_loop, schematic |
 | CTAT loop gain margin, worst of 0, 27 and 85 C (dB) | 14.9 | 15.5 | 14.3 | ctat_loop, schematic |
-| CTAT loop step of 1 mV, overshoot, worst of 0, 27 and 85 C (%) | 0.63 | 0.27 | 2.7 | ctat_loop, schematic |
+| CTAT loop step of 1 mV, overshoot, worst of 0, 27 and 85 C (%) | 0.63 | 0.28 | 2.6 | ctat_loop, schematic |
 | CTAT loop step of 1 mV, within 1%, worst of 0, 27 and 85 C (us) | 0.41 | 0.53 | 0.27 | ctat_loop, schematic |
 | Output pin capacitance at 1x, iout0 at 0 to 0.55 V (fF) | 25.4 to 26.1 | | | pin_cap on commit 54c4528, extracted array |
 | Output pin capacitance at 4x, iout0 at 0 to 0.55 V (fF) | 26.2 to 27.1 | | | pin_cap on commit 54c4528, extracted array |
@@ -380,6 +383,57 @@ reset release to the fall of cal_en, and its peak, averaged over 100 ns, was
 run's calibrate.raw, and the lowest panel of the plot in section 7 shows the
 current. A harvester must therefore supply about 0.53 nC, or 0.64 nJ at
 1.2 V, over the 20.5 us from reset release to the fall of cal_en.
+
+### 5.6 Sleep
+
+The sleep figures are given below from the same run. The whole circuit's
+current after calibration comes from calibrate_gates, which sleeps 0.6 us
+after the outputs settle, stops the clock 0.2 us later and reads the supply
+over the last microsecond of 6 us of sleep, then runs the clock again in
+sleep. sleep_gates holds the whole circuit, SAR as standard cells, in a reset
+during sleep with the clock stopped, and reads it after 6 us. The sleep bench
+holds the core alone at the code of its own trim search, drives pd through
+1 kOhm, and reads the core's own supply over the last 2 us of a 10 us sleep.
+
+| Figure | tt | slow | fast | Source |
+|--------|----|------|------|--------|
+| Whole circuit after calibration, clock stopped (sleep_current, at most 50 nA at tt) (nA) | 34.9 | | | calibrate_gates |
+| Whole circuit after calibration, clock running (nA) | 232 | | | calibrate_gates |
+| Whole circuit in a reset during sleep, clock stopped (nA) | 32.7 | 8.4 | 1163 | sleep_gates |
+| Core alone (nA) | 11.2 | 2.3 | 272 | sleep |
+| Wake time, pd falling to every output within 1% (wake_time, at most 5 us) (us) | 2.52 | 2.89 | 2.32 | sleep |
+| Output error 10 us after wake (wake_error, at most 0.5%) (%) | 0.001 | 0.003 | 0.005 | sleep |
+| Wake time after a 1 ms sleep (wake_time_long_sleep) (us) | | | 2.07 | sleep |
+| Droop of vbc and vcn over a 1 ms sleep (mV) | | | +586, −246 | sleep |
+
+The clock adds about 200 nA in sleep, because the clock gate's input stage
+still switches on every edge, so a tag that sleeps for long should stop the
+clock. The held cascode biases drift far at fast over 1 ms, but their output
+filters take vbc again within the wake, which is then 2.07 us. The outputs
+overshoot while the core wakes, by up to five times at fast for about 0.2 us,
+because the start-up pull drives vbp_dac low before the DAC line settles from
+below (plot of section 7), so the tag must not use them before the wake time.
+
+Over a duty cycle of 1 ms with the outputs awake for 25 us, wake included, and
+asleep for the rest, the average supply current is given below, with the four
+outputs at 1x counted as drawn current.
+
+| Corner | Awake, outputs included (uA) | Asleep (nA) | Average over 1 ms (uA) | Sources |
+|--------|------------------------------|-------------|------------------------|---------|
+| tt | 5.71 (4.70 and 4 × 0.252) | 34.9 | 0.177 | calibrate_gates, sleep |
+| fast | 6.57 (5.65 and 4 × 0.232) | 1163 | 1.30 | calibrate (SAR excluded), sleep, sleep_gates |
+
+At fast the leakage in sleep sets the average. The fast corner's sleep figure
+is the reset-during-sleep state of sleep_gates, the only whole-circuit sleep
+run at that corner, and its awake figure leaves out the SAR, whose clock is
+gated after ready.
+
+A search that starts from sleep, with sleep high from power-up so that the
+core wakes on the first clock edge after SYNC, still moves output 0 by 0.63%
+over the last microsecond of WAIT at slow, against 0.3% (project row
+wait_settle_sleep, open in signoff/pending). The CTAT loop restarts from zero
+current on every wake, and 3.9 us of WAIT is too short for its last 0.5% at
+the slow corner (failure note sleep-search-from-sleep).
 
 ## 6. Crossings
 
@@ -488,6 +542,11 @@ below at the three corners and at 0, 27 and 85 C (ctat_loop bench).
 
 ![CTAT loop gain and phase](img/ctat_loop.png)
 
+Output 0 through a wake after a 10 us sleep at the three corners, code held,
+is shown below (sleep bench).
+
+![wake after sleep](img/wake.png)
+
 ## 8. Layout
 
 The unit array is drawn by layout/mulref_array.tcl in Magic from the kit's
@@ -538,6 +597,7 @@ bits b_k, DAC bit weights N_k and N_fixed fixed units,
     iout_n    = I_unit · (1 + ratio_n)
     S         = I_replica / C_ramp
     t_flip    = t_release + V_th / S + t_d0 · √(S_0 / S)
+    iout_n    = 0 from a rise of pd until t_wake after its fall
 
 where I_vbpdac is the DAC line current, which flows in the diode Mdac of
 mulref_ctat whose gate line vbp_dac biases the DAC units, t_release is the
@@ -545,7 +605,9 @@ fall of ramp_rst, V_th the threshold and t_d0 the comparator delay measured
 at the slope S_0. The delay goes as the inverse square root of the slope
 because a 5T OTA driven by a slow ramp integrates its own output. The comparator output is high from t_flip while the ramp is
 released and cal_en is high. A change of the code while the ramp runs
-reschedules the flip.
+reschedules the flip. The model has the sleep input and the pd output of the
+SAR, and its outputs come back as a step delayed by the wake time t_wake,
+since the sleep bench gives only the time by which every output is within 1%.
 
 ### 9.2 Parameters
 
@@ -553,7 +615,8 @@ The model reads every parameter from a file given as +mulref_params=PATH, and
 stops on a missing, repeated, unknown, non-numeric or non-positive entry,
 because a silent default would hide a failed block run. The model bench
 (scripts/model_bench.py) writes that file at each corner from two short
-transistor runs through the sign-off header and netlist. The first run holds
+transistor runs through the sign-off header and netlist, and t_wake from one
+run of the sleep bench at the corner. The first run holds
 the reference, the CTAT loop, the DAC, the mirror, the replica and the
 outputs at code 32 with the ramp released as in the search, then at codes 21
 and 42, so that each bit is steered to the sum at one of the two. The second run drives the
@@ -563,22 +626,23 @@ model bench in the CI run of section 5.1, with the extracted array.
 
 | Parameter | tt | slow | fast |
 |-----------|----|------|------|
-| I_vbpdac, DAC line current of Mdac (nA) | 228.9 | 205.3 | 258.8 |
+| I_vbpdac, DAC line current of Mdac (nA) | 228.9 | 205.3 | 257.1 |
 | g_unit, one DAC unit over I_vbpdac | 0.03875 | 0.03859 | 0.03887 |
-| N_fixed, fixed units | 30.013 | 30.004 | 30.037 |
+| N_fixed, fixed units | 30.014 | 30.004 | 30.038 |
 | N_0, bit 0 units | 0.995 | 0.998 | 0.998 |
-| N_1, bit 1 units | 1.979 | 1.989 | 1.963 |
-| N_2, bit 2 units | 4.002 | 4.003 | 4.002 |
-| N_3, bit 3 units | 7.988 | 7.996 | 7.949 |
-| N_4, bit 4 units | 16.012 | 16.009 | 16.029 |
-| N_5, bit 5 units | 32.010 | 32.001 | 32.023 |
-| G_mirror, line current over DAC current | 2.0052 | 2.0015 | 2.0134 |
-| G_replica, replica over line current | 0.9946 | 0.9910 | 0.9972 |
-| G_out, output unit over line current | 0.2486 | 0.2477 | 0.2506 |
-| C_ramp, effective ramp capacitance (pF) | 3.245 | 3.559 | 2.931 |
-| V_th, threshold (mV) | 500.6 | 498.7 | 504.4 |
-| t_d0, comparator delay at S_0 (ns) | 14.40 | 17.30 | 12.60 |
+| N_1, bit 1 units | 1.978 | 1.989 | 1.962 |
+| N_2, bit 2 units | 4.002 | 4.003 | 4.003 |
+| N_3, bit 3 units | 7.987 | 7.996 | 7.948 |
+| N_4, bit 4 units | 16.013 | 16.008 | 16.029 |
+| N_5, bit 5 units | 32.011 | 32.000 | 32.023 |
+| G_mirror, line current over DAC current | 2.0053 | 2.0015 | 2.0136 |
+| G_replica, replica over line current | 0.9946 | 0.9910 | 0.9971 |
+| G_out, output unit over line current | 0.2487 | 0.2477 | 0.2506 |
+| C_ramp, effective ramp capacitance (pF) | 3.245 | 3.560 | 2.931 |
+| V_th, threshold (mV) | 500.6 | 498.7 | 503.0 |
+| t_d0, comparator delay at S_0 (ns) | 14.40 | 17.30 | 12.61 |
 | S_0, slope of the delay run (V/us) | 0.3125 | 0.3125 | 0.3125 |
+| t_wake, wake time of the sleep bench (us) | 2.517 | 2.891 | 2.316 |
 
 ### 9.3 Agreement with the transistors
 
@@ -590,17 +654,16 @@ are given below.
 | Figure | tt | slow | fast |
 |--------|----|------|------|
 | Model code | 27 | 41 | 16 |
-| Transistor code | 27 | 41 | 15 |
-| Difference (model_agreement, at most 1 LSB) | 0 | 0 | 1 |
-| Model ramp after trim (us) | 1.612 | 1.591 | 1.589 |
-| Model comparator delay on its trimmed ramp (ns) | 14.4 | 17.3 | 12.5 |
+| Transistor code | 27 | 41 | 16 |
+| Difference (model_agreement, at most 1 LSB) | 0 | 0 | 0 |
+| Model ramp after trim (us) | 1.612 | 1.591 | 1.595 |
+| Model comparator delay on its trimmed ramp (ns) | 14.4 | 17.3 | 12.6 |
 | Model ready after reset release (us) | 21.35 | 21.35 | 21.35 |
+| Model wake time after a 2 us sleep (us) | 2.517 | 2.891 | 2.316 |
 
 The model's ready is the rise of the ready pin on the 214th clock edge after
 release, while the transistors' ready_time also waits for the outputs to
-settle within 1%. At fast the model's ramp at code 16 crosses at 1.589 us and its comparator
-flips 12.5 ns later, just after the 16th edge, so the model keeps the bit that
-the transistors cleared. The model holds no supply
+settle within 1%. The model holds no supply
 dependence, no settling of vbp_t and no temperature drift, so it must not be
 used for the supply, matching or start-up figures of section 5. The bench
 took about 0.4 CPU minutes a corner in the CI run of section 5.1.
@@ -634,8 +697,28 @@ in section 5.
 | trials 27 and 28 crossing 1 ns before and after edge 16 | 26, 27, 27, 28 |
 | second reset from SYNC to HOLD, seven runs | 27, 27, 27, 27, 47, 63, 7 |
 
-The bench made 1874 checks in 30 runs with 0 failures and 0 unknown outputs,
+Seven more runs drive sleep. The bench then expects pd and the outputs to
+follow the behaviour of section 4.4, with the outputs at 0 A from a rise of pd
+until the wake time after its fall, and it checks pd and cal_en for unknown
+values as it does the other outputs. The clock-stopped runs hold 50 us with no
+change on any logic output, once with the code held and twice around a reset,
+where pd stays high and cal_en low. The sleep runs are given below.
+
+| Run | Case file | Sleep |
+|-----|-----------|-------|
+| before_ready | typical_code27 | rises during the search, held off until ready |
+| after_ready | slow_code47 | after ready and back, code held |
+| clock_stopped | fast_code07 | after ready with the clock stopped |
+| reset_running | typical_code63 | reset during sleep, clock running |
+| reset_stopped | slow_code27 | reset during sleep, clock stopped, then the clock runs |
+| short_pulse | typical_code07 | 40 ns, once in the search and once after ready |
+| toggle_search | edge16_before_trial28 | toggles from 3 to 514 ns through the search |
+
+The bench made 2561 checks in 37 runs with 0 failures and 0 unknown outputs,
 and ready rose 214 clocks after release in every run, with the codes above.
+The SAR sequence test (tests/sar/tb_mulref_sar.sv) runs the same sleep cases,
+a reset during the search and one during HOLD with sleep high, on the RTL and
+on the gate netlist, 947 checks each with none failed (`make test-sar`).
 
 ### 10.2 Digital implementation
 
@@ -645,20 +728,21 @@ the sg13g2 standard cells, at the 10 MHz clock with a 5% derate on cell and
 net delays and 0.2 ns of setup uncertainty, at a slow corner (1.08 V, 125 C)
 and a fast corner (1.32 V, −40 C). The port budgets are taken from the mean
 clock arrival. ramp_rst has 0.8 ns and cmp 1.0 ns, since the two together may
-skew the ramp by 1.6 ns (0.1%). The code, cal_en and ready have half a period,
-rst_n 10 ns, and cmp and rst_n have no hold check, because each meets a
-two-flop synchroniser. The results of the flow bench in the CI run are given
+skew the ramp by 1.6 ns (0.1%). The code, cal_en, pd and ready have half a
+period, rst_n 10 ns, and cmp and rst_n have no hold check, because each meets
+a two-flop synchroniser. sleep is a false path, since it reaches no
+flip-flop, only pd and cal_en through two gates, and the clock may stop. The results of the flow bench in the CI run are given
 below.
 
 | Figure | Value |
 |--------|-------|
 | Route violations | 0 |
-| Worst setup slack, slow corner | 0.067 ns |
-| Worst hold slack, slow corner | 0.368 ns |
-| Worst setup slack, fast corner | 0.381 ns |
-| Worst hold slack, fast corner | 0.123 ns |
-| Cells after the flow, without fill | 158 |
-| Cell area | 2658 um² |
+| Worst setup slack, slow corner | 0.078 ns |
+| Worst hold slack, slow corner | 0.374 ns |
+| Worst setup slack, fast corner | 0.385 ns |
+| Worst hold slack, fast corner | 0.124 ns |
+| Cells after the flow, without fill | 163 |
+| Cell area | 2555 um² |
 | Die | 118.1 × 118.1 um |
 
 The setup slack at the slow corner is small because the cmp budget is a
@@ -683,8 +767,8 @@ The limits below are known and are not covered by any row that CI judges.
   (ramp_mismatch, section 5.3), but its 3-sigma spread leaves only about
   0.03 us to the lower limit, and the threshold mirrors were not grown.
 - **Supply current margin.** The CTAT leaf adds about 1.2 uA, so the supply
-  current after calibration is 4.71 uA at tt against the 5 uA that the mulref
-  architecture (section 5.3) keeps as its own bound, and 5.58 uA at fast (calibrate, SAR excluded), where
+  current after calibration is 4.70 uA at tt against the 5 uA that the mulref
+  architecture (section 5.3) keeps as its own bound, and 5.65 uA at fast (calibrate, SAR excluded), where
   no row holds it.
 - **CTAT loop on a fast supply ramp.** The loop's Miller capacitor takes
   C·dV/dt from a supply that is still rising, which lowers the DAC current
@@ -702,10 +786,24 @@ The limits below are known and are not covered by any row that CI judges.
 - **Noise.** The output noise is not characterised.
 - **Model.** The model holds no supply, settling or temperature dependence
   (section 9.3).
-- **Sleep mode.** The duty-cycled sleep mode of the specification comes
-  later, and the generator draws its current after calibration until the
-  supply is removed.
+- **Search from sleep.** A search that starts with the core down, after a
+  reset in sleep or with sleep high from power-up, moves output 0 by 0.63%
+  over the last microsecond of WAIT at slow, against 0.3%, because the CTAT
+  loop restarts from zero current on wake (section 5.6, project row
+  wait_settle_sleep open).
+- **Wake overshoot and held biases.** While the core wakes the outputs carry
+  up to five times their current for about 0.2 us at fast. vbc and vcn are
+  held through sleep and drift by hundreds of mV over 1 ms at fast, which the
+  wake absorbs (section 5.6). The clock adds about 200 nA in sleep.
+- **Sleep figures at slow and fast.** The whole circuit's sleep current after
+  calibration is simulated at tt alone. At slow and fast the whole-circuit
+  figure is that of a reset during sleep (sleep_gates).
+- **Crossings and pin capacitance.** `make crossings` and `make pin-cap` were
+  last run on the design before the sleep mode (sections 5.4 and 6), and the
+  power-down switches have not been run at the crossings.
 - **WAIT.** WAIT is 40 clocks, 8 more than the mulref architecture (section
   4) gives, because at the slow corner the reference starts only as the
   supply ramp ends (failure note wait-drift-slow). This change has had no
   review of its own.
+- **HOLD reset pulse.** A reset during HOLD with sleep already high may pulse
+  cal_en for the skew between two flip-flops (section 4.4).
