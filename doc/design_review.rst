@@ -359,4 +359,4 @@ architecture and have not had a review of their own.
      - calibrate_gates set the wall time of CI near its aim, and a trim search
        at slow stopped on the CTAT leaf's PNP at the default 1 pA (failure
        note calibrate-gates-charge-tolerance).
-     - Every row of those benches, with the same codes as before.
+     - Every row of those benches, met in the CI run on commit 914ecc8.
