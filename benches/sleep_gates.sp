@@ -61,8 +61,8 @@ xdut vdd 0 clk rst_n sleep ratio0_0 ratio0_1 ratio1_0 ratio1_1 ratio2_0 ratio2_1
 * ----------------------------------------------------------------------------
 
 * 1 fF on every node, as in calibrate_gates. The branches of a core that is
-* down carry picoamperes, so the current tolerance is 10 pA, as in the sleep
-* bench's sleep run.
+* down carry picoamperes, so the current tolerance is 10 pA, as in the trim
+* searches.
 .option cshunt=1e-15 klu abstol=1e-11
 .tran 10n {tstop} 0 200n
 

@@ -108,7 +108,7 @@ def blocks_deck(header, netlist, vdd):
 
     return f"""mulref model characterisation
 .include {header}
-* gmin as in the trim search, for the CTAT leaf's PNP in a run from 0 V
+* gmin of 10 pS, as in the drift search, for the CTAT leaf's PNP in a run from 0 V
 .option klu gmin=1e-11
 .include {netlist}
 .include {ROOT}/spice/mulref.spice
@@ -145,7 +145,7 @@ def comparator_deck(header, netlist, vdd):
     return f"""mulref model comparator delay
 .include {header}
 .include {netlist}
-* gmin as in the trim search; with the comparator's tail ten times weaker the
+* gmin of 10 pS, as in the drift search; with the comparator's tail ten times weaker the
 * run stopped at the slow corner at the default.
 .option gmin=1e-11
 
