@@ -304,8 +304,8 @@ architecture and have not had a review of their own.
        threshold-crossing-centre).
      - Project rows cmp_threshold and cmp_threshold_temp; the crossing row
        cmp_threshold in ``make crossings``.
-   * - The outputs now settle about 0.7 us after ready, because cal_en's fall
-       kicks vbp_ref through the threshold's mirrors.
+   * - The outputs now settle after ready, because cal_en's fall kicks
+       vbp_ref through the threshold's mirrors.
      - Not mended; the margin to 25 us is about 2.9 us with the 40-clock WAIT
        (22.09 us at fast on commit 0614bc7).
      - Row ready_time.

@@ -83,7 +83,7 @@ The top cell mulref has the ports below.
 | sleep | input | Active high and asynchronous. Powers the analog core down while ready is high and wakes it with the code held, with no clock edge |
 | ratio0_0 .. ratio3_1 | input | Ratio of each output, 00 is 1x and 11 is 4x, bit 0 first |
 | iout0 .. iout3 | output | Sourced bias current, 250 nA unit, compliance 0 to 0.55 V |
-| ready | output | High once the trim is done and checked |
+| ready | output | High once the trim is done and checked. The outputs settle after it (section 4.3) |
 | trim0 .. trim5 | output | Held trim code, for test |
 
 The digital inputs are driven through 1 kOhm with 2 ns edges in every bench.
@@ -172,11 +172,12 @@ the 10 MHz clock.
 | HOLD   | 8               | cal_en low, outputs settle |
 | DONE   | held            | ready high, clock gated, code held |
 
-Ready rises 214 clocks (21.4 us) after reset release. The outputs are within
-1% of their final value about 0.7 us later, because the fall of cal_en kicks
-vbp_ref through the threshold's mirrors, and ready_time is taken as the later
-of the two. Since the threshold does not follow VDD, calibration may run while
-the supply is still rising, and the held code serves at any supply in range.
+Ready rises 214 clocks (21.4 us) after reset release. The outputs are still a
+few percent low when ready rises, because the fall of cal_en kicks vbp_ref
+through the threshold's mirrors, and they come within 1% of their final value
+only after it. ready_time is taken as the later of the two. Since the
+threshold does not follow VDD, calibration may run while the supply is still
+rising, and the held code serves at any supply in range.
 A reset asserted at any time clears ready, holds the ramp in reset and sets
 code 100000 with cal_en high, or low with the core down while sleep is high,
 and the search starts again from SYNC on release.
