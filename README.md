@@ -52,7 +52,10 @@ ctat_phase_margin 71.0°, wait_settle 0.021% at slow, ramp_mismatch 1.544 to
 down moves output 0 by 0.63% over the last microsecond of WAIT at slow,
 against 0.3%, and it stands in signoff/pending (failure note
 sleep-search-from-sleep). The unit array is drawn and extracted, and every
-other analog block is a schematic with estimated wire loads. The datasheet
+other analog block is a schematic with estimated wire loads. signoff/pending
+also lists each of those blocks with its locked row (mulref architecture,
+section 8) and the three planted layout slips that come with them, until they
+are drawn. The datasheet
 (section 11) lists the known limits, and section 5 below gives the CI time,
 23.3 minutes.
 
