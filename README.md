@@ -55,9 +55,8 @@ sleep-search-from-sleep). The unit array is drawn and extracted, and every
 other analog block is a schematic with estimated wire loads. signoff/pending
 also lists each of those blocks with its locked row (mulref architecture,
 section 8) and the three planted layout slips that come with them, until they
-are drawn. The datasheet
-(section 11) lists the known limits, and section 5 below gives the CI time,
-23.3 minutes.
+are drawn. The datasheet (section 11) lists the known limits, and section 5
+below gives the CI time, 23.3 minutes.
 
 ## 2. Files
 
