@@ -152,7 +152,10 @@ calibrate-gates-charge-tolerance). The run before it, on commit 8473709 with
 gmin also in every trim search, took 26.4 minutes and 99.5 CPU minutes on a
 machine that ran every bench about a fifth slower, and failed on one mismatch
 sample's operating point. On a two-core machine the 82.5 CPU minutes would
-take about 42 minutes, an estimate, not a run.
+take about 42 minutes, an estimate, not a run. The clean-clone CI run on
+commit 5da67b1, whose circuits and benches are those of 914ecc8, took 27.3
+minutes of wall time and 95.6 CPU minutes on this machine, and its bench
+times were not read.
 
 ## 6. Runs outside CI
 
